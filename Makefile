@@ -1,0 +1,42 @@
+# globoost build and checks
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAF_CELLS := nonoverlap clkdriver levelshift pumpstage divider comparator bias
+NETLISTS := $(LEAF_CELLS:%=build/netlist/%.spice) build/netlist/ctrl.spice
+CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlist test check clean
+
+all: netlist
+	$(SIGNOFF) sim signoff/globoost.toml startup --corner tt
+
+netlist: $(NETLISTS)
+
+# leaf cells from xschem, without the closing .end
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $(CURDIR)/build/netlist/xschem -N $*.spice $(CURDIR)/$<
+	sed '/^\.end$$/d' build/netlist/xschem/$*.spice > $@
+	@grep -q '^\.subckt $* ' $@ || (echo "no subcircuit $* in $@"; rm -f $@; exit 1)
+
+build/netlist/ctrl.spice: spice/ctrl.spice
+	@mkdir -p $(@D)
+	cp $< $@
+
+test:
+	$(PYTHON) -m pytest -v tests
+
+check: netlist test
+	@test -n "$(CONFIGS)" || (echo "no configuration in signoff/"; exit 1)
+	@status=0; for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		$(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

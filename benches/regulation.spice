@@ -1,0 +1,70 @@
+globoost regulation bench
+.include spice/pumpcore.spice
+.include spice/pump.spice
+.include spice/globoost.spice
+
+* three or more whole burst periods
+.param iload=0
+.param tstop = {iload > 1e-6 ? 25u : 90u}
+.csparam tstop = {tstop}
+
+* supply through 0.5 Ohm, current read at the IP's pin
+vsupply supply 0 {vdd}
+rsupply supply vdd_meter 0.5
+vmeter vdd_meter vdd_ip 0
+vbench bench 0 {vdd}
+
+* clock through a kit clock buffer, 2 ns edges
+vclock clock_source 0 pulse(0 {vdd} 20n 2n 2n 48n 100n)
+xclock clock_source 0 0 bench bench clk sky130_fd_sc_hd__clkbuf_4
+
+* enable after the logic has seen a few clocks
+venable enable_source 0 pwl(0 0 200n 0 202n {vdd})
+xenable enable_source 0 0 bench bench en sky130_fd_sc_hd__clkbuf_4
+
+* reference through 10 kOhm, bias current with 100 MOhm across it
+vreference reference_source 0 0.6
+rreference reference_source vref 10k
+ibias bench ibias 2u
+rbias bench ibias 100meg
+
+xdut vdd_ip 0 clk en vref ibias vout ready globoost
+cready ready 0 5f
+
+* rail decoupling and a load that draws iload above 0.5 V
+cload vout 0 470p
+vload vout load 0
+bload load 0 i = {iload} * min(max(v(load) / 0.5, 0), 1)
+
+* start on target, with the middle node near its working level
+.ic v(vout)=3.9 v(xdut.xpump.xcore.out1)={(vdd + 3.9) / 2}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd_ip) i(vmeter) v(vout) i(vload) v(en) v(xdut.en2)
++ v(xdut.xpump.xcore.out1)
++ v(xdut.xpump.xcore.xstage1.pa) v(xdut.xpump.xcore.xstage1.pb)
++ v(xdut.xpump.xcore.xstage1.ga) v(xdut.xpump.xcore.xstage1.gb)
++ v(xdut.xpump.xcore.xstage2.pa) v(xdut.xpump.xcore.xstage2.pb)
++ v(xdut.xpump.xcore.xstage2.ga) v(xdut.xpump.xcore.xstage2.gb)
+tran 0.5n $&tstop
+linearize
+let vdd = v(vdd_ip)
+let idd = i(vmeter)
+let iload = i(vload)
+let en2 = v(xdut.en2)
+let in1 = v(vdd_ip)
+let out1 = v(xdut.xpump.xcore.out1)
+let pa1 = v(xdut.xpump.xcore.xstage1.pa)
+let pb1 = v(xdut.xpump.xcore.xstage1.pb)
+let ga1 = v(xdut.xpump.xcore.xstage1.ga)
+let gb1 = v(xdut.xpump.xcore.xstage1.gb)
+let pa2 = v(xdut.xpump.xcore.xstage2.pa)
+let pb2 = v(xdut.xpump.xcore.xstage2.pb)
+let ga2 = v(xdut.xpump.xcore.xstage2.ga)
+let gb2 = v(xdut.xpump.xcore.xstage2.gb)
+wrdata regulation.txt vdd idd v(vout) iload v(en) en2 in1 out1 pa1 pb1 ga1 gb1 pa2 pb2 ga2 gb2
+.endc
+
+.end

@@ -1,0 +1,1 @@
+"""Measurements for the globoost charge pump benches."""

@@ -1,0 +1,127 @@
+"""Post script of the globoost benches: python3 -m globoost.measure BENCH."""
+import os
+import sys
+
+import numpy as np
+
+from .figures import (MeasurementError, average, burst_window, efficiency, rising_edges,
+                      ripple, settling_time)
+from .stress import all_devices, all_junctions, peak_forward_bias, peak_stress
+from .waveforms import WaveformError, read_table, signal
+
+SETTLE_SKIP = 2e-6
+FINAL_SPAN = 10e-6
+STEADY_SLOPE = 1e-3 / 1e-6
+
+
+def stage_nets(signals):
+    """Nets of both pump stages, named as the stress tables expect."""
+    names = ["in1", "out1", "pa1", "pb1", "ga1", "gb1", "pa2", "pb2", "ga2", "gb2"]
+    nets = {name: signal(signals, name) for name in names}
+    nets["in2"] = nets["out1"]
+    nets["out2"] = signal(signals, "vout")
+    return nets
+
+
+def device_figures(signals, vdd):
+    time = signal(signals, "time")
+    nets = stage_nets(signals)
+    stress, where = peak_stress(time, nets, all_devices(), vdd)
+    forward, junction = peak_forward_bias(time, nets, all_junctions())
+    print(f"worst stress at {where}, worst forward bias at {junction}", file=sys.stderr)
+    return {"stress_mv": stress * 1e3, "well_forward_mv": forward * 1e3}
+
+
+def supply_level(signals):
+    return float(np.median(signal(signals, "vdd")))
+
+
+def regulation(signals):
+    """Regulated output, ripple, supply current and efficiency over whole bursts."""
+    time = signal(signals, "time")
+    vout = signal(signals, "vout")
+    vdd = supply_level(signals)
+    start, stop = burst_window(time, signal(signals, "en2"), vdd / 2, time[0] + SETTLE_SKIP)
+    print(f"window {start * 1e6:.3f} us to {stop * 1e6:.3f} us", file=sys.stderr)
+
+    figures = {
+        "vout_avg": average(time, vout, start, stop),
+        "ripple_mv": ripple(time, vout, start, stop) * 1e3,
+        "idd_ua": average(time, signal(signals, "idd"), start, stop) * 1e6,
+        "efficiency_pct": 100 * efficiency(time, vout, signal(signals, "iload"),
+                                           signal(signals, "vdd"), signal(signals, "idd"),
+                                           start, stop),
+    }
+    figures.update(device_figures(signals, vdd))
+    return figures
+
+
+def final_level(time, vout, enable, vdd):
+    """Output over whole bursts at the end of the run, or its mean if the pump never parks."""
+    span_start = time[-1] - FINAL_SPAN
+    try:
+        start, stop = burst_window(time, enable, vdd / 2, span_start)
+    except MeasurementError:
+        inside = time >= span_start
+        if np.all(enable[inside] > vdd / 2):
+            print("the pump never parks at the end of the run; final level is the plain mean",
+                  file=sys.stderr)
+            return average(time, vout, span_start, time[-1])
+        raise
+    return average(time, vout, start, stop)
+
+
+def startup(signals):
+    """Settling from enable, and the level that the output settles to."""
+    time = signal(signals, "time")
+    vout = signal(signals, "vout")
+    vdd = supply_level(signals)
+    edges = rising_edges(time, signal(signals, "en"), vdd / 2)
+    if len(edges) != 1:
+        raise MeasurementError(f"expected one rising edge of EN, found {len(edges)}")
+
+    final = final_level(time, vout, signal(signals, "en2"), vdd)
+    figures = {
+        "settling_us": settling_time(time, vout, edges[0], final) * 1e6,
+        "vout_avg": final,
+    }
+    figures.update(device_figures(signals, vdd))
+    return figures
+
+
+def unregulated(signals):
+    """Open-loop output over 3 VDD, read once it moves less than 1 mV a microsecond."""
+    time = signal(signals, "time")
+    vout = signal(signals, "vout")
+    vdd = supply_level(signals)
+    check = time >= time[0] + SETTLE_SKIP
+    earlier = np.interp(time[check] - 1e-6, time, vout)
+    slope = np.abs(vout[check] - earlier) / 1e-6
+    steady = np.nonzero(slope < STEADY_SLOPE)[0]
+    if len(steady) == 0:
+        raise MeasurementError("the output still moves 1 mV a microsecond or more at the end of the run")
+    index = np.nonzero(check)[0][steady[0]]
+    print(f"steady at {time[index] * 1e6:.3f} us", file=sys.stderr)
+    return {"voltage_gain": vout[index] / (3 * vdd)}
+
+
+BENCHES = {"regulation": regulation, "startup": startup, "unregulated": unregulated}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        sys.exit(f"usage: python3 -m globoost.measure {{{','.join(BENCHES)}}}")
+    bench = argv[1]
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(folder, f"{bench}.txt")
+    print(f"measuring {path}", file=sys.stderr)
+    try:
+        figures = BENCHES[bench](read_table(path))
+    except (WaveformError, MeasurementError) as error:
+        sys.exit(f"globoost.measure {bench}: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

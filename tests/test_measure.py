@@ -1,0 +1,269 @@
+"""Measurement code of the benches, on waveforms of known answer."""
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from globoost import figures, measure, stress
+from globoost.waveforms import WaveformError, read_table
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def write_table(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as table:
+        table.write(" ".join(names) + "\n")
+        for row in data:
+            table.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def burst_signals(period=4e-6, bursts=6, step=2e-9, vdd=1.8, iload=50e-6, idd=250e-6):
+    """A regulated rail: a 1 us burst lifts VOUT, then the load pulls it down."""
+    time = np.arange(0, period * bursts - step / 2, step)
+    phase = np.mod(time, period)
+    ramp_up = phase < 1e-6
+    # rise by 60 mV in the burst, fall back linearly in the rest of the period
+    vout = np.where(ramp_up, 3.87 + 0.06 * phase / 1e-6,
+                    3.93 - 0.06 * (phase - 1e-6) / (period - 1e-6))
+    enable = np.where(ramp_up, vdd, 0.0)
+    return {
+        "time": time, "vout": vout, "en2": enable, "vdd": np.full_like(time, vdd),
+        "idd": np.full_like(time, idd), "iload": np.full_like(time, iload),
+    }
+
+
+def pump_nets(time, vdd=1.8):
+    """Stage nets of a pump with every pair well inside the limit."""
+    nets = {}
+    for stage, (low, high) in ((1, (vdd, 2 * vdd)), (2, (2 * vdd, 3 * vdd))):
+        nets[f"in{stage}"] = np.full_like(time, low)
+        nets[f"out{stage}"] = np.full_like(time, high - 0.2)
+        for name in ("pa", "pb", "ga", "gb"):
+            nets[f"{name}{stage}"] = np.full_like(time, (low + high) / 2)
+    return nets
+
+
+# averages and ripple
+def test_average_of_offset_sine():
+    print("average of a sine with 3.9 V offset")
+    time = np.linspace(0, 10e-6, 20001)
+    value = 3.9 + 0.1 * np.sin(2 * np.pi * 1e6 * time)
+    assert figures.average(time, value, 0, 10e-6) == pytest.approx(3.9, abs=1e-6)
+
+
+def test_average_outside_run_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(figures.MeasurementError):
+        figures.average(time, time, 0, 2e-6)
+
+
+def test_burst_window_spans_whole_periods():
+    print("burst window on a 4 us regulation cycle")
+    signals = burst_signals()
+    start, stop = figures.burst_window(signals["time"], signals["en2"], 0.9, 2e-6)
+    assert start == pytest.approx(4e-6, abs=4e-9)
+    assert stop == pytest.approx(20e-6, abs=4e-9)
+
+
+def test_burst_window_needs_two_bursts():
+    signals = burst_signals(bursts=2)
+    with pytest.raises(figures.MeasurementError, match="fewer than two"):
+        figures.burst_window(signals["time"], signals["en2"], 0.9, 2e-6)
+
+
+def test_regulation_figures_of_known_waveform(capsys):
+    print("regulation figures of a synthetic sawtooth")
+    figures_found = measure.regulation({**burst_signals(), **_stage_columns(burst_signals())})
+    assert figures_found["vout_avg"] == pytest.approx(3.90, abs=1e-4)
+    assert figures_found["ripple_mv"] == pytest.approx(60.0, abs=0.5)
+    assert figures_found["idd_ua"] == pytest.approx(250.0, rel=1e-3)
+    expected = 100 * 3.90 * 50e-6 / (1.8 * 250e-6)
+    assert figures_found["efficiency_pct"] == pytest.approx(expected, rel=1e-3)
+
+
+def _stage_columns(signals):
+    nets = pump_nets(signals["time"])
+    columns = {name: nets[name] for name in ("in1", "out1", "pa1", "pb1", "ga1", "gb1",
+                                             "pa2", "pb2", "ga2", "gb2")}
+    return columns
+
+
+# efficiency
+def test_efficiency_of_known_powers():
+    time = np.linspace(0, 1e-6, 101)
+    ones = np.ones_like(time)
+    value = figures.efficiency(time, 4.0 * ones, 50e-6 * ones, 1.8 * ones, 250e-6 * ones, 0, 1e-6)
+    assert value == pytest.approx(200e-6 / 450e-6, rel=1e-6)
+
+
+def test_efficiency_rejects_reversed_supply_current():
+    time = np.linspace(0, 1e-6, 101)
+    ones = np.ones_like(time)
+    with pytest.raises(figures.MeasurementError, match="not positive"):
+        figures.efficiency(time, 4.0 * ones, 50e-6 * ones, 1.8 * ones, -250e-6 * ones, 0, 1e-6)
+
+
+# settling
+def ramp_signals(enable_time=1e-6, ramp=10e-6, stop=35e-6, step=5e-9):
+    time = np.arange(0, stop + step / 2, step)
+    progress = np.clip((time - enable_time) / ramp, 0, 1)
+    vout = 0.5 + 3.4 * progress
+    enable = np.where(time >= enable_time, 1.8, 0.0)
+    return time, vout, enable
+
+
+def test_settling_of_linear_ramp():
+    print("settling of a 10 us ramp from 0.5 V to 3.9 V")
+    time, vout, _ = ramp_signals()
+    # the trailing 1 us average lags the ramp by 0.5 us
+    expected = 10e-6 * (3.9 * 0.98 - 0.5) / 3.4 + 0.5e-6
+    assert figures.settling_time(time, vout, 1e-6, 3.9) == pytest.approx(expected, rel=0.01)
+
+
+def test_startup_measures_from_rising_enable():
+    print("startup figures with EN rising at 1 us")
+    time, vout, enable = ramp_signals()
+    signals = {"time": time, "vout": vout, "en": enable, "vdd": np.full_like(time, 1.8),
+               "en2": np.where(np.mod(time, 2e-6) < 0.5e-6, 1.8, 0.0)}
+    signals.update({name: np.interp(time, time, column)
+                    for name, column in _stage_columns({"time": time}).items()})
+    found = measure.startup(signals)
+    expected = 10e-6 * (3.9 * 0.98 - 0.5) / 3.4 + 0.5e-6
+    assert found["settling_us"] == pytest.approx(expected * 1e6, rel=0.01)
+    assert found["vout_avg"] == pytest.approx(3.9, abs=1e-4)
+
+
+def test_startup_rejects_falling_enable_only():
+    time, vout, enable = ramp_signals()
+    signals = {"time": time, "vout": vout, "en": 1.8 - enable, "vdd": np.full_like(time, 1.8),
+               "en2": np.zeros_like(time)}
+    with pytest.raises(figures.MeasurementError, match="rising edge of EN"):
+        measure.startup(signals)
+
+
+def test_settling_never_reached_fails():
+    time, vout, _ = ramp_signals(ramp=40e-6)
+    with pytest.raises(figures.MeasurementError, match="still outside"):
+        figures.settling_time(time, vout, 1e-6, 3.9)
+
+
+# sustained peaks, worst pair and junction
+def test_short_spike_does_not_count():
+    print("a 0.5 ns spike beside a 3 ns plateau")
+    time = np.linspace(0, 20e-9, 2001)
+    value = np.where((time > 5e-9) & (time < 5.5e-9), 3.0, 0.0)
+    value = np.where((time > 10e-9) & (time < 13e-9), 2.0, value)
+    assert figures.sustained_peak(time, value, 1e-9) == pytest.approx(2.0)
+    reversed_value = value[::-1].copy()
+    assert figures.sustained_peak(time, reversed_value, 1e-9) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("order", [("mia1", "mob2"), ("mob2", "mia1")])
+def test_worst_stress_in_both_orders(order):
+    time = np.linspace(0, 50e-9, 501)
+    nets = pump_nets(time)
+    devices = {name: stress.all_devices()[name] for name in order}
+    # gate of MIA1 2.3 V below its source, gate of MOB2 2.1 V below its source
+    nets["pa1"] = nets["in1"]
+    nets["ga1"] = nets["in1"] - 2.3
+    nets["pb2"] = nets["out2"]
+    nets["pa2"] = nets["out2"] - 2.1
+    excess, where = stress.peak_stress(time, nets, devices, 1.8)
+    assert excess == pytest.approx(0.5, abs=1e-9)
+    assert where == "mia1 gate-source"
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_worst_forward_bias_in_both_orders(order):
+    time = np.linspace(0, 50e-9, 501)
+    nets = pump_nets(time)
+    nets["pa1"] = nets["out1"] + 0.15
+    nets["gb2"] = nets["out2"] + 0.35
+    junctions = [junction for stage in order for junction in stress.well_junctions(stage)]
+    bias, where = stress.peak_forward_bias(time, nets, junctions)
+    assert bias == pytest.approx(0.35, abs=1e-9)
+    assert where == "gb2 over out2"
+
+
+def test_stress_sign_is_excess_over_vdd():
+    time = np.linspace(0, 50e-9, 501)
+    nets = pump_nets(time)
+    excess, _ = stress.peak_stress(time, nets, stress.all_devices(), 1.8)
+    assert excess < 0
+
+
+# open-loop gain
+def test_unregulated_gain_of_settling_exponential():
+    print("open-loop output approaching 4.5 V at VDD 1.6 V")
+    time = np.arange(0, 20e-6, 5e-9)
+    vout = 4.5 * (1 - np.exp(-time / 1e-6))
+    found = measure.unregulated({"time": time, "vout": vout, "vdd": np.full_like(time, 1.6)})
+    assert found["voltage_gain"] == pytest.approx(4.5 / 4.8, rel=0.002)
+
+
+def test_unregulated_still_moving_fails():
+    time = np.arange(0, 10e-6, 5e-9)
+    vout = 0.3e6 * time
+    with pytest.raises(figures.MeasurementError, match="still moves"):
+        measure.unregulated({"time": time, "vout": vout, "vdd": np.full_like(time, 1.6)})
+
+
+# waveform files
+def test_table_round_trip(tmp_path):
+    path = tmp_path / "regulation.txt"
+    write_table(path, {"time": np.array([0.0, 1e-9, 2e-9]), "vout": np.array([1.0, 2.0, 3.0])})
+    signals = read_table(path)
+    assert list(signals["vout"]) == [1.0, 2.0, 3.0]
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(WaveformError, match="cannot read"):
+        read_table(tmp_path / "absent.txt")
+
+
+def test_garbled_file_fails():
+    with pytest.raises(WaveformError, match="columns"):
+        read_table(os.path.join(CASES, "garbled_regulation.txt"))
+
+
+def test_unparsed_number_fails(tmp_path):
+    path = tmp_path / "startup.txt"
+    path.write_text("time vout\n0 1.0\n1e-9 abc\n")
+    with pytest.raises(WaveformError, match="unparsed"):
+        read_table(path)
+
+
+def test_missing_signal_fails(tmp_path):
+    path = tmp_path / "unregulated.txt"
+    write_table(path, {"time": np.array([0.0, 1e-9]), "vdd": np.array([1.6, 1.6])})
+    with pytest.raises(WaveformError, match="'vout'"):
+        measure.unregulated(read_table(path))
+
+
+def test_post_script_fails_clearly(tmp_path):
+    print("post script on a folder with no waveform")
+    result = subprocess.run([sys.executable, "-m", "globoost.measure", "regulation"],
+                            cwd=ROOT, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "cannot read waveform file" in result.stderr
+    assert "=" not in result.stdout
+
+
+def test_post_script_prints_figures(tmp_path):
+    signals = burst_signals()
+    signals.update(_stage_columns(signals))
+    write_table(tmp_path / "regulation.txt", signals)
+    result = subprocess.run([sys.executable, "-m", "globoost.measure", "regulation"],
+                            cwd=ROOT, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(printed["vout_avg"]) == pytest.approx(3.9, abs=1e-4)
+    assert set(printed) == {"vout_avg", "ripple_mv", "idd_ua", "efficiency_pct",
+                            "stress_mv", "well_forward_mv"}
