@@ -48,6 +48,7 @@ save v(vdd_ip) i(vmeter) v(vout) i(vload) v(en) v(xdut.en2)
 + v(xdut.xpump.xcore.xstage1.ga) v(xdut.xpump.xcore.xstage1.gb)
 + v(xdut.xpump.xcore.xstage2.pa) v(xdut.xpump.xcore.xstage2.pb)
 + v(xdut.xpump.xcore.xstage2.ga) v(xdut.xpump.xcore.xstage2.gb)
++ v(xdut.xpump.xcore.auxa) v(xdut.xpump.xcore.auxb) v(xdut.xpump.bsa) v(xdut.xpump.bsb)
 tran 0.5n $&tstop
 linearize
 let vdd = v(vdd_ip)
@@ -64,7 +65,11 @@ let pa2 = v(xdut.xpump.xcore.xstage2.pa)
 let pb2 = v(xdut.xpump.xcore.xstage2.pb)
 let ga2 = v(xdut.xpump.xcore.xstage2.ga)
 let gb2 = v(xdut.xpump.xcore.xstage2.gb)
-wrdata regulation.txt vdd idd v(vout) iload v(en) en2 in1 out1 pa1 pb1 ga1 gb1 pa2 pb2 ga2 gb2
+let auxa = v(xdut.xpump.xcore.auxa)
+let auxb = v(xdut.xpump.xcore.auxb)
+let bsa = v(xdut.xpump.bsa)
+let bsb = v(xdut.xpump.bsb)
+wrdata regulation.txt vdd idd v(vout) iload v(en) en2 in1 out1 pa1 pb1 ga1 gb1 pa2 pb2 ga2 gb2 auxa auxb bsa bsb
 .endc
 
 .end

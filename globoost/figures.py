@@ -98,3 +98,20 @@ def sustained_peak(time, value, duration):
     samples = np.interp(grid, time, value)
     count = int(np.ceil(duration / (grid[1] - grid[0]))) + 1
     return float(np.max(running_minimum(samples, count)))
+
+
+def level_at_rising(time, trigger, threshold, value, start, stop):
+    """Values of a signal where trigger rises through threshold inside the window."""
+    edges = rising_edges(time, trigger, threshold)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) == 0:
+        raise MeasurementError("the trigger never rises inside the window")
+    return np.interp(edges, time, value)
+
+
+def swing(time, value, start, stop, duration=1e-9):
+    """Difference of the levels that a signal holds for duration, high and low."""
+    inside = (time >= start) & (time <= stop)
+    high = sustained_peak(time[inside], value[inside], duration)
+    low = -sustained_peak(time[inside], -value[inside], duration)
+    return high - low

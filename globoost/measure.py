@@ -4,8 +4,8 @@ import sys
 
 import numpy as np
 
-from .figures import (MeasurementError, average, burst_window, efficiency, rising_edges,
-                      ripple, settling_time)
+from .figures import (MeasurementError, average, burst_window, efficiency, level_at_rising,
+                      rising_edges, ripple, settling_time, swing)
 from .stress import all_devices, all_junctions, peak_forward_bias, peak_stress
 from .waveforms import WaveformError, read_table, signal
 
@@ -53,7 +53,18 @@ def regulation(signals):
                                            start, stop),
     }
     figures.update(device_figures(signals, vdd))
+    figures.update(drive_figures(signals, vdd, start, stop))
     return figures
+
+
+def drive_figures(signals, vdd, start, stop):
+    """Gate swing of stage 2 over 2VDD, and the lowest AUX level as BS starts its rise."""
+    time = signal(signals, "time")
+    ratio = swing(time, signal(signals, "ga2"), start, stop) / (2 * vdd)
+    levels = [level_at_rising(time, signal(signals, f"bs{branch}"), 0.1 * vdd,
+                              signal(signals, f"aux{branch}"), start, stop)
+              for branch in ("a", "b")]
+    return {"ga_swing_ratio": ratio, "aux_at_kick_pct": 100 * min(np.min(level) for level in levels) / vdd}
 
 
 def final_level(time, vout, enable, vdd):

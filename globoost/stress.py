@@ -13,7 +13,7 @@ PAIRS = (("gate", "source"), ("gate", "drain"), ("drain", "source"),
 
 
 def stage_devices(stage):
-    """Terminals of the six switches of one pump stage, by net name."""
+    """Terminals of the switches and gate clamps of one pump stage, by net name."""
     def net(name):
         return f"{name}{stage}"
     return {
@@ -23,6 +23,8 @@ def stage_devices(stage):
         f"mob{stage}": {"drain": net("out"), "gate": net("pa"), "source": net("pb"), "bulk": net("out")},
         f"mra{stage}": {"drain": net("ga"), "gate": net("in"), "source": net("pa"), "bulk": net("out")},
         f"mrb{stage}": {"drain": net("gb"), "gate": net("in"), "source": net("pb"), "bulk": net("out")},
+        f"mca{stage}": {"drain": net("ga"), "gate": net("ga"), "source": net("in"), "bulk": net("out")},
+        f"mcb{stage}": {"drain": net("gb"), "gate": net("gb"), "source": net("in"), "bulk": net("out")},
     }
 
 

@@ -90,6 +90,12 @@ def _stage_columns(signals):
     nets = pump_nets(signals["time"])
     columns = {name: nets[name] for name in ("in1", "out1", "pa1", "pb1", "ga1", "gb1",
                                              "pa2", "pb2", "ga2", "gb2")}
+    # AUX at VDD before each BS rise
+    time = signals["time"]
+    for branch, offset in (("a", 0), ("b", 50e-9)):
+        phase = np.mod(time - offset, 100e-9)
+        columns[f"bs{branch}"] = np.where(phase >= 20e-9, 1.8, 0.0)
+        columns[f"aux{branch}"] = np.where(phase >= 10e-9, 1.8, 0.0)
     return columns
 
 
@@ -266,4 +272,28 @@ def test_post_script_prints_figures(tmp_path):
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(printed["vout_avg"]) == pytest.approx(3.9, abs=1e-4)
     assert set(printed) == {"vout_avg", "ripple_mv", "idd_ua", "efficiency_pct",
-                            "stress_mv", "well_forward_mv"}
+                            "stress_mv", "well_forward_mv", "ga_swing_ratio", "aux_at_kick_pct"}
+
+
+# drive timing and gate swing
+def test_gate_swing_of_square_wave():
+    print("gate swing of a 0.4 V to 3.2 V square wave")
+    time = np.arange(0, 1e-6, 0.1e-9)
+    gate = np.where(np.mod(time, 100e-9) < 50e-9, 3.2, 0.4)
+    assert figures.swing(time, gate, 0, 1e-6) == pytest.approx(2.8, abs=1e-9)
+
+
+@pytest.mark.parametrize("late", ["a", "b"])
+def test_aux_level_at_kick_takes_lowest(late):
+    print(f"AUX of branch {late} late at the kick")
+    time = np.arange(0, 1e-6, 0.1e-9)
+    signals = {"time": time, "ga2": np.where(np.mod(time, 100e-9) < 50e-9, 3.2, 0.4)}
+    for branch in ("a", "b"):
+        offset = 0 if branch == "a" else 50e-9
+        phase = np.mod(time - offset, 100e-9)
+        signals[f"bs{branch}"] = np.where(phase >= 20e-9, 1.8, 0.0)
+        ready = 10e-9 if branch != late else 25e-9
+        signals[f"aux{branch}"] = np.where(phase >= ready, 1.8, 0.0)
+    found = measure.drive_figures(signals, 1.8, 0, 1e-6)
+    assert found["aux_at_kick_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert found["ga_swing_ratio"] == pytest.approx(2.8 / 3.6, abs=1e-6)
