@@ -40,3 +40,9 @@ check: netlist test
 
 clean:
 	rm -rf build
+
+# design runs outside CI, recorded in the design review
+.PHONY: phases
+phases: netlist
+	$(SIGNOFF) sim signoff/globoost.toml phases --corner ss_cold
+	$(SIGNOFF) sim signoff/globoost.toml phases --corner ff_hot

@@ -1,4 +1,5 @@
 """Post script of the globoost benches: python3 -m globoost.measure BENCH."""
+import glob
 import os
 import sys
 
@@ -116,18 +117,55 @@ def unregulated(signals):
     return {"voltage_gain": vout[index] / (3 * vdd)}
 
 
+def pulse_widths(time, value, threshold, start):
+    """Widths of the whole high pulses that begin after start."""
+    rises = rising_edges(time, value, threshold)
+    falls = rising_edges(time, -value, -threshold)
+    widths = []
+    for rise in rises[rises >= start]:
+        later = falls[falls > rise]
+        if len(later):
+            widths.append(later[0] - rise)
+    return widths
+
+
+def phases(folder):
+    """Shortest phase and pull-down pulses over a sweep of the CMP fall."""
+    paths = sorted(glob.glob(os.path.join(folder, "phases_*.txt")))
+    if not paths:
+        raise WaveformError(f"no phases_*.txt waveform in {folder}")
+    shortest = {"ph": np.inf, "pd": np.inf}
+    for path in paths:
+        signals = read_table(path)
+        time = signal(signals, "time")
+        vdd = supply_level(signals)
+        for group, names in (("ph", ("ph1", "ph2")), ("pd", ("pda", "pdb"))):
+            for name in names:
+                widths = pulse_widths(time, signal(signals, name), vdd / 2, SETTLE_SKIP / 5)
+                if not widths:
+                    raise MeasurementError(f"{path}: no whole {name} pulse")
+                shortest[group] = min(shortest[group], min(widths))
+    print(f"{len(paths)} sweep points read", file=sys.stderr)
+    return {"sweep_points": len(paths), "shortest_ph_ns": shortest["ph"] * 1e9,
+            "shortest_pd_ns": shortest["pd"] * 1e9}
+
+
 BENCHES = {"regulation": regulation, "startup": startup, "unregulated": unregulated}
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        sys.exit(f"usage: python3 -m globoost.measure {{{','.join(BENCHES)}}}")
+    names = list(BENCHES) + ["phases"]
+    if len(argv) != 2 or argv[1] not in names:
+        sys.exit(f"usage: python3 -m globoost.measure {{{','.join(names)}}}")
     bench = argv[1]
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = os.path.join(folder, f"{bench}.txt")
-    print(f"measuring {path}", file=sys.stderr)
     try:
-        figures = BENCHES[bench](read_table(path))
+        if bench == "phases":
+            figures = phases(folder)
+        else:
+            path = os.path.join(folder, f"{bench}.txt")
+            print(f"measuring {path}", file=sys.stderr)
+            figures = BENCHES[bench](read_table(path))
     except (WaveformError, MeasurementError) as error:
         sys.exit(f"globoost.measure {bench}: {error}")
     for name, value in figures.items():

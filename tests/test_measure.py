@@ -297,3 +297,36 @@ def test_aux_level_at_kick_takes_lowest(late):
     found = measure.drive_figures(signals, 1.8, 0, 1e-6)
     assert found["aux_at_kick_pct"] == pytest.approx(0.0, abs=1e-6)
     assert found["ga_swing_ratio"] == pytest.approx(2.8 / 3.6, abs=1e-6)
+
+
+# phase sweep
+def test_pulse_widths_skip_cut_pulse():
+    print("pulse widths of 40 ns and 3 ns pulses, last pulse cut by the run's end")
+    time = np.arange(0, 300e-9, 0.1e-9)
+    value = np.zeros_like(time)
+    value[(time > 50e-9) & (time < 90e-9)] = 1.8
+    value[(time > 150e-9) & (time < 153e-9)] = 1.8
+    value[time > 280e-9] = 1.8
+    widths = measure.pulse_widths(time, value, 0.9, 0)
+    assert widths == pytest.approx([40e-9, 3e-9], abs=0.2e-9)
+
+
+def test_phases_pick_shortest_over_files(tmp_path):
+    time = np.arange(0, 1e-6, 0.1e-9)
+    for index, runt in enumerate([35e-9, 2e-9]):
+        columns = {"time": time, "vdd": np.full_like(time, 1.8)}
+        for name in ("ph1", "ph2", "pda", "pdb"):
+            value = np.where((time > 500e-9) & (time < 540e-9), 1.8, 0.0)
+            if name == "ph2":
+                value[(time > 700e-9) & (time < 700e-9 + runt)] = 1.8
+            columns[name] = value
+        write_table(tmp_path / f"phases_{index}.txt", columns)
+    found = measure.phases(str(tmp_path))
+    assert found["sweep_points"] == 2
+    assert found["shortest_ph_ns"] == pytest.approx(2.0, abs=0.2)
+    assert found["shortest_pd_ns"] == pytest.approx(40.0, abs=0.2)
+
+
+def test_phases_without_files_fails(tmp_path):
+    with pytest.raises(WaveformError, match="no phases"):
+        measure.phases(str(tmp_path))
