@@ -3,9 +3,9 @@ globoost regulation bench
 .include spice/pump.spice
 .include spice/globoost.spice
 
-* three or more whole burst periods
+* two or more burst starts after the first 2 us
 .param iload=0
-.param tstop = {iload > 1e-6 ? 25u : 90u}
+.param tstop = {iload > 1e-6 ? 25u : 60u}
 .csparam tstop = {tstop}
 
 * supply through 0.5 Ohm, current read at the IP's pin

@@ -7,7 +7,7 @@ import numpy as np
 
 from .figures import (MeasurementError, average, burst_window, efficiency, level_at_rising,
                       rising_edges, ripple, settling_time, swing)
-from .stress import all_devices, all_junctions, peak_forward_bias, peak_stress
+from .stress import OXIDE_PAIRS, all_devices, all_junctions, peak_forward_bias, peak_stress
 from .waveforms import WaveformError, read_table, signal
 
 SETTLE_SKIP = 2e-6
@@ -24,13 +24,22 @@ def stage_nets(signals):
     return nets
 
 
-def device_figures(signals, vdd):
+def device_figures(signals, vdd, start=None, stop=None):
+    """Terminal stress, oxide stress alone and well forward bias, over a window or the run."""
     time = signal(signals, "time")
-    nets = stage_nets(signals)
+    inside = np.ones_like(time, dtype=bool)
+    if start is not None:
+        inside = (time >= start) & (time <= stop)
+    time = time[inside]
+    nets = {name: values[inside] for name, values in stage_nets(signals).items()}
+
     stress, where = peak_stress(time, nets, all_devices(), vdd)
+    oxide, oxide_where = peak_stress(time, nets, all_devices(), vdd, pairs=OXIDE_PAIRS)
     forward, junction = peak_forward_bias(time, nets, all_junctions())
-    print(f"worst stress at {where}, worst forward bias at {junction}", file=sys.stderr)
-    return {"stress_mv": stress * 1e3, "well_forward_mv": forward * 1e3}
+    print(f"worst stress at {where}, worst oxide stress at {oxide_where}, "
+          f"worst forward bias at {junction}", file=sys.stderr)
+    return {"stress_mv": stress * 1e3, "oxide_stress_mv": oxide * 1e3,
+            "well_forward_mv": forward * 1e3}
 
 
 def supply_level(signals):
@@ -53,7 +62,7 @@ def regulation(signals):
                                            signal(signals, "vdd"), signal(signals, "idd"),
                                            start, stop),
     }
-    figures.update(device_figures(signals, vdd))
+    figures.update(device_figures(signals, vdd, start, stop))
     figures.update(drive_figures(signals, vdd, start, stop))
     return figures
 

@@ -10,6 +10,7 @@ from .figures import sustained_peak
 # oxide then sees the source or drain potential.
 PAIRS = (("gate", "source"), ("gate", "drain"), ("drain", "source"),
          ("bulk", "source"), ("bulk", "drain"))
+OXIDE_PAIRS = PAIRS[:3]
 
 
 def stage_devices(stage):
@@ -33,11 +34,11 @@ def well_junctions(stage):
     return [(f"{name}{stage}", f"out{stage}") for name in ("in", "pa", "pb", "ga", "gb")]
 
 
-def peak_stress(time, nets, devices, vdd, duration=1e-9):
+def peak_stress(time, nets, devices, vdd, duration=1e-9, pairs=PAIRS):
     """Largest excess over vdd of any judged terminal pair, with its name."""
     worst = (-np.inf, None)
     for device, terminals in devices.items():
-        for first, second in PAIRS:
+        for first, second in pairs:
             difference = np.abs(nets[terminals[first]] - nets[terminals[second]])
             excess = sustained_peak(time, difference, duration) - vdd
             if excess > worst[0]:

@@ -272,7 +272,8 @@ def test_post_script_prints_figures(tmp_path):
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(printed["vout_avg"]) == pytest.approx(3.9, abs=1e-4)
     assert set(printed) == {"vout_avg", "ripple_mv", "idd_ua", "efficiency_pct",
-                            "stress_mv", "well_forward_mv", "ga_swing_ratio", "aux_at_kick_pct"}
+                            "stress_mv", "oxide_stress_mv", "well_forward_mv", "ga_swing_ratio",
+                            "aux_at_kick_pct"}
 
 
 # drive timing and gate swing
@@ -330,3 +331,18 @@ def test_phases_pick_shortest_over_files(tmp_path):
 def test_phases_without_files_fails(tmp_path):
     with pytest.raises(WaveformError, match="no phases"):
         measure.phases(str(tmp_path))
+
+
+def test_oxide_stress_leaves_out_junctions():
+    print("junction reverse bias counts in stress_mv only")
+    time = np.linspace(0, 50e-9, 501)
+    nets = pump_nets(time)
+    nets["ga1"] = nets["out1"] - 2.5
+    nets["in1"] = nets["ga1"] + 1.0
+    nets["pa1"] = nets["in1"]
+    devices = {"mra1": stress.all_devices()["mra1"]}
+    full, where = stress.peak_stress(time, nets, devices, 1.8)
+    oxide, _ = stress.peak_stress(time, nets, devices, 1.8, pairs=stress.OXIDE_PAIRS)
+    assert full == pytest.approx(0.7, abs=1e-9)
+    assert where == "mra1 bulk-drain"
+    assert oxide == pytest.approx(-0.8, abs=1e-9)

@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reviewers who had only the specification and the plan. The first review reported ten findings, all fixed in the plan before any cell was drawn. The second review reported five cases against the fixed plan. The table keeps each finding with its failing case, its severity, the fix, and the test or run that covers it. Runs marked "recorded" were run once outside CI with the result given here.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Holding 3.9 V below 3VDD leaves a droop of 0.66 V to 0.9 V on each flying node, which overstresses MIA, MOA and MOB and lifts a kicked node above its well (tt and ff_hot, every burst and start-up).
+     - high
+     - Current-limited clock drivers bound the charge per half cycle, and the pump capacitors are 80 pF a branch.
+     - ``stress_mv`` and ``well_forward_mv`` printed by the regulation and startup benches at every corner, held by the rows ``stress_regulation``, ``stress_startup``, ``well_forward_regulation`` and ``well_forward_startup``. Result: STRESS_RESULT
+   * - 2
+     - The gate swing is too small for ss_cold (MIA near threshold) and too large for ff_hot.
+     - high
+     - The swing S is set to 0.72 to 0.78 of 2VDD from the bootstrap and aux ratios, and a diode clamp holds each gate node near its stage input at start-up.
+     - ``ga_swing_ratio`` printed by the regulation bench at every corner, and ``vout_regulated`` at ss_cold with 60 uA. Result: GASWING_RESULT
+   * - 3
+     - The output-resistance and settling budgets did not close at 1.6 V and 60 uA.
+     - medium
+     - Current-limited drivers with 80 pF capacitors give a 1.25 kOhm pump below its current limit.
+     - ``settling_time`` and ``vout_regulated`` at every corner.
+   * - 4
+     - AUX can rise after CK at ss_cold, so MIA returns charge to IN.
+     - medium
+     - The rise of CK and BS waits for a delay after PH falls, longer than the AUX rise at ss_cold, and P1 and P2 are 5 V devices.
+     - ``aux_at_kick_pct`` (lowest AUX level, in percent of VDD, as BS starts to rise) printed by the regulation bench. Result: AUXKICK_RESULT. MIA's reverse charge is not measured.
+   * - 5
+     - CI time did not close on 2 cores.
+     - medium
+     - Run lengths are stated and the CPU time of the first whole-circuit run is measured.
+     - The CPU figures and CI times in the README.
+   * - 6
+     - The unregulated bench could not fail, because its initial condition was above the limit.
+     - medium
+     - The bench starts from rest into 47 pF.
+     - The planted fault ``tests/faults/aux_swapped.patch`` (auxiliary clocks swapped at both stages), which must fail ``voltage_gain_unregulated`` in every ``signoff run``. Result: FAULT_RESULT
+   * - 7
+     - READY and the enables are unknown while VDD ramps with EN high, and an EN glitch held READY low for up to 24 us.
+     - medium
+     - EN low resets the logic, and READY rises when CMP is first sampled low after the synchronised enable.
+     - The logic bench and the Icarus reset test, which come with the synthesised logic and are not built yet (listed in the open items).
+   * - 8
+     - A skipped phase allowed a runt pulse of a few hundred picoseconds.
+     - low
+     - The clock reaches the NOR pair through a delay longer than the enable flops' clock-to-output time at ss_cold.
+     - The phase sweep bench (``make phases``), which sweeps the fall of CMP across one cycle in 10 ns steps and prints the shortest PH and PD pulses. Result: PHASES_RESULT
+   * - 9
+     - 0.35 um divider units miss the matching budget.
+     - low
+     - Units are 1.41 um wide.
+     - ``vout_regulated_mismatch`` and ``vout_sigma``.
+   * - 10
+     - Wells are forward-biased at start-up and with a shorted output.
+     - low
+     - The forward-bias window is measured and stated. A start-up run with the kit's pnp_05v5 at those junctions is not run yet.
+     - ``well_forward_startup``. Result: WELLSTART_RESULT
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Resolution
+     - Covered by
+   * - 1
+     - At rest and early in start-up each stage's p+ junctions are forward-biased by about 0.7 V, and load current becomes base current of the vertical PNPs.
+     - high
+     - Still open. No bypass from VDD is built yet.
+     - ``well_forward_startup`` and ``well_forward_regulation``, listed as open items with their figures.
+   * - 2
+     - A burst could restart on the phase that ended the last one, which kicks a flying node twice.
+     - high
+     - Fixed. EN1 is taken at the falling edge from EN2, so a burst always starts with PH2 and ends with PH1.
+     - The well forward-bias rows, which include parked and restart intervals.
+   * - 3
+     - Current-limited clocks overlap low, because the dead time is shorter than their slew.
+     - medium
+     - Fixed. Each clock driver senses the other phase's CK node and starts its own fall only once that node is above mid-rail.
+     - ``voltage_gain_unregulated`` and ``efficiency``.
+   * - 4
+     - The stress limit was VDD + 0.2 V, while the specification says VDD.
+     - medium
+     - Fixed in the limit. The project's stress rows hold the excess over VDD at 0 mV, and the diode clamps hold each gate node within one threshold of its input.
+     - ``stress_regulation`` and ``stress_startup``.
+   * - 5
+     - READY latches high on a dead rail if VREF arrives after EN.
+     - medium
+     - Fixed by the port contract. VREF and IBIAS must be valid before EN rises. Requiring CMP to be seen high and then low would bring back the 24 us READY delay of finding 7 after a short EN glitch, so it is not done.
+     - The port contract in the README. The logic bench that will exercise it is not built yet.

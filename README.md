@@ -1,0 +1,80 @@
+# globoost
+
+globoost is a regulated on-chip charge pump for SKY130. From a 1.6 V to 1.95 V supply it holds a 3.9 V rail that drives the gates of NMOS load switches, with up to 60 uA into 470 pF of decoupling, over -40 C to 125 C. The pump is the enhanced two-phase PMOS charge pump of Hsu, Wu and Lin ("Enhanced p-Channel Metal–Oxide–Semiconductor Field-Effect Transistor Charge Pump for Low-Voltage Applications", section 3). Three-transistor level shifters turn the two pump clocks into auxiliary clocks that swing the transfer gates from 0 to 2VDD, so each input switch gets an overdrive of VDD minus one threshold. A comparator skips clock pulses to regulate the output.
+
+```
+            +-------+  EN1,EN2  +------------+ PH1 +-----------+ CKA,BSA  +-----------------------------+
+ CLK ------>| ctrl  |---------->| nonoverlap |---->| clkdriver |--------->| pumpcore                    |
+ EN  ------>|       |           | NOR pair   | PH2 | x2        | CKB,BSB  |  levelshift x2 -> AUXA,AUXB |
+            |       |<--+       +------------+---->+-----------+--------->|  pumpstage 1 -> pumpstage 2 |---+--> VOUT
+            +-------+   | CMP                          ^ NBIAS            +-----------------------------+   |
+               |        |                 +------------+----+    TAP      +----------+                      |
+             READY      +-----------------| comparator | bias |<----------| divider  |<---------------------+
+                                          | hysteresis |<-- VREF, IBIAS +----------+
+                                          +------------+------+
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+You need the SKY130 PDK under `PDK_ROOT`, ngspice, xschem, Python 3 with NumPy and pytest, and the `signoff` command, which is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the open-items list in `signoff/pending`.
+
+```
+make          # netlist the leaf cells into build/ and run the whole circuit from enable at tt
+make check    # netlist, pytest, signoff run on each configuration in signoff/, then the open items
+```
+
+`.ci/run` installs what the checks use and then runs `make check`. `make phases` runs the phase sweep at ss_cold and ff_hot, outside CI.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.6 V to 1.95 V |
+| VSS | supply | ground |
+| CLK | input | 10 MHz clock |
+| EN | input | enable, active high; low resets the logic |
+| VREF | input | 0.600 V reference |
+| IBIAS | input | 2 uA bias current, sunk by the IP |
+| VOUT | output | 3.9 V rail, 0 to 60 uA, 470 pF external |
+| READY | output | high once the rail has reached its target after enable |
+
+Hold EN low until VDD and CLK are valid, and until VREF and IBIAS have settled. READY is set by the first comparator sample that finds the rail at target after enable, so a reference that is still at 0 V when EN rises would set READY on a dead rail.
+
+## Design
+
+| Block | Source | Contents |
+|---|---|---|
+| nonoverlap | xschem/nonoverlap.sch | clock delay, cross-coupled NOR3 pair with delay inverters |
+| clkdriver | xschem/clkdriver.sch | current-limited CK stage mirrored from NBIAS, full-swing BS, PD gate |
+| levelshift | xschem/levelshift.sch | N1 nfet_g5v0d10v5, P1 and P2 pfet_g5v0d10v5, bootstrap MIM |
+| pumpstage | xschem/pumpstage.sch | six pfet_01v8_lvt switches at L=0.35 um, gate clamps, 2 x 80 pF pump and 2 aux MIM arrays |
+| divider | xschem/divider.sch | 13 res_high_po units, speed-up MIMs |
+| comparator | xschem/comparator.sch | PMOS-input two-stage comparator with hysteresis |
+| bias | xschem/bias.sch | IBIAS diode and NBIAS decoupling |
+| ctrl | spice/ctrl.spice | sky130_fd_sc_hd flip-flops: EN synchroniser, phase enables, READY |
+| pumpcore, pump, globoost | spice/*.spice | levels above the leaf cells |
+
+The control logic samples the comparator at the rising clock edge into EN2, which enables PH2 in the clock-high half. EN1 follows EN2 at the falling edge and enables PH1 in the clock-low half. A burst therefore always starts with PH2 and ends with PH1, so no flying node is kicked twice without delivering its charge. Each clock driver starts its CK fall only once the other driver's CK is above mid-rail, so the two pump phases never overlap low.
+
+Some schematics are typed out by scripts in `scripts/` (`pumpcore_cells.py`, `sense_cells.py`), and each such schematic says so in a text line.
+
+The design choices that differ from the plan, and the failures met while designing, are in `doc/failures.md`. The review of the plan is in `doc/design_review.rst`.
+
+## Benches
+
+| Bench | Circuit | Start and length | Prints |
+|---|---|---|---|
+| regulation | globoost, iload and vdd as parameters | VOUT at 3.9 V by .ic, 60 us at no load and 25 us at 60 uA | vout_avg, ripple_mv, idd_ua, efficiency_pct, stress_mv, well_forward_mv, ga_swing_ratio, aux_at_kick_pct |
+| startup | globoost, 60 uA | EN rises at 1 us with VOUT at rest, 35 us | settling_us, vout_avg, stress_mv, well_forward_mv |
+| unregulated | pump with both enables high, no load, 47 pF | from rest, 10 us | voltage_gain |
+| phases | ctrl and pump, CMP fall swept over one cycle | 10 runs of 1.4 us | shortest_ph_ns, shortest_pd_ns |
+
+CLK and EN reach the IP through kit clock buffers from 2 ns edges, VREF through 10 kOhm, IBIAS as 2 uA with 100 MOhm across it and VDD through 0.5 Ohm. The load is 470 pF and a sink that draws iload above 0.5 V and proportionally less below. The Python package `globoost` measures the waveforms that each bench writes. Averages, ripple and supply current are taken between the first and the last burst start after the first 2 us, so they span whole regulation cycles. Settling uses the output averaged over a sliding 1 us window. `stress_mv` is the largest excess over VDD of any terminal pair of a pump switch or gate clamp, from levels held for 1 ns or more. Gate to bulk is left out, because a gate far below its well is reached only with the channel inverted, and the oxide then sees the source potential. `well_forward_mv` is the largest level, held for 1 ns, of any p+ net above its stage well.
+
+## CI time
+
+CI_TIME
