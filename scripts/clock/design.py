@@ -1,0 +1,142 @@
+from cells import Cell
+import schgen
+
+NO_PORTS = [('CLK','in'),('EN1','in'),('EN2','in'),('PH1','out'),('PH2','out'),('VDD','inout'),('VSS','inout')]
+CD_PORTS = [('PH','in'),('NBIAS','in'),('CKX','in'),('CK','out'),('BS','out'),('PD','out'),('VDD','inout'),('VSS','inout')]
+
+def nonoverlap(P=None):
+    Q = dict(dly_l=1.0, dly_n=4, fb_l=2.4, fb_n=2, fb_wp=1.2)
+    Q.update(P or {}); P = Q
+    c = Cell()
+    # clock input and delayed copies
+    c.inv('CLK', 'clkb', 0.42, 0.84)
+    c.inv('clkb', 'clki', 0.42, 0.84)
+    prev = 'clkb'
+    for i in range(P['dly_n']):
+        nxt = 'clkdb' if i == P['dly_n'] - 1 else 'cd%d' % (i + 1)
+        c.inv(prev, nxt, 0.42, 1.0, P['dly_l'], P['dly_l'])
+        prev = nxt
+    c.inv('clkdb', 'clkd', 0.42, 0.84)
+    # edge-selective clock gates: a phase starts on the delayed edge, ends on the direct one
+    c.nand2('clkb', 'clkdb', 'c1', 0.84, 0.84)
+    c.nand2('clki', 'clkd', 'c2', 0.84, 0.84)
+    c.inv('EN1', 'en1b', 0.42, 0.84)
+    c.inv('EN2', 'en2b', 0.42, 0.84)
+    # cross-coupled NOR3 pair
+    c.nor3('c1', 'en1b', 'fb2', 'ph1i', 0.42, 2.0)
+    c.nor3('c2', 'en2b', 'fb1', 'ph2i', 0.42, 2.0)
+    for k in ('1', '2'):
+        c.inv('ph%si' % k, 'ph%sb' % k, 0.42, 1.0)
+        c.inv('ph%sb' % k, 'PH%s' % k, 1.0, 2.5)
+        prev = 'PH%s' % k
+        for i in range(P['fb_n']):
+            nxt = 'fb%s' % k if i == P['fb_n'] - 1 else 'fd%s_%d' % (k, i + 1)
+            c.inv(prev, nxt, 0.42, P['fb_wp'], P['fb_l'], P['fb_l'])
+            prev = nxt
+    return c
+
+def clkdriver(P=None):
+    Q = dict(mn=195, mn_w=4, mn_l=1.0, mp=290, mp_w=1.0, mp_l=0.5, pbd_n=2, pb_w=2, pb_l=2,
+             nsw_w=10, nsw_m=2, psw_w=10, psw_m=6, dl_l=2.5, dl_n=2, dl_wp=1.2,
+             pbcap=0, nbcap=0, nbf=True, nbf_n=4, nbf_l=5)
+    Q.update(P or {}); P = Q
+    c = Cell()
+    c.inv('PH', 'phb', 0.42, 0.84)
+    # delay on PH's falling edge: pull-up enable waits for the delayed copy
+    prev = 'phb'
+    for i in range(P['dl_n']):
+        nxt = 'phd%d' % (i + 1)
+        c.inv(prev, nxt, 0.42, P['dl_wp'], P['dl_l'], P['dl_l'])
+        prev = nxt
+    # prev has the polarity of phb when dl_n is even
+    c.nand2('phb', prev, 'pub', 1.0, 2.0)        # pull-up switch gate, low = on
+    # CKX sensed at mid-rail, pull-down enable = PH and CKX high
+    c.inv('CKX', 'ckxl', 0.42, 1.5)
+    c.nor2('phb', 'ckxl', 'dn', 0.84, 3.0)
+    # current-limited output stage: mirrors of NBIAS with switches in series
+    nb = 'NBIAS'
+    if P['nbf']:
+        # NBIAS is shared with the comparator: reach the mirror gates through a long
+        # channel (no DC current), so a switching edge's gate-charge bump stays local
+        nb = 'nbl'; prev = 'NBIAS'
+        for i in range(P['nbf_n']):
+            nxt = 'nbl' if i == P['nbf_n'] - 1 else 'nbr%d' % (i + 1)
+            c.n(nxt, 'VDD', prev, 0.42, P['nbf_l'], 1, name='MNR%d' % (i + 1))
+            prev = nxt
+    c.n('xn', nb, 'VSS', P['mn_w'], P['mn_l'], P['mn'], name='MNMIR')
+    if P['nbcap']:
+        c.p('VDD', nb, 'VDD', 10, 10, P['nbcap'], name='MPCAPN')
+    c.n('CK', 'dn', 'xn', P['nsw_w'], 0.15, P['nsw_m'], name='MNSW')
+    c.n('pb', nb, 'VSS', P['pb_w'], P['pb_l'], 1, name='MNPB')
+    src = 'VDD'
+    for i in range(P['pbd_n']):
+        d = 'pb' if i == P['pbd_n'] - 1 else 'pbs%d' % (i + 1)
+        c.p(d, 'pb', src, P['mp_w'], P['mp_l'], 1, name='MPPBD%d' % (i + 1))
+        src = d
+    c.p('xp', 'pb', 'VDD', P['mp_w'], P['mp_l'], P['mp'], name='MPMIR')
+    c.p('CK', 'pub', 'xp', P['psw_w'], 0.15, P['psw_m'], name='MPSW')
+    if P['pbcap']:
+        c.p('VDD', 'pb', 'VDD', 10, 10, P['pbcap'], name='MPCAP')
+    # BS: full-swing copy of CK, sensed at mid-rail
+    c.inv('CK', 'ckl', 0.42, 1.26)
+    c.inv('ckl', 'bs1', 0.84, 2.0)
+    c.inv('bs1', 'bs2', 3.0, 7.5)
+    c.inv('bs2', 'BS', 6.0, 15.0, m=2)
+    # PD = PH and not BS
+    c.nor2('phb', 'BS', 'PD', 1.5, 6.0)
+    return c
+
+def clkdriver2(P=None):
+    """Local strong-inversion bias: NBIAS sets 0.5 uA through a PMOS diode stack (PB);
+    a copy of it feeds an NMOS diode stack (NBH). Small output mirrors on PB and NBH,
+    with series switches; NBIAS sees only the gate of the 0.5 uA copy."""
+    Q = dict(ref_n=4, un_w=1.0, un_l=0.5, mn=172, kn=6, up_w=1.0, up_l=0.5, mp=345, kp=3,
+             nsw_w=10, nsw_m=2, nsw_l=0.15, bsn_l=0.15, bs_wn=6.0, bs_wp=15.0, bs2_wn=3.0, bs2_wp=7.5, dl_wn=0.42, psw_w=10, psw_m=6, psw_l=0.18, dl_l=2.6, dl_n=2, dl_wp=1.2,
+             nbcap=24, pbcap=32, capn_w=5, capn_l=5)
+    Q.update(P or {}); P = Q
+    c = Cell()
+    c.inv('PH', 'phb', 0.42, 0.84, lp=0.15)       # PMOS on while parked
+    prev = 'phb'
+    for i in range(P['dl_n']):
+        nxt = 'phd%d' % (i + 1)
+        c.inv(prev, nxt, P['dl_wn'], P['dl_wp'], P['dl_l'], P['dl_l'])
+        prev = nxt
+    c.nand2('phb', prev, 'pub', 1.0, 2.0)
+    # CKX sensed with a threshold at or above mid-rail (two series NMOS)
+    c.n('ckxl', 'CKX', 'ckxs', 0.42, 0.15, name='MNSX1'); c.n('ckxs', 'CKX', 'VSS', 0.42, 0.15, name='MNSX2')
+    c.p('ckxl', 'CKX', 'VDD', 2.0, 0.18, name='MPSX')
+    c.nor2('phb', 'ckxl', 'dn', 0.84, 3.0)
+    # bias: NBIAS copy (ref_n series units of the W=4 L=2 reference) sinks ~2uA/ref_n from the PMOS diode stack
+    prev = 'pb'
+    for i in range(P['ref_n']):
+        nxt = 'VSS' if i == P['ref_n'] - 1 else 'rs%d' % (i + 1)
+        c.n(prev, 'NBIAS', nxt, 4, 2, 1, name='MNREF%d' % (i + 1))
+        prev = nxt
+    def pstack(top_drain, gate, tag):
+        src = 'VDD'
+        for i in range(P['kp']):
+            d = top_drain if i == P['kp'] - 1 else '%s%d' % (tag, i + 1)
+            c.p(d, gate, src, P['up_w'], P['up_l'], 1, name='MP%s%d' % (tag.upper(), i + 1))
+            src = d
+    pstack('pb', 'pb', 'pd')          # PMOS diode stack -> PB
+    pstack('nbh', 'pb', 'pc')         # matched copy -> feeds the NMOS diode stack
+    prev = 'nbh'
+    for i in range(P['kn']):
+        nxt = 'VSS' if i == P['kn'] - 1 else 'nd%d' % (i + 1)
+        c.n(prev, 'nbh', nxt, P['un_w'], P['un_l'], 1, name='MND%d' % (i + 1))
+        prev = nxt
+    # output stage: mirrors stay biased, switches in series
+    c.n('xn', 'nbh', 'VSS', P['un_w'], P['un_l'], P['mn'], name='MNMIR')
+    c.n('CK', 'dn', 'xn', P['nsw_w'], P['nsw_l'], P['nsw_m'], name='MNSW')
+    c.p('xp', 'pb', 'VDD', P['up_w'], P['up_l'], P['mp'], name='MPMIR')
+    c.p('CK', 'pub', 'xp', P['psw_w'], P['psw_l'], P['psw_m'], name='MPSW')   # L=0.18: off for half the cycle with VDD across it
+    if P['nbcap']:
+        c.n('VSS', 'nbh', 'VSS', P['capn_w'], P['capn_l'], P['nbcap'], name='MNCAP')
+    if P['pbcap']:
+        c.p('VDD', 'pb', 'VDD', P['capn_w'], P['capn_l'], P['pbcap'], name='MPCAP')
+    c.inv('CK', 'ckl', 0.84, 0.84)
+    c.inv('ckl', 'bs1', 0.84, 2.0, lp=0.15)       # PMOS on while parked
+    c.inv('bs1', 'bs2', P['bs2_wn'], P['bs2_wp'])
+    c.inv('bs2', 'BS', P['bs_wn'], P['bs_wp'], ln=P['bsn_l'], lp=0.15, m=2)   # PMOS on while parked
+    c.nor2('phb', 'BS', 'PD', 1.5, 6.0)
+    return c
