@@ -5,12 +5,12 @@ V {}
 S {}
 E {}
 T {clkdriver: current-limited charge-pump clock driver (nfet_01v8 / pfet_01v8 only)} -200 -620 0 0 0.4 0.4 {}
-T {typed out by scripts/clock/gen_sch.py} -200 -560 0 0 0.4 0.4 {}
-T {CK = not PH. Pull-down: MNMIR (mirror of nbh) + series switch MNSW (gate dn = PH and CKX above mid-rail).} -200 -500 0 0 0.4 0.4 {}
-T {Pull-up: MPMIR (mirror of pb) + series switch MPSW (gate pub = NAND(phb, PH delayed), so the rise waits ~6 ns at ss_cold after PH falls).} -200 -440 0 0 0.4 0.4 {}
-T {Bias: NBIAS drives only the gates of MNREF1-4 (0.5 uA), so switching never kicks NBIAS; pb = PMOS diode stack, nbh = NMOS diode stack} -200 -380 0 0 0.4 0.4 {}
-T {fed by the matched copy MPPC; MNCAP / MPCAP hold nbh / pb against the switches. Mirrors stay biased; only the series switches toggle.} -200 -320 0 0 0.4 0.4 {}
-T {BS = full-swing copy of CK sensed at mid-rail (4 inverters); PD = NOR(phb, BS) = PH and not BS.} -200 -260 0 0 0.4 0.4 {}
+T {CK = not PH. Pull-down: MNMIR (mirror of nbh) + series switch MNSW (gate dn = PH and CKX above mid-rail).} -200 -560 0 0 0.4 0.4 {}
+T {Pull-up: MPMIR (mirror of pb) + series switch MPSW (L=0.18 against ff_hot leakage) (gate pub = NAND(phb, PH delayed), so the rise waits ~6 ns at ss_cold after PH falls).} -200 -500 0 0 0.4 0.4 {}
+T {Bias: NBIAS drives only the gates of MNREF1-4 (0.5 uA), so switching never kicks NBIAS; pb = PMOS diode stack, nbh = NMOS diode stack} -200 -440 0 0 0.4 0.4 {}
+T {fed by the matched copy MPPC; MNCAP / MPCAP hold nbh / pb against the switches. Mirrors stay biased; only the series switches toggle.} -200 -380 0 0 0.4 0.4 {}
+T {BS = full-swing copy of CK sensed at mid-rail (4 inverters); PD = NOR(phb, BS) = PH and not BS.} -200 -320 0 0 0.4 0.4 {}
+T {Logic and switch PMOS use L=0.18: off-state leakage at ff_hot about 25x lower than at L=0.15 for about 10% less drive.} -200 -260 0 0 0.4 0.4 {}
 C {devices/ipin.sym} -200 0 0 0 {name=p1 lab=PH}
 C {devices/ipin.sym} -200 40 0 0 {name=p2 lab=NBIAS}
 C {devices/ipin.sym} -200 80 0 0 {name=p3 lab=CKX}
@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 120 30 0 1 {name=l0S sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 0 0 1 {name=l0B sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=MP2
 W=0.84
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad=0.2436
@@ -735,7 +735,7 @@ C {devices/lab_pin.sym} 440 830 0 1 {name=l41S sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 800 0 1 {name=l41B sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 740 800 0 0 {name=MP43
 W=2.0
-L=0.15
+L=0.18
 nf=1
 mult=1
 ad=0.58
@@ -803,7 +803,7 @@ C {devices/lab_pin.sym} 1720 830 0 1 {name=l45S sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1720 800 0 1 {name=l45B sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2020 800 0 0 {name=MP47
 W=15.0
-L=0.15
+L=0.18
 nf=1
 mult=2
 ad=4.35

@@ -9,3 +9,23 @@ A restore device of W=2 L=0.35 (MRA, MRB) gave back the AUX step that arrives wh
 ## Bootstrap fall taken from the held CK target
 
 With BS switched from the delayed phase instead of from the CK node, BS fell while the current-limited CK and the pump node were still high, which cost part of the gate swing. In the same block bench, switching BS when CK crosses mid-rail raised the open-loop output from 4.42 V to 4.73 V at ss_cold and from 4.98 V to 5.32 V at tt. The clock driver takes BS from its CK node.
+
+## Comparator hysteresis from cross-coupled loads alone
+
+A first stage whose hysteresis came only from cross-coupled loads was too slow and lost its hysteresis when hot. At 5 mV overdrive the tt delay was 110 ns to 190 ns, and the hysteresis fell to 0.2 mV to 0.6 mV at ss_hot and ff_hot, partly because the input pair left saturation with the tail near 1 V (comparator block bench, outside CI). A current of about 60 nA from NBIAS is now steered into the load of the side that lost, switched by the output, and the cross-coupled loads stay at 0.65 of the diode size for gain. The block bench gives 2.5 mV to 3.1 mV of hysteresis and 52 ns to 60 ns of delay over the four corners, with the comparator and bias drawing 5.1 uA to 7.7 uA.
+
+## Pump device stress at the restore devices
+
+The stress rows are missed at every corner (400.9 mV to 827.7 mV over VDD while regulating, signoff run of 2026-12-25). The largest pair is the drain junction of MRA or MRB on the gate node, which sits the gate swing S below the stage well. The technique needs S above VDD, so a p+ diffusion on the gate node inside the well at OUT always sees more than VDD. A fix needs the restore path outside the stage well, or a well of its own for the restore devices. The oxide pairs stay at least 177 mV below VDD while regulating.
+
+## Wells forward-biased at rest and in start-up
+
+From enable with the rail at rest, a p+ junction sits 597.8 mV to 990.6 mV above its well (startup bench, signoff run of 2026-12-25). While the pump is off, each stage output reaches the rail only through the p+ to n-well junctions. A bypass from VDD that holds each stage output near its input until pumping lifts it is not built yet.
+
+## Regulation lost in one mismatch sample
+
+In mismatch sample 5 at tt with 60 uA the output rose to 4.41 V (signoff run of 2026-12-25). A rerun of that sample with more probes showed EN2 set at every other rising clock edge while CMP stayed below 2 mV, so the pump never parked. The cause inside the sampled logic or its clocking is not found yet, and the row is open.
+
+## AUX late at the kick at 1.95 V
+
+In some cycles at 1.95 V (tt and ff_hot, no load and 60 uA) and at ss_cold with 1.8 V and 60 uA, BS starts to rise while AUX is still near 0 V (signoff run of 2026-12-25, ``aux_at_kick_pct``). The gate of the input switch is then still low when its pump node is kicked. The ss_cold 1.8 V point also regulates low (3.801 V). The cause is not found yet.
