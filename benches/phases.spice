@@ -45,7 +45,7 @@ while step < 10
   let ph2 = v(xpump.ph2)
   let pda = v(xpump.pda)
   let pdb = v(xpump.pdb)
-  wrdata phases_$&step.txt vdd ph1 ph2 pda pdb
+  wrdata phases_$&step vdd ph1 ph2 pda pdb
   let step = step + 1
 end
 .endc

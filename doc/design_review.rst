@@ -54,7 +54,7 @@ First review
      - A skipped phase allowed a runt pulse of a few hundred picoseconds.
      - low
      - The clock reaches the NOR pair through a delay longer than the enable flops' clock-to-output time at ss_cold.
-     - The phase sweep bench (``make phases``), which sweeps the fall of CMP across one cycle in 10 ns steps and prints the shortest PH and PD pulses. Result: PHASES_RESULT
+     - The phase sweep bench (``make phases``), which sweeps the fall of CMP across one cycle in 10 ns steps and prints the shortest PH and PD pulses. Result (``make phases``, 2026-12-25, schematic): the shortest PH pulse is 42.8 ns at ss_cold and 46.1 ns at ff_hot, so no phase is cut short. The shortest PD pulse is 33.3 ns at ss_cold but 1.4 ns at ff_hot, a runt on the pull-down gate of a level shifter (listed as an open item).
    * - 9
      - 0.35 um divider units miss the matching budget.
      - low

@@ -140,9 +140,9 @@ def pulse_widths(time, value, threshold, start):
 
 def phases(folder):
     """Shortest phase and pull-down pulses over a sweep of the CMP fall."""
-    paths = sorted(glob.glob(os.path.join(folder, "phases_*.txt")))
+    paths = sorted(glob.glob(os.path.join(folder, "phases_[0-9]*")))
     if not paths:
-        raise WaveformError(f"no phases_*.txt waveform in {folder}")
+        raise WaveformError(f"no phases_N waveform in {folder}")
     shortest = {"ph": np.inf, "pd": np.inf}
     for path in paths:
         signals = read_table(path)

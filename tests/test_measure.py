@@ -321,7 +321,7 @@ def test_phases_pick_shortest_over_files(tmp_path):
             if name == "ph2":
                 value[(time > 700e-9) & (time < 700e-9 + runt)] = 1.8
             columns[name] = value
-        write_table(tmp_path / f"phases_{index}.txt", columns)
+        write_table(tmp_path / f"phases_{index}", columns)
     found = measure.phases(str(tmp_path))
     assert found["sweep_points"] == 2
     assert found["shortest_ph_ns"] == pytest.approx(2.0, abs=0.2)

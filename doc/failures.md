@@ -29,3 +29,7 @@ In mismatch sample 5 at tt with 60 uA the output rose to 4.41 V (signoff run of 
 ## AUX late at the kick at 1.95 V
 
 In some cycles at 1.95 V (tt and ff_hot, no load and 60 uA) and at ss_cold with 1.8 V and 60 uA, BS starts to rise while AUX is still near 0 V (signoff run of 2026-12-25, ``aux_at_kick_pct``). The gate of the input switch is then still low when its pump node is kicked. The ss_cold 1.8 V point also regulates low (3.801 V). The cause is not found yet.
+
+## Runt pulse on PD at ff_hot
+
+The phase sweep at ff_hot gives a PD pulse of only 1.4 ns, while PH pulses stay 46.1 ns or longer (``make phases``, 2026-12-25). BS is taken from the current-limited CK through plain inverters, and CK can linger near mid-rail when a stage needs little charge, so BS and with it PD can chatter. A threshold with hysteresis on BS, or a BS latched once per phase, is the likely fix and is not built yet.
