@@ -33,3 +33,15 @@ In some cycles at 1.95 V (tt and ff_hot, no load and 60 uA) and at ss_cold with 
 ## Runt pulse on PD at ff_hot
 
 The phase sweep at ff_hot gives a PD pulse of only 1.4 ns, while PH pulses stay 46.1 ns or longer (``make phases``, 2026-12-25). BS is taken from the current-limited CK through plain inverters, and CK can linger near mid-rail when a stage needs little charge, so BS and with it PD can chatter. A threshold with hysteresis on BS, or a BS latched once per phase, is the likely fix and is not built yet.
+
+## Clock driver mirror kicked NBIAS
+
+A first clock driver mirrored NBIAS straight into a 780 um device with series switches. NBIAS moved by about 40 mV on every edge, because the mirror's gate charge changes when its drain collapses behind the open switch, and NBIAS also biases the comparator. An isolation resistor stopped the kick but raised the driver's current by up to 1.7 times. NBIAS now drives only four small gates (0.5 uA), which set local PMOS and NMOS diode stacks with decoupling, and the large output mirrors hang on those local nodes (clock driver block bench, NBIAS steady within 0.1 mV).
+
+## Clock driver overhead above budget
+
+The pair of clock drivers draws about 15.5 uA of its own at tt, 1.8 V (12.3 uA a driver at ff_hot), against the 10 uA share of the efficiency budget (clock driver block bench). Most of it goes into the 60 um pull-up switch gate, the BS output stage sized for a 20 pF bootstrap capacitor, and the phase delay chain. The bootstrap capacitor is 2.7 pF, so the BS stage can be made smaller. Efficiency still meets its row (44.4 % to 58.5 %).
+
+## Logic PMOS leakage at ff_hot
+
+With minimum-length PMOS in the driver logic, each parked clock driver drew 4 uA at ff_hot. The logic PMOS are now L=0.18, which brings it under 1 uA a driver.
