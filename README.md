@@ -36,6 +36,10 @@ All figures below come from one `signoff run signoff/globoost.toml` on 2026-12-2
 | Well forward bias, regulating | 200 mV | 525.4 mV | ss_hot, 60 uA, 1.95 V | 156.4 mV to 525.4 mV | missed, open |
 | Well forward bias, from enable | 200 mV | 990.6 mV | ss_cold | 597.8 mV to 990.6 mV | missed, open |
 
+![VOUT from enable at the four corners](doc/startup.png)
+
+The plot shows the startup bench of the same run at each corner (schematic), drawn by `scripts/plot_startup.py` from the run folders, which needs matplotlib.
+
 The model agreement, logic bench, reset test and flow rows are not measured yet, because the model, the synthesised logic and its flow are not built. Every open item and its reason is in `signoff/pending`, which `make check` prints.
 
 The stress figure counts every terminal pair except gate to bulk. Its worst pair is always the drain junction of a restore device (MRA, MRB) on the gate node, reverse-biased by the gate swing below the stage well. The oxide pairs alone (gate to source, gate to drain, drain to source) stay at least 177 mV below VDD while regulating, and reach 46.7 mV above it at ss_cold during start-up, printed as `oxide_stress_mv`.
