@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reviewers who had only the specification and the plan. The first review reported ten findings, all fixed in the plan before any cell was drawn. The second review reported five cases against the fixed plan. The table keeps each finding with its failing case, its severity, the fix, and the test or run that covers it. Runs marked "recorded" were run once outside CI with the result given here.
+The plan was reviewed twice before design work, by reviewers who had only the specification and the plan. The first review reported ten findings, all fixed in the plan before any cell was drawn. The second review reported five cases against the fixed plan. The table keeps each finding with its failing case, its severity, the fix, and the test or run that covers it. Results name their run. "The signoff run of 2026-12-25" is the CI run on a clean clone, on schematic netlists.
 
 First review
 ------------
@@ -19,12 +19,12 @@ First review
      - Holding 3.9 V below 3VDD leaves a droop of 0.66 V to 0.9 V on each flying node, which overstresses MIA, MOA and MOB and lifts a kicked node above its well (tt and ff_hot, every burst and start-up).
      - high
      - Current-limited clock drivers bound the charge per half cycle, and the pump capacitors are 80 pF a branch.
-     - ``stress_mv`` and ``well_forward_mv`` printed by the regulation and startup benches at every corner, held by the rows ``stress_regulation``, ``stress_startup``, ``well_forward_regulation`` and ``well_forward_startup``. Result: still open. In the signoff run of 2026-12-25 (schematic) the stress is 400.9 mV to 827.7 mV over VDD while regulating, always at the drain junction of a restore device on the gate node, and the oxide pairs stay at least 177 mV below VDD. The well forward bias is 156.4 mV to 525.4 mV while regulating. Both are listed as open items.
+     - ``stress_mv`` and ``well_forward_mv`` printed by the regulation and startup benches at every corner, held by the rows ``stress_regulation``, ``stress_startup``, ``well_forward_regulation`` and ``well_forward_startup``. Result: still open. In the signoff run of 2026-12-25 (schematic) the stress is 418.0 mV to 829.5 mV over VDD while regulating, always at the drain junction of a restore device on the gate node, and the oxide pairs stay at least 149 mV below VDD. The well forward bias is 156.8 mV to 540.3 mV while regulating. Both are listed as open items.
    * - 2
      - The gate swing is too small for ss_cold (MIA near threshold) and too large for ff_hot.
      - high
      - The swing S is set to 0.72 to 0.78 of 2VDD from the bootstrap and aux ratios, and a diode clamp holds each gate node near its stage input at start-up.
-     - ``ga_swing_ratio`` printed by the regulation bench at every corner, and ``vout_regulated`` at ss_cold with 60 uA. Result: S over 2VDD spans 0.682 to 0.793 in the signoff run of 2026-12-25, outside the 0.72 to 0.75 budget at ff_hot and at the slow corners (listed as an open item). ``vout_regulated`` is met at ss_cold with 60 uA (3.906 V at 1.6 V).
+     - ``ga_swing_ratio`` printed by the regulation bench at every corner, and ``vout_regulated`` at ss_cold with 60 uA. Result: S over 2VDD spans 0.701 to 0.795 in the signoff run of 2026-12-25, outside the 0.72 to 0.75 budget at ff_hot and at the slow corners (listed as an open item). ``vout_regulated`` is met at ss_cold with 60 uA (3.906 V at 1.6 V).
    * - 3
      - The output-resistance and settling budgets did not close at 1.6 V and 60 uA.
      - medium
@@ -34,7 +34,7 @@ First review
      - AUX can rise after CK at ss_cold, so MIA returns charge to IN.
      - medium
      - The rise of CK and BS waits for a delay after PH falls, longer than the AUX rise at ss_cold, and P1 and P2 are 5 V devices.
-     - ``aux_at_kick_pct`` (lowest AUX level, in percent of VDD, as BS starts to rise) printed by the regulation bench. Result: 97% of VDD or more at 16 of the 20 regulation points of the signoff run of 2026-12-25, but below 10% in some cycles at 1.95 V (tt and ff_hot) and at ss_cold, 1.8 V, 60 uA (listed as an open item). MIA's reverse charge is not measured.
+     - ``aux_at_kick_pct`` (lowest AUX level, in percent of VDD, as BS starts to rise) printed by the regulation bench. Result: 96% of VDD or more at 17 of the 20 regulation points of the signoff run of 2026-12-25, but below 2% in some cycles at ff_hot, 1.95 V, and at ss_cold, 1.8 V, 60 uA (listed as an open item). MIA's reverse charge is not measured.
    * - 5
      - CI time did not close on 2 cores.
      - medium
@@ -64,7 +64,7 @@ First review
      - Wells are forward-biased at start-up and with a shorted output.
      - low
      - The forward-bias window is measured and stated. A start-up run with the kit's pnp_05v5 at those junctions is not run yet.
-     - ``well_forward_startup``. Result: 597.8 mV to 990.6 mV in the signoff run of 2026-12-25, listed as an open item.
+     - ``well_forward_startup``. Result: 602.5 mV to 994.0 mV in the signoff run of 2026-12-25, listed as an open item.
 
 Second review
 -------------

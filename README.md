@@ -16,33 +16,33 @@ globoost is a regulated on-chip charge pump for SKY130. From a 1.6 V to 1.95 V s
 
 ## Results
 
-All figures below come from one `signoff run signoff/globoost.toml` on 2026-12-25, on schematic netlists (leaf cells from xschem with estimated wire loads, levels above as SPICE). No layout exists yet, so no figure is from an extracted netlist. Worst is over the four corners (tt, ss_cold, ss_hot, ff_hot) and the supply and load points that the row names.
+All figures below come from the `signoff run signoff/globoost.toml` of the CI run on a clean clone on 2026-12-25, on schematic netlists (leaf cells from xschem with junction areas and estimated wire loads, levels above as SPICE). No layout exists yet, so no figure is from an extracted netlist. Worst is over the four corners (tt, ss_cold, ss_hot, ff_hot) and the supply and load points that the row names.
 
-| Row | Limit | Worst | Where | Range over corners | Status |
+| Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
-| Regulated output, 0 to 60 uA, 1.6 V to 1.95 V | 3.744 V to 4.056 V | 3.930 V | tt, no load, 1.95 V | 3.897 V to 3.930 V | met |
-| Regulated output under mismatch, 60 uA, 10 samples | 3.744 V to 4.056 V | 4.412 V | tt, sample 5 | 3.891 V to 4.412 V | missed, open |
-| Ripple, 0 to 60 uA | 150 mV | 97.4 mV | ss_cold, 60 uA, 1.95 V | 48.3 mV to 97.4 mV | met |
-| No-load supply current, tt | 40 uA | 17.3 uA | 1.95 V | 16.3 uA to 17.3 uA | met |
-| Efficiency at 60 uA and 1.8 V | 40 % | 44.4 % | ff_hot | 44.4 % to 58.5 % | met |
-| Efficiency at tt (stretch) | 55 % | 58.5 % | tt | | met |
-| Regulated-level sigma over mean (stretch) | 0.01 | 0.040 | tt, 10 samples | | missed |
-| Open-loop output over 3VDD at 1.6 V, no load | 0.90 | 0.952 | ff_hot | 0.952 to 0.996 | met |
-| Settling from enable, 470 pF and 60 uA | 20 us | 15.6 us | ss_cold | 9.0 us to 15.6 us | met |
-| Whole circuit regulates from enable, tt | 3.744 V to 4.056 V | 3.912 V | tt | | met |
-| Whole circuit regulates from enable, every corner | 3.744 V to 4.056 V | 3.905 V | ss_cold | 3.905 V to 3.912 V | met |
-| Pump device stress over VDD, regulating | 0 mV | 827.7 mV | ss_cold, no load, 1.6 V | 400.9 mV to 827.7 mV | missed, open |
-| Pump device stress over VDD, from enable | 0 mV | 815.5 mV | ss_cold | 438.6 mV to 815.5 mV | missed, open |
-| Well forward bias, regulating | 200 mV | 525.4 mV | ss_hot, 60 uA, 1.95 V | 156.4 mV to 525.4 mV | missed, open |
-| Well forward bias, from enable | 200 mV | 990.6 mV | ss_cold | 597.8 mV to 990.6 mV | missed, open |
+| Regulated output, 0 to 60 uA, 1.6 V to 1.95 V | 3.744 V to 4.056 V | 3.930 V | tt, no load, 1.95 V | 3.898 V to 3.930 V | met |
+| Regulated output under mismatch, 60 uA, 10 samples | 3.744 V to 4.056 V | 4.117 V | tt, sample 5 | 3.764 V to 4.117 V | missed, open |
+| Ripple, 0 to 60 uA | 150 mV | 95.4 mV | ss_cold, 60 uA, 1.95 V | 48.1 mV to 95.4 mV | met |
+| No-load supply current, tt | 40 uA | 17.2 uA | 1.95 V | 16.4 uA to 17.2 uA | met |
+| Efficiency at 60 uA and 1.8 V | 40 % | 44.5 % | ff_hot | 44.5 % to 58.8 % | met |
+| Efficiency at tt (stretch) | 55 % | 58.8 % | tt | | met |
+| Regulated-level sigma over mean (stretch) | 0.01 | 0.022 | tt, 10 samples | | missed |
+| Open-loop output over 3VDD at 1.6 V, no load | 0.90 | 0.951 | ff_hot | 0.951 to 0.996 | met |
+| Settling from enable, 470 pF and 60 uA | 20 us | 15.7 us | ss_cold | 8.9 us to 15.7 us | met |
+| Whole circuit regulates from enable, tt | 3.744 V to 4.056 V | 3.913 V | tt | | met |
+| Whole circuit regulates from enable, every corner | 3.744 V to 4.056 V | 3.905 V | ss_cold | 3.905 V to 3.913 V | met |
+| Pump device stress over VDD, regulating | 0 mV | 829.5 mV | ss_cold, no load, 1.6 V | 418.0 mV to 829.5 mV | missed, open |
+| Pump device stress over VDD, from enable | 0 mV | 813.0 mV | ss_cold | 455.5 mV to 813.0 mV | missed, open |
+| Well forward bias, regulating | 200 mV | 540.3 mV | ss_hot, 60 uA, 1.95 V | 156.8 mV to 540.3 mV | missed, open |
+| Well forward bias, from enable | 200 mV | 994.0 mV | ss_cold | 602.5 mV to 994.0 mV | missed, open |
 
 ![VOUT from enable at the four corners](doc/startup.png)
 
-The plot shows the startup bench of the same run at each corner (schematic), drawn by `scripts/plot_startup.py` from the run folders, which needs matplotlib.
+The plot shows the startup bench of the same CI run at each corner (schematic), drawn by `scripts/plot_startup.py` from the run folders, which needs matplotlib.
 
 The model agreement, logic bench, reset test and flow rows are not measured yet, because the model, the synthesised logic and its flow are not built. Every open item and its reason is in `signoff/pending`, which `make check` prints.
 
-The stress figure counts every terminal pair except gate to bulk. Its worst pair is always the drain junction of a restore device (MRA, MRB) on the gate node, reverse-biased by the gate swing below the stage well. The oxide pairs alone (gate to source, gate to drain, drain to source) stay at least 177 mV below VDD while regulating, and reach 46.7 mV above it at ss_cold during start-up, printed as `oxide_stress_mv`.
+The stress figure counts every terminal pair except gate to bulk. Its worst pair is always the drain junction of a restore device (MRA, MRB) on the gate node, reverse-biased by the gate swing below the stage well. The oxide pairs alone (gate to source, gate to drain, drain to source) stay at least 149 mV below VDD while regulating, and reach 22.5 mV above it during start-up, printed as `oxide_stress_mv`.
 
 ## Using it
 
@@ -103,4 +103,14 @@ CLK and EN reach the IP through kit clock buffers from 2 ns edges, VREF through 
 
 ## CI time
 
-CI_TIME
+Every locked row runs at every corner it names: 48 transistor-level runs (16 regulation points, 4 efficiency points, 10 mismatch samples, 4 startup, 4 unregulated) and the planted fault's 4 unregulated runs. Each ngspice run uses one core.
+
+| Run | CPU seconds per simulated us |
+|---|---|
+| First whole-circuit run (startup at tt, during design) | 19.6 |
+| startup at tt, CI | 16.6 |
+| regulation at tt, no load, 60 us, CI | 7.8 |
+| regulation at tt, 60 uA, 25 us, CI | 9.4 |
+| unregulated at tt, 10 us, CI | 4.9 |
+
+The CI run on a clean clone took 30.3 minutes on 8 cores, with 194 CPU minutes in all. On 2 cores the same work needs about 100 minutes. The phase sweep (`make phases`) is not part of CI and takes about 7 minutes a corner.

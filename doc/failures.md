@@ -16,19 +16,19 @@ A first stage whose hysteresis came only from cross-coupled loads was too slow a
 
 ## Pump device stress at the restore devices
 
-The stress rows are missed at every corner (400.9 mV to 827.7 mV over VDD while regulating, signoff run of 2026-12-25). The largest pair is the drain junction of MRA or MRB on the gate node, which sits the gate swing S below the stage well. The technique needs S above VDD, so a p+ diffusion on the gate node inside the well at OUT always sees more than VDD. A fix needs the restore path outside the stage well, or a well of its own for the restore devices. The oxide pairs stay at least 177 mV below VDD while regulating.
+The stress rows are missed at every corner (418.0 mV to 829.5 mV over VDD while regulating, CI signoff run of 2026-12-25). The largest pair is the drain junction of MRA or MRB on the gate node, which sits the gate swing S below the stage well. The technique needs S above VDD, so a p+ diffusion on the gate node inside the well at OUT always sees more than VDD. A fix needs the restore path outside the stage well, or a well of its own for the restore devices. The oxide pairs stay at least 149 mV below VDD while regulating.
 
 ## Wells forward-biased at rest and in start-up
 
-From enable with the rail at rest, a p+ junction sits 597.8 mV to 990.6 mV above its well (startup bench, signoff run of 2026-12-25). While the pump is off, each stage output reaches the rail only through the p+ to n-well junctions. A bypass from VDD that holds each stage output near its input until pumping lifts it is not built yet.
+From enable with the rail at rest, a p+ junction sits 602.5 mV to 994.0 mV above its well (startup bench, CI signoff run of 2026-12-25). While the pump is off, each stage output reaches the rail only through the p+ to n-well junctions. A bypass from VDD that holds each stage output near its input until pumping lifts it is not built yet.
 
 ## Regulation lost in one mismatch sample
 
-In mismatch sample 5 at tt with 60 uA the output rose to 4.41 V (signoff run of 2026-12-25). A rerun of that sample with more probes showed EN2 set at every other rising clock edge while CMP stayed below 2 mV, so the pump never parked. The cause inside the sampled logic or its clocking is not found yet, and the row is open.
+In mismatch sample 5 at tt with 60 uA the output rose to 4.41 V in a signoff run on an earlier clock-driver version (logic PMOS at L=0.15), and to 4.12 V in the CI signoff run of 2026-12-25. A rerun of the earlier sample with more probes showed EN2 set at every other rising clock edge while CMP stayed below 2 mV, so the pump never parked. The cause inside the sampled logic or its clocking is not found yet, and the row is open.
 
-## AUX late at the kick at 1.95 V
+## AUX late at the kick
 
-In some cycles at 1.95 V (tt and ff_hot, no load and 60 uA) and at ss_cold with 1.8 V and 60 uA, BS starts to rise while AUX is still near 0 V (signoff run of 2026-12-25, ``aux_at_kick_pct``). The gate of the input switch is then still low when its pump node is kicked. The ss_cold 1.8 V point also regulates low (3.801 V). The cause is not found yet.
+In some cycles at ff_hot with 1.95 V (no load and 60 uA) and at ss_cold with 1.8 V and 60 uA, BS starts to rise while AUX is still near 0 V (CI signoff run of 2026-12-25, ``aux_at_kick_pct`` down to 0.14% of VDD). The gate of the input switch is then still low when its pump node is kicked. The PD runt below is a likely cause.
 
 ## Runt pulse on PD at ff_hot
 
@@ -40,7 +40,7 @@ A first clock driver mirrored NBIAS straight into a 780 um device with series sw
 
 ## Clock driver overhead above budget
 
-The pair of clock drivers draws about 15.5 uA of its own at tt, 1.8 V (12.3 uA a driver at ff_hot), against the 10 uA share of the efficiency budget (clock driver block bench). Most of it goes into the 60 um pull-up switch gate, the BS output stage sized for a 20 pF bootstrap capacitor, and the phase delay chain. The bootstrap capacitor is 2.7 pF, so the BS stage can be made smaller. Efficiency still meets its row (44.4 % to 58.5 %).
+The pair of clock drivers draws about 15.5 uA of its own at tt, 1.8 V (12.3 uA a driver at ff_hot), against the 10 uA share of the efficiency budget (clock driver block bench). Most of it goes into the 60 um pull-up switch gate, the BS output stage sized for a 20 pF bootstrap capacitor, and the phase delay chain. The bootstrap capacitor is 2.7 pF, so the BS stage can be made smaller. Efficiency still meets its row (44.5 % to 58.8 % in the CI signoff run of 2026-12-25).
 
 ## Logic PMOS leakage at ff_hot
 
