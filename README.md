@@ -30,7 +30,7 @@ All figures below come from the `signoff run signoff/globoost.toml` of the CI ru
 | Open-loop output over 3VDD at 1.6 V, no load | 0.90 | 0.951 | ff_hot | 0.951 to 0.996 | met |
 | Settling from enable, 470 pF and 60 uA | 20 us | 15.7 us | ss_cold | 8.9 us to 15.7 us | met |
 | Whole circuit regulates from enable, tt | 3.744 V to 4.056 V | 3.913 V | tt | | met |
-| Whole circuit regulates from enable, every corner | 3.744 V to 4.056 V | 3.905 V | ss_cold | 3.905 V to 3.913 V | met |
+| Whole circuit regulates from enable, every corner | 3.744 V to 4.056 V | 3.905 V | ff_hot | 3.905 V to 3.913 V | met |
 | Pump device stress over VDD, regulating | 0 mV | 829.5 mV | ss_cold, no load, 1.6 V | 418.0 mV to 829.5 mV | missed, open |
 | Pump device stress over VDD, from enable | 0 mV | 813.0 mV | ss_cold | 455.5 mV to 813.0 mV | missed, open |
 | Well forward bias, regulating | 200 mV | 540.3 mV | ss_hot, 60 uA, 1.95 V | 156.8 mV to 540.3 mV | missed, open |
