@@ -45,3 +45,11 @@ The pair of clock drivers draws about 15.5 uA of its own at tt, 1.8 V (12.3 uA a
 ## Logic PMOS leakage at ff_hot
 
 With minimum-length PMOS in the driver logic, each parked clock driver drew 4 uA at ff_hot. The logic PMOS are now L=0.18, which brings it under 1 uA a driver.
+
+## Level-shifter current above budget
+
+The level shifters and the BS loads they put on the clock drivers draw about 23 uA at tt with 1.8 V, against 15 uA in the efficiency budget (pump-core block bench with stand-in clocks). Each level shifter draws 3.5 uA from VDD and each BS driver delivers 7.9 uA. The bootstrap capacitor (2.7 pF) and the aux capacitors (0.15 pF) are already at the size that the gate swing needs, so the saving has to come from the BS stage of the clock driver.
+
+## Gate clamp conducts at ff_hot
+
+The diode clamps that hold each gate node near its stage input at start-up follow the HVT threshold, which falls as the supply rises. At ff_hot they sit 0.85 V to 1.1 V from IN and conduct in regulation, and the charge they add comes back as the gate node overshooting OUT on the next rising step (0.35 V of well forward bias in a heavy-load block bench at ff_hot). A clamp referred to VDD, or a stronger restore on the rising edge, is needed.
