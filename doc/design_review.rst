@@ -19,12 +19,12 @@ First review
      - Holding 3.9 V below 3VDD leaves a droop of 0.66 V to 0.9 V on each flying node, which overstresses MIA, MOA and MOB and lifts a kicked node above its well (tt and ff_hot, every burst and start-up).
      - high
      - Current-limited clock drivers bound the charge per half cycle, and the pump capacitors are 80 pF a branch.
-     - ``stress_mv`` and ``well_forward_mv`` printed by the regulation and startup benches at every corner, held by the rows ``stress_regulation``, ``stress_startup``, ``well_forward_regulation`` and ``well_forward_startup``. Result: still open. In the signoff run of 2026-12-25 (schematic) the stress is 418.0 mV to 829.5 mV over VDD while regulating, always at the drain junction of a restore device on the gate node, and the oxide pairs stay at least 149 mV below VDD. The well forward bias is 156.8 mV to 540.3 mV while regulating. Both are listed as open items.
+     - ``stress_mv`` and ``well_forward_mv`` printed by the regulation and startup benches at every corner, held by the rows ``stress_regulation``, ``stress_startup``, ``well_forward_regulation`` and ``well_forward_startup``. Result: still open. In the signoff run of 2026-12-25 (schematic) the stress is 418.0 mV to 829.5 mV over VDD while regulating, always at the drain junction of a restore device on the gate node, and the oxide pairs stay at least 149 mV below VDD at those points but reach 37.0 mV above it at ss_cold, 1.8 V, 60 uA. The well forward bias is 156.8 mV to 540.3 mV while regulating. Both are listed as open items.
    * - 2
      - The gate swing is too small for ss_cold (MIA near threshold) and too large for ff_hot.
      - high
      - The swing S is set to 0.72 to 0.78 of 2VDD from the bootstrap and aux ratios, and a diode clamp holds each gate node near its stage input at start-up.
-     - ``ga_swing_ratio`` printed by the regulation bench at every corner, and ``vout_regulated`` at ss_cold with 60 uA. Result: S over 2VDD spans 0.701 to 0.795 in the signoff run of 2026-12-25, outside the 0.72 to 0.75 budget at ff_hot and at the slow corners (listed as an open item). ``vout_regulated`` is met at ss_cold with 60 uA (3.906 V at 1.6 V).
+     - ``ga_swing_ratio`` printed by the regulation bench at every corner, and ``vout_regulated`` at ss_cold with 60 uA. Result: S over 2VDD spans 0.701 to 0.795 over the corner points of the signoff run of 2026-12-25 (up to 0.860 in its mismatch samples), outside the 0.72 to 0.75 budget at ff_hot and at the slow corners (listed as an open item). ``vout_regulated`` is met at ss_cold with 60 uA (3.906 V at 1.6 V).
    * - 3
      - The output-resistance and settling budgets did not close at 1.6 V and 60 uA.
      - medium

@@ -42,7 +42,7 @@ The plot shows the startup bench of the same CI run at each corner (schematic), 
 
 The model agreement, logic bench, reset test and flow rows are not measured yet, because the model, the synthesised logic and its flow are not built. Every open item and its reason is in `signoff/pending`, which `make check` prints.
 
-The stress figure counts every terminal pair except gate to bulk. Its worst pair is always the drain junction of a restore device (MRA, MRB) on the gate node, reverse-biased by the gate swing below the stage well. The oxide pairs alone (gate to source, gate to drain, drain to source) stay at least 149 mV below VDD while regulating, and reach 22.5 mV above it during start-up, printed as `oxide_stress_mv`.
+The stress figure counts every terminal pair except gate to bulk. Its worst pair is always the drain junction of a restore device (MRA, MRB) on the gate node, reverse-biased by the gate swing below the stage well. The oxide pairs alone (gate to source, gate to drain, drain to source) stay at least 149 mV below VDD at the 16 supply and load points of the stress row. They reach 37.0 mV above VDD at ss_cold with 1.8 V and 60 uA (an efficiency point, in the cycles where AUX is late) and 22.5 mV above it during start-up at ss_cold, printed as `oxide_stress_mv`.
 
 ## Using it
 
@@ -86,7 +86,7 @@ Hold EN low until VDD and CLK are valid, and until VREF and IBIAS have settled. 
 
 The control logic samples the comparator at the rising clock edge into EN2, which enables PH2 in the clock-high half. EN1 follows EN2 at the falling edge and enables PH1 in the clock-low half. A burst therefore always starts with PH2 and ends with PH1, so no flying node is kicked twice without delivering its charge. Each clock driver starts its CK fall only once the other driver's CK is above mid-rail, so the two pump phases never overlap low.
 
-Some schematics are typed out by scripts in `scripts/` (`pumpcore_cells.py`, `sense_cells.py`), and each such schematic says so in a text line.
+Every leaf schematic is typed out by a script from a table of sizes (`scripts/pumpcore_cells.py`, `scripts/sense_cells.py`, `scripts/clock/gen_sch.py`), and each schematic says so in a text line. Only ctrl and the levels above are hand-written.
 
 The design choices that differ from the plan, and the failures met while designing, are in `doc/failures.md`. The review of the plan is in `doc/design_review.rst`.
 
@@ -103,11 +103,11 @@ CLK and EN reach the IP through kit clock buffers from 2 ns edges, VREF through 
 
 ## CI time
 
-Every locked row runs at every corner it names: 48 transistor-level runs (16 regulation points, 4 efficiency points, 10 mismatch samples, 4 startup, 4 unregulated) and the planted fault's 4 unregulated runs. Each ngspice run uses one core.
+Every locked row runs at every corner it names: 38 transistor-level runs (16 regulation points, 4 efficiency points, 10 mismatch samples, 4 startup, 4 unregulated), and the planted fault adds 4 unregulated runs. Each ngspice run uses one core.
 
 | Run | CPU seconds per simulated us |
 |---|---|
-| First whole-circuit run (startup at tt, during design) | 19.6 |
+| First whole-circuit run (startup at tt, during design, earlier clock-driver version, loaded machine) | 19.6 |
 | startup at tt, CI | 16.6 |
 | regulation at tt, no load, 60 us, CI | 7.8 |
 | regulation at tt, 60 uA, 25 us, CI | 9.4 |

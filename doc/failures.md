@@ -16,7 +16,7 @@ A first stage whose hysteresis came only from cross-coupled loads was too slow a
 
 ## Pump device stress at the restore devices
 
-The stress rows are missed at every corner (418.0 mV to 829.5 mV over VDD while regulating, CI signoff run of 2026-12-25). The largest pair is the drain junction of MRA or MRB on the gate node, which sits the gate swing S below the stage well. The technique needs S above VDD, so a p+ diffusion on the gate node inside the well at OUT always sees more than VDD. A fix needs the restore path outside the stage well, or a well of its own for the restore devices. The oxide pairs stay at least 149 mV below VDD while regulating.
+The stress rows are missed at every corner (418.0 mV to 829.5 mV over VDD while regulating, CI signoff run of 2026-12-25). The largest pair is the drain junction of MRA or MRB on the gate node, which sits the gate swing S below the stage well. The technique needs S above VDD, so a p+ diffusion on the gate node inside the well at OUT always sees more than VDD. A fix needs the restore path outside the stage well, or a well of its own for the restore devices. The oxide pairs stay at least 149 mV below VDD at the 16 points of the row, but reach 37.0 mV above it at ss_cold with 1.8 V and 60 uA, where AUX is late at some kicks.
 
 ## Wells forward-biased at rest and in start-up
 
