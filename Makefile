@@ -9,8 +9,17 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.
 
 .PHONY: all netlist test check clean
 
+# CPU seconds per simulated microsecond of the startup bench at tt, from the CI run in the README
+STARTUP_CPU_S_PER_US := 16.6
+STARTUP_US := 35
+STARTUP_MINUTES := $(shell awk 'BEGIN { printf "%.0f", $(STARTUP_US) * $(STARTUP_CPU_S_PER_US) / 60 }')
+
 all: netlist
-	$(SIGNOFF) sim signoff/globoost.toml startup --corner tt
+	@echo "make: the whole circuit from enable at tt (startup bench, $(STARTUP_US) us simulated)"
+	@echo "make: about $(STARTUP_MINUTES) minutes on one core, with no output until it ends"
+	@status=0; $(SIGNOFF) sim signoff/globoost.toml startup --corner tt || status=$$?; \
+	echo "open items (signoff/pending), which explain a missed row above:"; cat signoff/pending; \
+	exit $$status
 
 netlist: $(NETLISTS)
 

@@ -50,10 +50,9 @@ class Sheet:
         self.text(note, x + 40, y + 40, 0.15)
 
     def wire_load(self, name, x, y, net, value):
-        self.lines.append(f"C {{devices/capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value} footprint=1206 device=\"ceramic capacitor\"}}")
-        self.label(net, x, y - 30, flip=True)
-        self.label("VSS", x, y + 30, flip=True)
-        self.text(f"wire load, estimate", x + 20, y + 40, 0.15)
+        self.lines.append(f"C {{devices/parax_cap.sym}} {x} {y} 0 0 {{name={name} gnd=VSS value={value} m=1}}")
+        self.label(net, x, y - 10, flip=True)
+        self.text("wire load, estimate", x + 20, y + 20, 0.15)
 
     def write(self, path):
         Path(path).write_text("\n".join(self.lines) + "\n")

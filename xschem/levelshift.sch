@@ -34,16 +34,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -100 0 0 {name=CB[12:0] model=cap_mim_m3_1
 C {devices/lab_pin.sym} 700 -130 0 1 {name=p13 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 700 -70 0 1 {name=p14 sig_type=std_logic lab=BS}
 T {bootstrap, 2.70 pF: AUX swing about 0.95 of 2VDD against the AUX load} 740 -60 0 0 0.15 0.15 {}
-C {devices/capa.sym} 700 100 0 0 {name=CW1 m=1 value=0.027p footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 700 70 0 1 {name=p15 sig_type=std_logic lab=BS}
-C {devices/lab_pin.sym} 700 130 0 1 {name=p16 sig_type=std_logic lab=VSS}
-T {wire load, estimate} 720 140 0 0 0.15 0.15 {}
-C {devices/capa.sym} 900 100 0 0 {name=CW2 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 900 70 0 1 {name=p17 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 900 130 0 1 {name=p18 sig_type=std_logic lab=VSS}
-T {wire load, estimate} 920 140 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1100 100 0 0 {name=CW3 m=1 value=60f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1100 70 0 1 {name=p19 sig_type=std_logic lab=AUX}
-C {devices/lab_pin.sym} 1100 130 0 1 {name=p20 sig_type=std_logic lab=VSS}
-T {wire load, estimate} 1120 140 0 0 0.15 0.15 {}
+C {devices/parax_cap.sym} 700 100 0 0 {name=CW1 gnd=VSS value=0.027p m=1}
+C {devices/lab_pin.sym} 700 90 0 1 {name=p15 sig_type=std_logic lab=BS}
+T {wire load, estimate} 720 120 0 0 0.15 0.15 {}
+C {devices/parax_cap.sym} 900 100 0 0 {name=CW2 gnd=VSS value=30f m=1}
+C {devices/lab_pin.sym} 900 90 0 1 {name=p16 sig_type=std_logic lab=A}
+T {wire load, estimate} 920 120 0 0 0.15 0.15 {}
+C {devices/parax_cap.sym} 1100 100 0 0 {name=CW3 gnd=VSS value=60f m=1}
+C {devices/lab_pin.sym} 1100 90 0 1 {name=p17 sig_type=std_logic lab=AUX}
+T {wire load, estimate} 1120 120 0 0 0.15 0.15 {}
 T {P1 and P2 see 2VDD from gate to source, so both are 5 V devices in a well on A} 0 320 0 0 0.2 0.2 {}

@@ -46,72 +46,63 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 700 100 0 0 {name=CAA[1:0] model=cap_mim_m3_1 
 C {devices/lab_pin.sym} 700 70 0 1 {name=p19 sig_type=std_logic lab=GA}
 C {devices/lab_pin.sym} 700 130 0 1 {name=p20 sig_type=std_logic lab=AUXA}
 T {aux, 0.153 pF: about 0.8 of the AUX swing onto GA} 740 140 0 0 0.15 0.15 {}
-C {devices/capa.sym} 900 -200 0 0 {name=CW1 m=1 value=0.802p footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 900 -230 0 1 {name=p21 sig_type=std_logic lab=CKA}
-C {devices/lab_pin.sym} 900 -170 0 1 {name=p22 sig_type=std_logic lab=VSS}
-T {wire load, estimate} 920 -160 0 0 0.15 0.15 {}
-C {devices/capa.sym} 900 0 0 0 {name=CW2 m=1 value=300f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 900 -30 0 1 {name=p23 sig_type=std_logic lab=PA}
-C {devices/lab_pin.sym} 900 30 0 1 {name=p24 sig_type=std_logic lab=VSS}
-T {wire load, estimate} 920 40 0 0 0.15 0.15 {}
-C {devices/capa.sym} 900 200 0 0 {name=CW3 m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 900 170 0 1 {name=p25 sig_type=std_logic lab=GA}
-C {devices/lab_pin.sym} 900 230 0 1 {name=p26 sig_type=std_logic lab=VSS}
-T {wire load, estimate} 920 240 0 0 0.15 0.15 {}
-C {devices/capa.sym} 900 400 0 0 {name=CW4 m=1 value=0.0015p footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 900 370 0 1 {name=p27 sig_type=std_logic lab=AUXA}
-C {devices/lab_pin.sym} 900 430 0 1 {name=p28 sig_type=std_logic lab=VSS}
-T {wire load, estimate} 920 440 0 0 0.15 0.15 {}
+C {devices/parax_cap.sym} 900 -200 0 0 {name=CW1 gnd=VSS value=0.802p m=1}
+C {devices/lab_pin.sym} 900 -210 0 1 {name=p21 sig_type=std_logic lab=CKA}
+T {wire load, estimate} 920 -180 0 0 0.15 0.15 {}
+C {devices/parax_cap.sym} 900 0 0 0 {name=CW2 gnd=VSS value=300f m=1}
+C {devices/lab_pin.sym} 900 -10 0 1 {name=p22 sig_type=std_logic lab=PA}
+T {wire load, estimate} 920 20 0 0 0.15 0.15 {}
+C {devices/parax_cap.sym} 900 200 0 0 {name=CW3 gnd=VSS value=15f m=1}
+C {devices/lab_pin.sym} 900 190 0 1 {name=p23 sig_type=std_logic lab=GA}
+T {wire load, estimate} 920 220 0 0 0.15 0.15 {}
+C {devices/parax_cap.sym} 900 400 0 0 {name=CW4 gnd=VSS value=0.0015p m=1}
+C {devices/lab_pin.sym} 900 390 0 1 {name=p24 sig_type=std_logic lab=AUXA}
+T {wire load, estimate} 920 420 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -300 0 0 {name=MIB W=40 L=0.35 nf=8 mult=1 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -330 0 1 {name=p29 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 1180 -300 0 0 {name=p30 sig_type=std_logic lab=GB}
-C {devices/lab_pin.sym} 1220 -270 0 1 {name=p31 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 1220 -300 0 1 {name=p32 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1220 -330 0 1 {name=p25 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 1180 -300 0 0 {name=p26 sig_type=std_logic lab=GB}
+C {devices/lab_pin.sym} 1220 -270 0 1 {name=p27 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 1220 -300 0 1 {name=p28 sig_type=std_logic lab=OUT}
 T {W=40: about 0.1 V drop at 250 uA, ss_cold} 1260 -260 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -100 0 0 {name=MOB W=40 L=0.35 nf=8 mult=1 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -130 0 1 {name=p33 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 1180 -100 0 0 {name=p34 sig_type=std_logic lab=PA}
-C {devices/lab_pin.sym} 1220 -70 0 1 {name=p35 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1220 -100 0 1 {name=p36 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1220 -130 0 1 {name=p29 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 1180 -100 0 0 {name=p30 sig_type=std_logic lab=PA}
+C {devices/lab_pin.sym} 1220 -70 0 1 {name=p31 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1220 -100 0 1 {name=p32 sig_type=std_logic lab=OUT}
 T {W=40: kicked node within 0.2 V of the well at the limited current} 1260 -60 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 100 0 0 {name=MRB W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 70 0 1 {name=p37 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 1180 100 0 0 {name=p38 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 1220 130 0 1 {name=p39 sig_type=std_logic lab=GB}
-C {devices/lab_pin.sym} 1220 100 0 1 {name=p40 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1220 70 0 1 {name=p33 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 1180 100 0 0 {name=p34 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 1220 130 0 1 {name=p35 sig_type=std_logic lab=GB}
+C {devices/lab_pin.sym} 1220 100 0 1 {name=p36 sig_type=std_logic lab=OUT}
 T {weak on purpose: restores GB to PB over a half period but keeps the AUX step that comes before PB falls} 1260 140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 300 0 0 {name=MCB W=2 L=0.35 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 270 0 1 {name=p41 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 1180 300 0 0 {name=p42 sig_type=std_logic lab=GB}
-C {devices/lab_pin.sym} 1220 330 0 1 {name=p43 sig_type=std_logic lab=GB}
-C {devices/lab_pin.sym} 1220 300 0 1 {name=p44 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1220 270 0 1 {name=p37 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=p38 sig_type=std_logic lab=GB}
+C {devices/lab_pin.sym} 1220 330 0 1 {name=p39 sig_type=std_logic lab=GB}
+C {devices/lab_pin.sym} 1220 300 0 1 {name=p40 sig_type=std_logic lab=OUT}
 T {clamp: holds GB within one HVT threshold (1.0 V to 1.4 V) of IN at start-up} 1260 340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -200 0 0 {name=CPB[43:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 -230 0 1 {name=p45 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 1600 -170 0 1 {name=p46 sig_type=std_logic lab=CKB}
+C {devices/lab_pin.sym} 1600 -230 0 1 {name=p41 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 1600 -170 0 1 {name=p42 sig_type=std_logic lab=CKB}
 T {pump, 80.2 pF: droop under 0.2 V at 10 pC} 1640 -160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 100 0 0 {name=CAB[1:0] model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 70 0 1 {name=p47 sig_type=std_logic lab=GB}
-C {devices/lab_pin.sym} 1600 130 0 1 {name=p48 sig_type=std_logic lab=AUXB}
+C {devices/lab_pin.sym} 1600 70 0 1 {name=p43 sig_type=std_logic lab=GB}
+C {devices/lab_pin.sym} 1600 130 0 1 {name=p44 sig_type=std_logic lab=AUXB}
 T {aux, 0.153 pF: about 0.8 of the AUX swing onto GB} 1640 140 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1800 -200 0 0 {name=CW5 m=1 value=0.802p footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1800 -230 0 1 {name=p49 sig_type=std_logic lab=CKB}
-C {devices/lab_pin.sym} 1800 -170 0 1 {name=p50 sig_type=std_logic lab=VSS}
-T {wire load, estimate} 1820 -160 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1800 0 0 0 {name=CW6 m=1 value=300f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1800 -30 0 1 {name=p51 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 1800 30 0 1 {name=p52 sig_type=std_logic lab=VSS}
-T {wire load, estimate} 1820 40 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1800 200 0 0 {name=CW7 m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1800 170 0 1 {name=p53 sig_type=std_logic lab=GB}
-C {devices/lab_pin.sym} 1800 230 0 1 {name=p54 sig_type=std_logic lab=VSS}
-T {wire load, estimate} 1820 240 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1800 400 0 0 {name=CW8 m=1 value=0.0015p footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1800 370 0 1 {name=p55 sig_type=std_logic lab=AUXB}
-C {devices/lab_pin.sym} 1800 430 0 1 {name=p56 sig_type=std_logic lab=VSS}
-T {wire load, estimate} 1820 440 0 0 0.15 0.15 {}
-C {devices/capa.sym} 0 200 0 0 {name=CW9 m=1 value=80f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 170 0 1 {name=p57 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 0 230 0 1 {name=p58 sig_type=std_logic lab=VSS}
-T {wire load, estimate} 20 240 0 0 0.15 0.15 {}
+C {devices/parax_cap.sym} 1800 -200 0 0 {name=CW5 gnd=VSS value=0.802p m=1}
+C {devices/lab_pin.sym} 1800 -210 0 1 {name=p45 sig_type=std_logic lab=CKB}
+T {wire load, estimate} 1820 -180 0 0 0.15 0.15 {}
+C {devices/parax_cap.sym} 1800 0 0 0 {name=CW6 gnd=VSS value=300f m=1}
+C {devices/lab_pin.sym} 1800 -10 0 1 {name=p46 sig_type=std_logic lab=PB}
+T {wire load, estimate} 1820 20 0 0 0.15 0.15 {}
+C {devices/parax_cap.sym} 1800 200 0 0 {name=CW7 gnd=VSS value=15f m=1}
+C {devices/lab_pin.sym} 1800 190 0 1 {name=p47 sig_type=std_logic lab=GB}
+T {wire load, estimate} 1820 220 0 0 0.15 0.15 {}
+C {devices/parax_cap.sym} 1800 400 0 0 {name=CW8 gnd=VSS value=0.0015p m=1}
+C {devices/lab_pin.sym} 1800 390 0 1 {name=p48 sig_type=std_logic lab=AUXB}
+T {wire load, estimate} 1820 420 0 0 0.15 0.15 {}
+C {devices/parax_cap.sym} 0 200 0 0 {name=CW9 gnd=VSS value=80f m=1}
+C {devices/lab_pin.sym} 0 190 0 1 {name=p49 sig_type=std_logic lab=OUT}
+T {wire load, estimate} 20 220 0 0 0.15 0.15 {}
 T {every device sits in the stage n-well on OUT} 0 300 0 0 0.2 0.2 {}
