@@ -23,10 +23,11 @@ rbias bench ibias 100meg
 xbias ibias nbias vdd_ip 0 bias
 
 * logic and pump on a rail held near target
-xctrl clk en cmp en1 en2 ready vdd_ip 0 ctrl
-xpump vdd_ip 0 clk en1 en2 nbias vout pump
+xctrl clk en cmp en1 en2 bypass ready vdd_ip 0 ctrl
+xpump vdd_ip 0 clk en1 en2 bypass nbias vout pump
 cload vout 0 470p
 .ic v(vout)=3.9 v(xpump.xcore.out1)={(vdd + 3.9) / 2}
++ v(xpump.xcore.xstage1.bg)={(vdd + 3.9) / 2} v(xpump.xcore.xstage2.bg)=3.9
 
 * sweep the fall of CMP across one clock cycle
 .control

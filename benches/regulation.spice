@@ -36,8 +36,10 @@ cload vout 0 470p
 vload vout load 0
 bload load 0 i = {iload} * min(max(v(load) / 0.5, 0), 1)
 
-* start on target, with the middle node near its working level
+* start on target, with the middle node near its working level and the
+* bypass gates where a running pump leaves them
 .ic v(vout)=3.9 v(xdut.xpump.xcore.out1)={(vdd + 3.9) / 2}
++ v(xdut.xpump.xcore.xstage1.bg)={(vdd + 3.9) / 2} v(xdut.xpump.xcore.xstage2.bg)=3.9
 
 .control
 set wr_singlescale

@@ -20,7 +20,7 @@ rbias bench ibias 100meg
 xbias ibias nbias vdd_ip 0 bias
 
 * from rest into 47 pF, no load
-xdut vdd_ip 0 clk enable enable nbias vout pump
+xdut vdd_ip 0 clk enable enable tie_low nbias vout pump
 cload vout 0 47p
 
 .control

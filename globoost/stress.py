@@ -12,6 +12,9 @@ PAIRS = (("gate", "source"), ("gate", "drain"), ("drain", "source"),
          ("bulk", "source"), ("bulk", "drain"))
 OXIDE_PAIRS = PAIRS[:3]
 
+# Source of the gate clamps MCA and MCB, as the pump stage draws them
+CLAMP_SOURCE = "in"
+
 
 def stage_devices(stage):
     """Terminals of the switches and gate clamps of one pump stage, by net name."""
@@ -22,16 +25,30 @@ def stage_devices(stage):
         f"mib{stage}": {"drain": net("pb"), "gate": net("gb"), "source": net("in"), "bulk": net("out")},
         f"moa{stage}": {"drain": net("out"), "gate": net("pb"), "source": net("pa"), "bulk": net("out")},
         f"mob{stage}": {"drain": net("out"), "gate": net("pa"), "source": net("pb"), "bulk": net("out")},
-        f"mra{stage}": {"drain": net("ga"), "gate": net("in"), "source": net("pa"), "bulk": net("out")},
-        f"mrb{stage}": {"drain": net("gb"), "gate": net("in"), "source": net("pb"), "bulk": net("out")},
-        f"mca{stage}": {"drain": net("ga"), "gate": net("ga"), "source": net("in"), "bulk": net("out")},
-        f"mcb{stage}": {"drain": net("gb"), "gate": net("gb"), "source": net("in"), "bulk": net("out")},
+        f"mra{stage}": {"drain": net("ga"), "gate": net("in"), "source": net("pa"), "bulk": net("pa")},
+        f"mrb{stage}": {"drain": net("gb"), "gate": net("in"), "source": net("pb"), "bulk": net("pb")},
+        f"mca{stage}": {"drain": net("ga"), "gate": net("ga"), "source": net(clamp("a")), "bulk": net("pa")},
+        f"mcb{stage}": {"drain": net("gb"), "gate": net("gb"), "source": net(clamp("b")), "bulk": net("pb")},
     }
 
 
+def clamp(branch):
+    return "in" if CLAMP_SOURCE == "in" else f"p{branch}"
+
+
 def well_junctions(stage):
-    """p+ nets of one stage and the well that they sit in."""
-    return [(f"{name}{stage}", f"out{stage}") for name in ("in", "pa", "pb", "ga", "gb")]
+    """p+ nets of one stage and the well that they sit in.
+
+    The switches sit in the stage well on OUT. The restore device and gate
+    clamp of each branch sit in a well on that branch's pump node.
+    """
+    junctions = [(f"{name}{stage}", f"out{stage}") for name in ("in", "pa", "pb")]
+    for branch in "ab":
+        well = f"p{branch}{stage}"
+        junctions.append((f"g{branch}{stage}", well))
+        if CLAMP_SOURCE == "in":
+            junctions.append((f"in{stage}", well))
+    return junctions
 
 
 def peak_stress(time, nets, devices, vdd, duration=1e-9, pairs=PAIRS):

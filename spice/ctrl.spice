@@ -1,6 +1,6 @@
 * globoost control logic
 
-.subckt ctrl CLK EN CMP EN1 EN2 READY VDD VSS
+.subckt ctrl CLK EN CMP EN1 EN2 BYP READY VDD VSS
 
 * tie high
 xtie VSS VSS VDD VDD high nc_low sky130_fd_sc_hd__conb_1
@@ -15,6 +15,9 @@ xen2 CLK CMP enabled VSS VSS VDD VDD EN2 sky130_fd_sc_hd__dfrtp_1
 * Let PH1 follow only a PH2 that ran, at the falling edge. A burst then always
 * ends with PH1 and resumes with PH2, so no flying node is kicked twice.
 xen1 CLK EN2 enabled VSS VSS VDD VDD EN1 sky130_fd_sc_hd__dfrtn_1
+
+* bypass the pump stages until the synchronised enable
+xbypass enabled VSS VSS VDD VDD BYP sky130_fd_sc_hd__inv_1
 
 * mark the first CMP sample after enable
 xarm CLK high enabled VSS VSS VDD VDD armed sky130_fd_sc_hd__dfrtp_1

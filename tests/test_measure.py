@@ -189,11 +189,22 @@ def test_worst_forward_bias_in_both_orders(order):
     time = np.linspace(0, 50e-9, 501)
     nets = pump_nets(time)
     nets["pa1"] = nets["out1"] + 0.15
-    nets["gb2"] = nets["out2"] + 0.35
+    nets["gb2"] = nets["pb2"] + 0.35
     junctions = [junction for stage in order for junction in stress.well_junctions(stage)]
     bias, where = stress.peak_forward_bias(time, nets, junctions)
     assert bias == pytest.approx(0.35, abs=1e-9)
-    assert where == "gb2 over out2"
+    assert where == "gb2 over pb2"
+
+
+def test_gate_node_is_judged_against_its_restore_well():
+    print("a gate node above OUT but below its pump node is not forward")
+    time = np.linspace(0, 50e-9, 501)
+    nets = pump_nets(time)
+    nets["pa1"] = nets["out1"] + 0.1
+    nets["ga1"] = nets["out1"] + 0.25
+    bias, where = stress.peak_forward_bias(time, nets, stress.well_junctions(1))
+    assert bias == pytest.approx(0.15, abs=1e-9)
+    assert where == "ga1 over pa1"
 
 
 def test_stress_sign_is_excess_over_vdd():
@@ -337,12 +348,12 @@ def test_oxide_stress_leaves_out_junctions():
     print("junction reverse bias counts in stress_mv only")
     time = np.linspace(0, 50e-9, 501)
     nets = pump_nets(time)
-    nets["ga1"] = nets["out1"] - 2.5
-    nets["in1"] = nets["ga1"] + 1.0
-    nets["pa1"] = nets["in1"]
-    devices = {"mra1": stress.all_devices()["mra1"]}
+    nets["pa1"] = nets["out1"] - 2.5
+    nets["in1"] = nets["pa1"] + 0.5
+    nets["ga1"] = nets["pa1"] + 1.0
+    devices = {"mia1": stress.all_devices()["mia1"]}
     full, where = stress.peak_stress(time, nets, devices, 1.8)
     oxide, _ = stress.peak_stress(time, nets, devices, 1.8, pairs=stress.OXIDE_PAIRS)
     assert full == pytest.approx(0.7, abs=1e-9)
-    assert where == "mra1 bulk-drain"
+    assert where == "mia1 bulk-drain"
     assert oxide == pytest.approx(-0.8, abs=1e-9)
