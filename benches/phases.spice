@@ -27,7 +27,7 @@ xctrl clk en cmp en1 en2 bypass ready vdd_ip 0 ctrl
 xpump vdd_ip 0 clk en1 en2 bypass nbias vout pump
 cload vout 0 470p
 .ic v(vout)=3.9 v(xpump.xcore.out1)={(vdd + 3.9) / 2}
-+ v(xpump.xcore.xstage1.bg)={(vdd + 3.9) / 2} v(xpump.xcore.xstage2.bg)=3.9
++ v(xpump.xcore.bg1)={(vdd + 3.9) / 2} v(xpump.xcore.bg2)=3.9
 
 * sweep the fall of CMP across one clock cycle
 .control

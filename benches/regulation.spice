@@ -39,7 +39,7 @@ bload load 0 i = {iload} * min(max(v(load) / 0.5, 0), 1)
 * start on target, with the middle node near its working level and the
 * bypass gates where a running pump leaves them
 .ic v(vout)=3.9 v(xdut.xpump.xcore.out1)={(vdd + 3.9) / 2}
-+ v(xdut.xpump.xcore.xstage1.bg)={(vdd + 3.9) / 2} v(xdut.xpump.xcore.xstage2.bg)=3.9
++ v(xdut.xpump.xcore.bg1)={(vdd + 3.9) / 2} v(xdut.xpump.xcore.bg2)=3.9
 
 .control
 set wr_singlescale
@@ -51,6 +51,7 @@ save v(vdd_ip) i(vmeter) v(vout) i(vload) v(en) v(xdut.en2)
 + v(xdut.xpump.xcore.xstage2.pa) v(xdut.xpump.xcore.xstage2.pb)
 + v(xdut.xpump.xcore.xstage2.ga) v(xdut.xpump.xcore.xstage2.gb)
 + v(xdut.xpump.xcore.auxa) v(xdut.xpump.xcore.auxb) v(xdut.xpump.bsa) v(xdut.xpump.bsb)
++ v(xdut.xpump.cka) v(xdut.xpump.ckb) v(xdut.xpump.pda) v(xdut.xpump.pdb)
 tran 0.5n $&tstop
 linearize
 let vdd = v(vdd_ip)
@@ -71,7 +72,11 @@ let auxa = v(xdut.xpump.xcore.auxa)
 let auxb = v(xdut.xpump.xcore.auxb)
 let bsa = v(xdut.xpump.bsa)
 let bsb = v(xdut.xpump.bsb)
-wrdata regulation.txt vdd idd v(vout) iload v(en) en2 in1 out1 pa1 pb1 ga1 gb1 pa2 pb2 ga2 gb2 auxa auxb bsa bsb
+let cka = v(xdut.xpump.cka)
+let ckb = v(xdut.xpump.ckb)
+let pda = v(xdut.xpump.pda)
+let pdb = v(xdut.xpump.pdb)
+wrdata regulation.txt vdd idd v(vout) iload v(en) en2 in1 out1 pa1 pb1 ga1 gb1 pa2 pb2 ga2 gb2 auxa auxb bsa bsb cka ckb pda pdb
 .endc
 
 .end

@@ -12,12 +12,8 @@ PAIRS = (("gate", "source"), ("gate", "drain"), ("drain", "source"),
          ("bulk", "source"), ("bulk", "drain"))
 OXIDE_PAIRS = PAIRS[:3]
 
-# Source of the gate clamps MCA and MCB, as the pump stage draws them
-CLAMP_SOURCE = "in"
-
-
 def stage_devices(stage):
-    """Terminals of the switches and gate clamps of one pump stage, by net name."""
+    """Terminals of the switches and restore devices of one pump stage, by net name."""
     def net(name):
         return f"{name}{stage}"
     return {
@@ -27,27 +23,18 @@ def stage_devices(stage):
         f"mob{stage}": {"drain": net("out"), "gate": net("pa"), "source": net("pb"), "bulk": net("out")},
         f"mra{stage}": {"drain": net("ga"), "gate": net("in"), "source": net("pa"), "bulk": net("pa")},
         f"mrb{stage}": {"drain": net("gb"), "gate": net("in"), "source": net("pb"), "bulk": net("pb")},
-        f"mca{stage}": {"drain": net("ga"), "gate": net("ga"), "source": net(clamp("a")), "bulk": net("pa")},
-        f"mcb{stage}": {"drain": net("gb"), "gate": net("gb"), "source": net(clamp("b")), "bulk": net("pb")},
     }
-
-
-def clamp(branch):
-    return "in" if CLAMP_SOURCE == "in" else f"p{branch}"
 
 
 def well_junctions(stage):
     """p+ nets of one stage and the well that they sit in.
 
-    The switches sit in the stage well on OUT. The restore device and gate
-    clamp of each branch sit in a well on that branch's pump node.
+    The switches sit in the stage well on OUT. The restore device of each
+    branch sits in a well on that branch's pump node. The gate clamps are
+    5 V NMOS devices in the substrate and have no p+ junction.
     """
     junctions = [(f"{name}{stage}", f"out{stage}") for name in ("in", "pa", "pb")]
-    for branch in "ab":
-        well = f"p{branch}{stage}"
-        junctions.append((f"g{branch}{stage}", well))
-        if CLAMP_SOURCE == "in":
-            junctions.append((f"in{stage}", well))
+    junctions += [(f"g{branch}{stage}", f"p{branch}{stage}") for branch in "ab"]
     return junctions
 
 

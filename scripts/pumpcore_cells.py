@@ -8,8 +8,7 @@ SIZES = {
     "aux_units": 2, "aux_side": 6,
     "boot_units": 13, "boot_side": 10,
     "input_w": 40, "input_nf": 8, "output_w": 40, "output_nf": 8,
-    "restore_w": 0.42, "restore_l": 1, "restore_gate": "IN", "clamp_w": 2, "clamp_l": 0.35, "clamp_model": "pfet_01v8_hvt",
-    "clamp_from": "IN",
+    "restore_w": 0.42, "restore_l": 1, "restore_gate": "IN", "clamp_w": 0.42, "clamp_l": 2,
     "bypass_w": 50, "bypass_nf": 10, "bypass_up_w": 0.42, "bypass_up_l": 1, "bypass_down_w": 2,
     "n1_w": 6, "p1_w": 4, "p2_w": 20, "p2_nf": 4,
 }
@@ -46,7 +45,7 @@ def pumpstage(size, folder):
     sheet.text("Pump stage", 0, -400, 0.4)
     sheet.text("typed out by scripts/pumpcore_cells.py", 0, -360)
     for x, (kind, net) in enumerate([("ipin", "IN"), ("opin", "OUT"), ("ipin", "CKA"), ("ipin", "CKB"),
-                                     ("ipin", "AUXA"), ("ipin", "AUXB"), ("ipin", "BYP"), ("ipin", "NBIAS"), ("iopin", "VSS")]):
+                                     ("ipin", "AUXA"), ("ipin", "AUXB"), ("ipin", "BYP"), ("iopin", "BGI"), ("iopin", "BG"), ("iopin", "VSS")]):
         sheet.port(kind, net, 0, -300 + 40 * x)
     lvt = "pfet_01v8_lvt"
     for column, side in enumerate("AB"):
@@ -60,9 +59,8 @@ def pumpstage(size, folder):
         well = f"P{side}"
         sheet.mos("pmos", lvt, f"MR{side}", left, 100, {"S": f"P{side}", "G": gate, "D": f"G{side}", "B": well},
                   size["restore_w"], size["restore_l"], 1, f"weak on purpose: restores G{side} to P{side} over a half period but keeps the AUX step that comes before P{side} falls; own well on P{side}, since G{side} falls more than VDD below OUT")
-        clamp_source = "IN" if size["clamp_from"] == "IN" else f"P{side}"
-        sheet.mos("pmos", size["clamp_model"], f"MC{side}", left, 300, {"S": clamp_source, "G": f"G{side}", "D": f"G{side}", "B": well},
-                  size["clamp_w"], size["clamp_l"], 1, f"clamp: holds G{side} within one HVT threshold of {clamp_source} at start-up; in the well on P{side}")
+        sheet.mos("nmos", "nfet_g5v0d10v5", f"MC{side}", left, 300, {"D": "IN", "G": "IN", "S": f"G{side}", "B": "VSS"},
+                  size["clamp_w"], size["clamp_l"], 1, f"clamp: holds G{side} within one 5 V NMOS threshold of IN (0.8 V to 1.4 V at 0.3 uA with body effect, device probe in the design review), so MI{side} keeps its oxide at start-up; n+ only, so no p+ junction on IN in the well on P{side}")
         pump = mim_value(size["pump_side"], size["pump_units"])
         aux = mim_value(size["aux_side"], size["aux_units"])
         sheet.mim(f"CP{side}", left + 400, -200, f"P{side}", f"CK{side}", size["pump_side"], size["pump_side"], size["pump_units"],
@@ -80,12 +78,10 @@ def pumpstage(size, folder):
               size["bypass_w"], 0.5, size["bypass_nf"], "W=50: 430 Ohm at ss_cold with 1.6 V of gate drive, under 0.2 V at the first refill of the next stage; 5 V device, its gate swings to OUT")
     sheet.mos("pmos", "pfet_g5v0d10v5", "MBU", 2300, 0, {"S": "OUT", "G": "BYP", "D": "BG", "B": "OUT"},
               size["bypass_up_w"], size["bypass_up_l"], 1, "weak: loses to MBN when BYP rises with OUT still high")
-    sheet.mos("nmos", "nfet_g5v0d10v5", "MBN", 2300, 200, {"D": "BG", "G": "BYP", "S": "BS", "B": "VSS"},
-              size["bypass_down_w"], 0.5, 1, "switches the slow pull-down of BG")
-    sheet.mos("nmos", "nfet_01v8", "MBS", 2300, 400, {"D": "BS", "G": "NBIAS", "S": "VSS", "B": "VSS"},
-              0.42, 8, 1, "about 50 nA from NBIAS: BG falls over microseconds, so a short EN low leaves the rail up; MBU wins while OUT is a threshold above VDD")
+    sheet.mos("nmos", "nfet_g5v0d10v5", "MBN", 2300, 200, {"D": "BG", "G": "BYP", "S": "BGI", "B": "VSS"},
+              size["bypass_down_w"], 0.5, 1, "pulls BG down into BGI: the next stage's bypass gate in stage 1, a 50 nA sink in the last stage, so stage 1 bypasses only once the last stage does")
     sheet.wire_load("CW10", 2600, 0, "BG", "10f")
-    sheet.text("MIA, MIB, MOA, MOB and MBP sit in the stage n-well on OUT; MRA and MCA in a well on PA, MRB and MCB in a well on PB", 0, 300)
+    sheet.text("MIA, MIB, MOA, MOB and MBP sit in the stage n-well on OUT; MRA in a well on PA and MRB in a well on PB; the clamps MCA and MCB are 5 V NMOS in the substrate", 0, 300)
     sheet.write(Path(folder, "pumpstage.sch"))
 
 

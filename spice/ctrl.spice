@@ -16,8 +16,11 @@ xen2 CLK CMP enabled VSS VSS VDD VDD EN2 sky130_fd_sc_hd__dfrtp_1
 * ends with PH1 and resumes with PH2, so no flying node is kicked twice.
 xen1 CLK EN2 enabled VSS VSS VDD VDD EN1 sky130_fd_sc_hd__dfrtn_1
 
-* bypass the pump stages until the synchronised enable
-xbypass enabled VSS VSS VDD VDD BYP sky130_fd_sc_hd__inv_1
+* Bypass the pump stages until one whole PH1 has run. In the first PH2 stage 2
+* refills from OUT1 before stage 1 has delivered anything, so the stage-1
+* bypass must still hold OUT1 at VDD then.
+xpumped CLK EN1 enabled VSS VSS VDD VDD pumped sky130_fd_sc_hd__dfrtn_1
+xbypass pumped VSS VSS VDD VDD BYP sky130_fd_sc_hd__inv_1
 
 * mark the first CMP sample after enable
 xarm CLK high enabled VSS VSS VDD VDD armed sky130_fd_sc_hd__dfrtp_1

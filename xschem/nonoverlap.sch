@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {nonoverlap: two-phase non-overlap generator (nfet_01v8 / pfet_01v8 only)} -200 -560 0 0 0.4 0.4 {}
-T {PH2 = NOR3(c2, en2b, fb1) is high only while CLK and its delayed copy are high; PH1 = NOR3(c1, en1b, fb2) only while both are low.} -200 -500 0 0 0.4 0.4 {}
-T {c1 = NAND(clkb, clkdb), c2 = NAND(clki, clkd): a phase starts on the delayed clock edge (4 inverters L=1, >=1.5 ns at ss_cold, so} -200 -440 0 0 0.4 0.4 {}
-T {the enable flops have settled) and ends on the direct edge, so a phase never runs past its CLK half.} -200 -380 0 0 0.4 0.4 {}
-T {fb1/fb2: each PH output through two L=2.4 delay inverters into the other NOR3 (dead time about 4 ns at ff_hot, 7 ns at ss_cold).} -200 -320 0 0 0.4 0.4 {}
-T {Logic PMOS use L=0.18 (ff_hot off-state leakage about 25x lower than at L=0.15).} -200 -260 0 0 0.4 0.4 {}
+T {typed out by scripts/clock/gen_sch.py} -200 -500 0 0 0.4 0.4 {}
+T {PH2 = NOR3(c2, en2b, fb1) is high only while CLK and its delayed copy are high; PH1 = NOR3(c1, en1b, fb2) only while both are low.} -200 -440 0 0 0.4 0.4 {}
+T {c1 = NAND(clkb, clkdb), c2 = NAND(clki, clkd): a phase starts on the delayed clock edge (4 inverters L=1, >=1.5 ns at ss_cold, so} -200 -380 0 0 0.4 0.4 {}
+T {the enable flops have settled) and ends on the direct edge, so a phase never runs past its CLK half.} -200 -320 0 0 0.4 0.4 {}
+T {fb1/fb2: each PH output through two L=2.4 delay inverters into the other NOR3 (dead time about 4 ns at ff_hot, 7 ns at ss_cold).} -200 -260 0 0 0.4 0.4 {}
 C {devices/ipin.sym} -200 0 0 0 {name=p1 lab=CLK}
 C {devices/ipin.sym} -200 40 0 0 {name=p2 lab=EN1}
 C {devices/ipin.sym} -200 80 0 0 {name=p3 lab=EN2}

@@ -14,8 +14,9 @@ C {devices/ipin.sym} 0 -180 0 0 {name=P_CKB lab=CKB}
 C {devices/ipin.sym} 0 -140 0 0 {name=P_AUXA lab=AUXA}
 C {devices/ipin.sym} 0 -100 0 0 {name=P_AUXB lab=AUXB}
 C {devices/ipin.sym} 0 -60 0 0 {name=P_BYP lab=BYP}
-C {devices/ipin.sym} 0 -20 0 0 {name=P_NBIAS lab=NBIAS}
-C {devices/iopin.sym} 0 20 0 0 {name=P_VSS lab=VSS}
+C {devices/iopin.sym} 0 -20 0 0 {name=P_BGI lab=BGI}
+C {devices/iopin.sym} 0 20 0 0 {name=P_BG lab=BG}
+C {devices/iopin.sym} 0 60 0 0 {name=P_VSS lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=MIA W=40 L=0.35 nf=8 mult=1 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -330 0 1 {name=p1 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=p2 sig_type=std_logic lab=GA}
@@ -34,12 +35,12 @@ C {devices/lab_pin.sym} 280 100 0 0 {name=p10 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 320 130 0 1 {name=p11 sig_type=std_logic lab=GA}
 C {devices/lab_pin.sym} 320 100 0 1 {name=p12 sig_type=std_logic lab=PA}
 T {weak on purpose: restores GA to PA over a half period but keeps the AUX step that comes before PA falls; own well on PA, since GA falls more than VDD below OUT} 360 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 300 0 0 {name=MCA W=2 L=0.35 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 300 0 0 {name=MCA W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 320 270 0 1 {name=p13 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 280 300 0 0 {name=p14 sig_type=std_logic lab=GA}
+C {devices/lab_pin.sym} 280 300 0 0 {name=p14 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 320 330 0 1 {name=p15 sig_type=std_logic lab=GA}
-C {devices/lab_pin.sym} 320 300 0 1 {name=p16 sig_type=std_logic lab=PA}
-T {clamp: holds GA within one HVT threshold of IN at start-up; in the well on PA} 360 340 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 320 300 0 1 {name=p16 sig_type=std_logic lab=VSS}
+T {clamp: holds GA within one 5 V NMOS threshold of IN (0.8 V to 1.4 V at 0.3 uA with body effect, device probe in the design review), so MIA keeps its oxide at start-up; n+ only, so no p+ junction on IN in the well on PA} 360 340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -200 0 0 {name=CPA[43:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -230 0 1 {name=p17 sig_type=std_logic lab=PA}
 C {devices/lab_pin.sym} 700 -170 0 1 {name=p18 sig_type=std_logic lab=CKA}
@@ -78,12 +79,12 @@ C {devices/lab_pin.sym} 1180 100 0 0 {name=p34 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 1220 130 0 1 {name=p35 sig_type=std_logic lab=GB}
 C {devices/lab_pin.sym} 1220 100 0 1 {name=p36 sig_type=std_logic lab=PB}
 T {weak on purpose: restores GB to PB over a half period but keeps the AUX step that comes before PB falls; own well on PB, since GB falls more than VDD below OUT} 1260 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 300 0 0 {name=MCB W=2 L=0.35 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 300 0 0 {name=MCB W=0.42 L=2 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=p37 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 1180 300 0 0 {name=p38 sig_type=std_logic lab=GB}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=p38 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=p39 sig_type=std_logic lab=GB}
-C {devices/lab_pin.sym} 1220 300 0 1 {name=p40 sig_type=std_logic lab=PB}
-T {clamp: holds GB within one HVT threshold of IN at start-up; in the well on PB} 1260 340 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1220 300 0 1 {name=p40 sig_type=std_logic lab=VSS}
+T {clamp: holds GB within one 5 V NMOS threshold of IN (0.8 V to 1.4 V at 0.3 uA with body effect, device probe in the design review), so MIB keeps its oxide at start-up; n+ only, so no p+ junction on IN in the well on PB} 1260 340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -200 0 0 {name=CPB[43:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -230 0 1 {name=p41 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 1600 -170 0 1 {name=p42 sig_type=std_logic lab=CKB}
@@ -122,16 +123,10 @@ T {weak: loses to MBN when BYP rises with OUT still high} 2360 40 0 0 0.15 0.15 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2300 200 0 0 {name=MBN W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 170 0 1 {name=p58 sig_type=std_logic lab=BG}
 C {devices/lab_pin.sym} 2280 200 0 0 {name=p59 sig_type=std_logic lab=BYP}
-C {devices/lab_pin.sym} 2320 230 0 1 {name=p60 sig_type=std_logic lab=BS}
+C {devices/lab_pin.sym} 2320 230 0 1 {name=p60 sig_type=std_logic lab=BGI}
 C {devices/lab_pin.sym} 2320 200 0 1 {name=p61 sig_type=std_logic lab=VSS}
-T {switches the slow pull-down of BG} 2360 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 400 0 0 {name=MBS W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2320 370 0 1 {name=p62 sig_type=std_logic lab=BS}
-C {devices/lab_pin.sym} 2280 400 0 0 {name=p63 sig_type=std_logic lab=NBIAS}
-C {devices/lab_pin.sym} 2320 430 0 1 {name=p64 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2320 400 0 1 {name=p65 sig_type=std_logic lab=VSS}
-T {about 50 nA from NBIAS: BG falls over microseconds, so a short EN low leaves the rail up; MBU wins while OUT is a threshold above VDD} 2360 440 0 0 0.15 0.15 {}
+T {pulls BG down into BGI: the next stage's bypass gate in stage 1, a 50 nA sink in the last stage, so stage 1 bypasses only once the last stage does} 2360 240 0 0 0.15 0.15 {}
 C {devices/parax_cap.sym} 2600 0 0 0 {name=CW10 gnd=VSS value=10f m=1}
-C {devices/lab_pin.sym} 2600 -10 0 1 {name=p66 sig_type=std_logic lab=BG}
+C {devices/lab_pin.sym} 2600 -10 0 1 {name=p62 sig_type=std_logic lab=BG}
 T {wire load, estimate} 2620 20 0 0 0.15 0.15 {}
-T {MIA, MIB, MOA, MOB and MBP sit in the stage n-well on OUT; MRA and MCA in a well on PA, MRB and MCB in a well on PB} 0 300 0 0 0.2 0.2 {}
+T {MIA, MIB, MOA, MOB and MBP sit in the stage n-well on OUT; MRA in a well on PA and MRB in a well on PB; the clamps MCA and MCB are 5 V NMOS in the substrate} 0 300 0 0 0.2 0.2 {}

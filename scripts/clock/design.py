@@ -90,7 +90,7 @@ def clkdriver2(P=None):
     """Local strong-inversion bias: NBIAS sets 0.5 uA through a PMOS diode stack (PB);
     a copy of it feeds an NMOS diode stack (NBH). Small output mirrors on PB and NBH,
     with series switches; NBIAS sees only the gate of the 0.5 uA copy."""
-    Q = dict(ref_n=4, un_w=1.0, un_l=0.5, mn=172, kn=6, up_w=1.0, up_l=0.5, mp=345, kp=3,
+    Q = dict(ref_n=4, un_w=1.0, un_l=0.5, mn=172, dn_wn=1.5, dn_wp=6.0, bsd_n=0, bsd_l=1.0, kn=6, up_w=1.0, up_l=0.5, mp=345, kp=3,
              nsw_w=10, nsw_m=2, nsw_l=0.15, bsn_l=0.15, bs_wn=6.0, bs_wp=15.0, bs2_wn=3.0, bs2_wp=7.5, dl_wn=0.42, psw_w=10, psw_m=6, psw_l=0.18, dl_l=2.6, dl_n=2, dl_wp=1.2,
              nbcap=24, pbcap=32, capn_w=5, capn_l=5)
     Q.update(P or {}); P = Q
@@ -105,7 +105,11 @@ def clkdriver2(P=None):
     # CKX sensed with a threshold at or above mid-rail (two series NMOS)
     c.n('ckxl', 'CKX', 'ckxs', 0.42, 0.15, name='MNSX1'); c.n('ckxs', 'CKX', 'VSS', 0.42, 0.15, name='MNSX2')
     c.p('ckxl', 'CKX', 'VDD', 2.0, 0.18, name='MPSX')
-    c.nor2('phb', 'ckxl', 'dn', 0.84, 3.0)
+    c.inv('ckxl', 'ckxh', 0.42, 0.84)
+    # latch the pull-down enable for the rest of the phase, so a CKX that
+    # lingers at the threshold cannot stop and restart the fall
+    c.nor2('ckxh', 'dn', 'dnb', 0.42, 1.68)
+    c.nor2('phb', 'dnb', 'dn', P['dn_wn'], P['dn_wp'])
     # bias: NBIAS copy (ref_n series units of the W=4 L=2 reference) sinks ~2uA/ref_n from the PMOS diode stack
     prev = 'pb'
     for i in range(P['ref_n']):
@@ -134,9 +138,24 @@ def clkdriver2(P=None):
         c.n('VSS', 'nbh', 'VSS', P['capn_w'], P['capn_l'], P['nbcap'], name='MNCAP')
     if P['pbcap']:
         c.p('VDD', 'pb', 'VDD', P['capn_w'], P['capn_l'], P['pbcap'], name='MPCAP')
+    # BS latch: set once CK has risen past mid-rail with PH low, cleared as
+    # the fall of CK is enabled, so AUX starts down with the pump node and
+    # a slow CK cannot make BS chatter
     c.inv('CK', 'ckl', 0.84, 0.84)
-    c.inv('ckl', 'bs1', 0.84, 2.0, lp=0.15)       # PMOS on while parked
-    c.inv('bs1', 'bs2', P['bs2_wn'], P['bs2_wp'])
+    c.inv('ckl', 'ckh', 0.42, 0.84)
+    # hold the bootstrap step back until the pump node is near its top
+    prev = 'ckh'
+    for i in range(2 * P['bsd_n']):
+        nxt = 'ckd%d' % (i + 1)
+        c.inv(prev, nxt, 0.42, 0.84, P['bsd_l'], P['bsd_l'])
+        prev = nxt
+    c.nand2(prev, 'phb', 'bsset', 0.84, 0.84)
+    c.inv('dn', 'bsclr', 0.42, 0.84)
+    c.nand2('bsset', 'bsq', 'bs1', 0.84, 0.84)
+    c.nand2('bs1', 'bsclr', 'bsq', 0.84, 0.84)
+    c.inv('bs1', 'bs1b', 0.84, 2.0, lp=0.15)      # PMOS on while parked
+    c.inv('bs1b', 'bs1d', 1.5, 3.5)
+    c.inv('bs1d', 'bs2', P['bs2_wn'], P['bs2_wp'])
     c.inv('bs2', 'BS', P['bs_wn'], P['bs_wp'], ln=P['bsn_l'], lp=0.15, m=2)   # PMOS on while parked
     c.nor2('phb', 'BS', 'PD', 1.5, 6.0)
     return c

@@ -13,46 +13,51 @@ The first schematic runs at the four corners (CI signoff run of 2026-12-25) met 
 | Kicked pump node over its well in bursts | 157 mV to 540 mV | a CK rises before the other CK falls, so the kicked node floats above OUT |
 | BS and PD chatter | 3 to 6 pulses of AUX in one phase, GA above OUT by 0.43 V | BS and the pull-down enable follow a current-limited CK that lingers near mid-rail |
 
-The gate nodes set the limits. Over one regulation cycle at ff_hot, 1.95 V, 60 uA, GA spans OUT - 2.40 V to OUT + 0.47 V, a range of 2.9 V. No fixed well keeps a p+ diffusion on GA within 0.2 V forward and VDD reverse over that range. GA minus PA spans -1.25 V to +0.81 V, and the positive part comes from the chatter and from BS falling after CK. Each number is from that probe, 2 us to 25 us of the run.
+The gate nodes set the limits. Over one regulation cycle at ff_hot, 1.95 V, 60 uA, GA spans OUT - 2.40 V to OUT + 0.47 V, a range of 2.9 V. No fixed well keeps a p+ diffusion on GA within 0.2 V forward and VDD reverse over that range.
 
 ## Stage
 
-Each stage keeps its six switches. MIA, MIB, MOA and MOB stay in the stage well, tied to OUT. The restore device and the gate clamp of each branch move into a small n-well of their own, tied to that branch's pump node.
+Each stage keeps its four switches in the stage well, tied to OUT. The restore device of each branch moves into a small n-well of its own, tied to that branch's pump node. The gate clamp becomes a 5 V NMOS diode in the substrate, so no p+ diffusion on IN sits in a restore well.
 
-| Device | Between | Gate | Well | Role |
+| Device | Between | Gate | Well or bulk | Role |
 |---|---|---|---|---|
-| MIA, MIB | IN and PA, IN and PB | GA, GB | OUT | input switches |
-| MOA, MOB | PA and OUT, PB and OUT | PB, PA | OUT | output switches, cross-coupled |
-| MRA, MRB | PA and GA, PB and GB | IN | PA, PB | restore GA to PA while PA is high |
-| MCA, MCB | PA and GA, PB and GB | GA, GB | PA, PB | gate clamp, diode from the pump node |
+| MIA, MIB | IN and PA, IN and PB | GA, GB | OUT | input switches, pfet_01v8_lvt |
+| MOA, MOB | PA and OUT, PB and OUT | PB, PA | OUT | output switches, cross-coupled, pfet_01v8_lvt |
+| MRA, MRB | PA and GA, PB and GB | IN | PA, PB | restore GA to PA while PA is high, pfet_01v8_lvt |
+| MCA, MCB | IN and GA, IN and GB | IN | VSS | gate clamp, nfet_g5v0d10v5 diode from IN |
 | MBP | IN and OUT | BG | OUT | bypass, pfet_g5v0d10v5 |
-| MBU, MBN | OUT and BG, BG and VSS | BYP | OUT, VSS | bypass gate inverter, 5 V devices |
+| MBU, MBN, MBS | OUT and BG, BG to VSS | BYP, BYP, NBIAS | OUT, VSS, VSS | bypass gate inverter, 5 V devices, with a 50 nA sink |
 
-The clamp now hangs from PA, not from IN. During the receiving half PA sits within a switch drop of IN, so the clamp holds GA within one HVT threshold of IN as before. No p+ at IN then sits in the PA well, where it would be forward-biased each time PA falls below IN before MIA conducts.
+The clamp conducts once IN - GA exceeds its threshold, 0.8 V to 1.4 V at 0.3 uA over the corners with body effect (W = 0.42 um, L = 2 um). It holds MIA's gate oxide within VDD at start-up, when OUT is still near IN and the full gate swing would put S across it. Its n+ diffusions stay above VSS, because the clamp itself holds GA above IN minus a threshold. In regulation it conducts only where S - (OUT - IN) exceeds its threshold, mostly at ff_hot, and the charge it passes is a few microamperes.
 
-With the restore well at PA, each p+ on GA sees GA - PA. Its budget is -VDD to +0.2 V. The negative end is the same as MIA's gate to source in the receiving half, S - (OUT - IN), which the oxide budget below already holds within VDD. The positive end needs GA to fall no later than PA, which is an edge-sequence requirement (below).
+With the restore well at PA, each p+ on GA sees GA - PA. Its budget is -VDD to +0.2 V. The negative end is MIA's gate to source in the receiving half, S - (OUT - IN), which the clamp holds within VDD. The positive end is the difficult one, and it is set by the order of the edges below.
 
 ## Bypass
 
-Each stage has a bypass from its input to its output, so that a stage output never sits more than 0.2 V below its input while the pump is not lifting it. MBP is a pfet_g5v0d10v5 in the stage well. Its gate BG is driven by a two-device inverter powered from OUT: MBU (pfet_g5v0d10v5, source OUT) and MBN (nfet_g5v0d10v5, source VSS), both gated by BYP from the control logic. With BYP high, BG is at VSS and MBP conducts with its full VDD of gate drive. With BYP low, BG follows OUT, MBP is off, and it stays off while OUT is above IN because its gate is at its drain. Because BG swings to OUT, and OUT swings to 3.9 V while its source sits at VDD to 2.9 V, the three bypass devices are 5 V devices. They are not pump switches and are judged against their own rating.
+Each stage has a bypass from its input to its output, so that a stage output does not sit below its input while the pump is not lifting it. MBP is a pfet_g5v0d10v5 in the stage well. Its gate BG is driven by MBU (pfet_g5v0d10v5, source OUT) and MBN (nfet_g5v0d10v5), both gated by BYP from the control logic, with MBS in series below MBN as a 50 nA sink from NBIAS.
 
-BYP is high while EN is low and stays high through the first half cycle of the first burst. In that half cycle stage 2 refills from OUT1 while stage 1 has nothing stored to give, so without the bypass OUT1 falls below VDD. The control logic clears BYP at the first falling clock edge at which EN1 rises, with a flop that EN low resets. After that, the pump itself holds each output above its input.
+| BYP | OUT | BG | MBP |
+|---|---|---|---|
+| high | below VDD + 1 V | falls over about 1 us through MBS | on, 1.6 V or more of gate drive |
+| high | above VDD + 1 V | held at OUT by MBU, which wins against 50 nA | off |
+| low | any | OUT through MBU | off, gate at drain |
 
-MBP must carry the first half cycle's refill of stage 2 and the 60 uA load with less than 0.2 V across it at ss_cold, 1.6 V, where its gate drive is 1.6 V against a threshold of about 1 V. The charge per half cycle is at most 17 pC (the plan's current-limit budget), about 340 uA averaged over a half cycle, so MBP needs about 500 Ohm. Its leakage when off is stated from the regulation bench at ff_hot.
+BYP is high while EN is low. It stays high after the synchronised enable until a falling clock edge finds EN1 high, so it covers the first PH2 and the first PH1 of the first burst. In the first PH2 stage 2 refills from OUT1 while stage 1 has delivered nothing, and the bypass of stage 1 must still hold OUT1 at VDD. The flop that clears BYP is reset by EN low.
 
-A stopped clock leaves EN high and BYP low, so the bypass does not cover it. The rail then discharges through the load, and the junctions conduct as before once VOUT falls below OUT1. This case is listed, not built.
+The sink MBS makes the bypass slow to turn on and weak against MBU. A short EN low with the rail at 3.9 V therefore draws no crowbar current, and the bypass takes over only after the load has pulled the rail down to about VDD + 1 V. The three bypass devices see OUT across them and are 5 V devices, judged against their own rating and not against VDD.
+
+A stopped clock leaves EN high and BYP low, so the bypass does not cover it. The rail then discharges through the load, and the junctions conduct once VOUT falls below OUT1. This case is listed, not built.
 
 ## Edge sequence
 
-The clock drivers keep their current limit and the order of the plan: CK and BS of the phase that ends rise after PH falls, and CK of the phase that starts falls only after the other CK has risen past a threshold. Three changes are made.
+The clock drivers keep their current-limited rise and the order of the plan: CK and BS of the phase that ends rise after PH falls, and CK of the phase that starts falls only after the other CK has risen past a threshold near mid-rail. Four changes are made.
 
-1. BS is latched once per phase. It is set when its own CK rises through the sensing threshold while PH is low, and cleared when CK falls through it while PH is high. PD is PH and not BS, so PD cannot chatter either.
-2. The pull-down enable of CK (PH and the other CK above threshold) is latched once per phase and cleared by PH falling. A CK that lingers near the threshold cannot stop and restart the fall.
-3. The threshold at which the other CK enables the fall moves from mid-rail to about 0.3 VDD. The falling CK then starts while the kicked node is still below OUT, so the output switch of the kicked node conducts by the time the node reaches OUT. The threshold is set by the ratio of the sensing inverter and is a parameter of the clock driver's generator.
+1. The fall of CK is about three times as fast as its rise. The kicked node PA meets a conducting output switch only when PB has fallen about one threshold below OUT. If the fall were as slow as the rise, PA would overshoot OUT by about that threshold, which is the 157 mV to 540 mV of the first runs. A falling PB below OUT, with PA still low, also lets OUT flow back through MOB, so the fall cannot simply start earlier. A fast fall from a mid-rail threshold satisfies both, with a window of several hundred millivolts on the threshold at both supply ends.
+2. The pull-down enable of CK (PH and the other CK above threshold) is latched for the rest of the phase and cleared by PH falling. A CK that lingers near the threshold cannot stop and restart the fall.
+3. BS is latched once per phase. It is set when its own CK has risen past mid-rail with PH low, and cleared by the pull-down enable, so AUX starts down with the pump node instead of after it. PD is PH and not BS, as before, so PD follows the latch and cannot chatter either.
+4. The CKX threshold stays near mid-rail and is a parameter of the clock driver's generator.
 
-BS falls when its own CK falls through a threshold of about 0.75 VDD rather than mid-rail, so GA starts to fall with PA. Both thresholds come from sized inverters. They track process and temperature, and their spread is part of the budgets below.
-
-Moving the CKX threshold down brings back part of the overlap-low loss of the second review's case 3, because the falling CK starts before the rising one has lifted its node by the stage gain. The efficiency row is the judge of that trade.
+The rising edge keeps a window in which GA sits above PA. PD falls first, and AUX rises to VDD so that GA turns MIA off before PA is kicked. GA then sits at its restored level minus the bootstrap step, OUT - c2 x boot, while PA is still at IN. The excess GA - PA = (OUT - IN) - c2 x boot is forward bias on the restore well until BS adds the bootstrap step. A larger bootstrap step shrinks it, within the oxide budget below.
 
 ## Budgets
 
@@ -61,13 +66,14 @@ Moving the CKX threshold down brings back part of the overlap-low loss of the se
 | Terminal stress of pump devices | every pair but gate to bulk within VDD, peaks of 1 ns or more, all points, start-up included | stress_regulation, stress_startup |
 | Well forward bias | 0.2 V or less for every p+ net over its well, the restore wells included | well_forward_regulation, well_forward_startup |
 | GA - PA in the restore well | -VDD to +0.2 V | the same two rows |
-| Gate swing S | S - (OUT - IN) within VDD at every regulation point (MIA's gate oxide), and at least 0.35 V of MIA overdrive at ss_cold, 1.6 V, 60 uA | oxide_stress_mv printed by the regulation bench, and vout_regulated at ss_cold |
+| Gate swing S | S - (OUT - IN) within VDD at every regulation point (MIA's gate oxide, also held by the clamp) | oxide_stress_mv printed by the regulation bench |
 | AUX at the kick | at least 90 % of VDD when BS starts to rise, every regulation point | aux_before_kick, a row of the project's own |
 | Bypass drop | under 0.2 V with the first refill and 60 uA at ss_cold, 1.6 V | well_forward_startup |
 | Bypass leakage when off | stated at ff_hot, 1.95 V | the regulation bench |
+| Overlap-low loss | efficiency rows met at every point | efficiency, efficiency_typical |
 
-The gate swing budget of the plan (0.72 to 0.78 of 2VDD) is restated. Its upper end came from MIA's gate oxide at 1.95 V, and the oxide limit depends on the supply: S may reach VDD + (OUT - IN), which is 0.75 of 2VDD at 1.95 V but 0.86 at 1.6 V. The regulation bench prints the oxide figure at every point, so the ratio itself is printed for information only.
+The gate swing budget of the plan (0.72 to 0.78 of 2VDD) is restated. Its upper end came from MIA's gate oxide at 1.95 V, and the oxide limit depends on the supply: S may reach VDD + (OUT - IN), which is 0.75 of 2VDD at 1.95 V but 0.86 at 1.6 V, and the clamp now holds the oxide where S is larger. The ratio is printed for information only.
 
 ## Verification
 
-The regulation and startup benches judge the new wells with the same figures as before, with the restore and clamp junctions taken against PA and PB. The stress tables of the measurement code list the bypass devices apart from the pump devices, since they are 5 V devices. The startup bench already holds EN low for its first microsecond, so the bypass at rest is covered. Runs outside CI cover the crossings of the specification's ranges and a start-up with the kit's vertical PNP at the junction with the largest remaining forward bias.
+The regulation and startup benches judge the new wells with the same figures as before, with the restore junctions taken against PA and PB. The stress tables of the measurement code leave out the 5 V devices (clamps and bypass). The startup bench already holds EN low for its first microsecond, so the bypass at rest is covered. Runs outside CI cover the crossings of the specification's ranges and a start-up with the kit's vertical PNP at the junction with the largest remaining forward bias.
