@@ -7,7 +7,7 @@ LEAF_CELLS := nonoverlap clkdriver levelshift pumpstage divider comparator bias
 NETLISTS := $(LEAF_CELLS:%=build/netlist/%.spice) build/netlist/ctrl.spice
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist test check clean
+.PHONY: all netlist schematics test check clean
 
 # CPU seconds per simulated microsecond of the startup bench at tt, from the CI run in the README
 STARTUP_CPU_S_PER_US := 16.6
@@ -30,6 +30,12 @@ build/netlist/%.spice: xschem/%.sch
 		-o $(CURDIR)/build/netlist/xschem -N $*.spice $(CURDIR)/$<
 	sed '/^\.end$$/d' build/netlist/xschem/$*.spice > $@
 	@grep -q '^\.subckt $* ' $@ || (echo "no subcircuit $* in $@"; rm -f $@; exit 1)
+
+# retype the leaf schematics from their cell scripts
+schematics:
+	$(PYTHON) scripts/pumpcore_cells.py xschem
+	$(PYTHON) scripts/sense_cells.py xschem
+	$(PYTHON) scripts/clock/gen_sch.py xschem
 
 build/netlist/ctrl.spice: spice/ctrl.spice
 	@mkdir -p $(@D)

@@ -19,73 +19,173 @@ def mim_value(side, units):
     return units * (side * side * 2e-15 + 2 * side * 0.38e-15)
 
 
-def levelshift(size, folder):
-    sheet = Sheet()
-    sheet.text("Level shifter", 0, -300, 0.4)
-    sheet.text("typed out by scripts/pumpcore_cells.py", 0, -260)
-    for x, (kind, net) in enumerate([("ipin", "BS"), ("ipin", "PD"), ("opin", "AUX"), ("iopin", "VDD"), ("iopin", "VSS")]):
-        sheet.port(kind, net, 0, -200 + 40 * x)
+def mos(model, name, nets, width, length, fingers=1, note=None):
+    return dict(model=model, name=name, nets=nets, W=width, L=length, nf=fingers, note=note)
+
+
+def levelshift_devices(size):
     boot = mim_value(size["boot_side"], size["boot_units"])
-    sheet.mos("pmos", "pfet_g5v0d10v5", "P1", 300, -200, {"S": "VDD", "G": "AUX", "D": "A", "B": "A"},
-              size["p1_w"], 0.5, 1, "W=4: refills A within a half period")
-    sheet.mos("pmos", "pfet_g5v0d10v5", "P2", 300, 0, {"S": "A", "G": "PD", "D": "AUX", "B": "A"},
-              size["p2_w"], 0.5, size["p2_nf"], "W=20: AUX at 90% of VDD in 1.6 ns after PD falls at ss_cold (4 ns allowed)")
-    sheet.mos("nmos", "nfet_g5v0d10v5", "N1", 300, 200, {"D": "AUX", "G": "PD", "S": "VSS", "B": "VSS"},
-              size["n1_w"], 0.5, 1, "W=6: AUX to VSS in about 1 ns")
-    sheet.mim("CB", 700, -100, "A", "BS", size["boot_side"], size["boot_side"], size["boot_units"],
-              f"bootstrap, {boot * 1e12:.2f} pF: AUX swing about 0.95 of 2VDD against the AUX load")
-    sheet.wire_load("CW1", 700, 100, "BS", f"{boot * 0.01 * 1e12:.3f}p")
-    sheet.wire_load("CW2", 900, 100, "A", "30f")
-    sheet.wire_load("CW3", 1100, 100, "AUX", "60f")
-    sheet.text("P1 and P2 see 2VDD from gate to source, so both are 5 V devices in a well on A", 0, 320)
+    return {
+        "P1": mos("pfet_g5v0d10v5", "P1", {"S": "VDD", "G": "AUX", "D": "A", "B": "A"}, size["p1_w"], 0.5, 1,
+                  "W=4: refills A within a half period"),
+        "P2": mos("pfet_g5v0d10v5", "P2", {"S": "A", "G": "PD", "D": "AUX", "B": "A"}, size["p2_w"], 0.5, size["p2_nf"],
+                  "W=20: AUX at 90% of VDD in 1.6 ns after PD falls at ss_cold (4 ns allowed)"),
+        "N1": mos("nfet_g5v0d10v5", "N1", {"D": "AUX", "G": "PD", "S": "VSS", "B": "VSS"}, size["n1_w"], 0.5, 1,
+                  "W=6: AUX to VSS in about 1 ns"),
+        "CB": dict(side=size["boot_side"], units=size["boot_units"],
+                   note=f"bootstrap, {boot * 1e12:.2f} pF: AUX swing about 0.95 of 2VDD against the AUX load"),
+        "loads": [("CW1", "BS", f"{boot * 0.01 * 1e12:.3f}p"), ("CW2", "A", "30f"), ("CW3", "AUX", "60f")],
+    }
+
+
+def pumpstage_devices(size):
+    lvt = "pfet_01v8_lvt"
+    pump = mim_value(size["pump_side"], size["pump_units"])
+    aux = mim_value(size["aux_side"], size["aux_units"])
+    sides = {}
+    for number, side in enumerate("AB"):
+        other = "B" if side == "A" else "A"
+        gate = "IN" if size["restore_gate"] == "IN" else f"P{other}"
+        clamp_source = "IN" if size["clamp_from"] == "IN" else f"P{side}"
+        sides[side] = {
+            "MI": mos(lvt, f"MI{side}", {"S": "IN", "G": f"G{side}", "D": f"P{side}", "B": "OUT"},
+                      size["input_w"], 0.35, size["input_nf"], "W=40: about 0.1 V drop at 250 uA, ss_cold"),
+            "MO": mos(lvt, f"MO{side}", {"S": f"P{side}", "G": f"P{other}", "D": "OUT", "B": "OUT"},
+                      size["output_w"], 0.35, size["output_nf"], "W=40: kicked node within 0.2 V of the well at the limited current"),
+            "MR": mos(lvt, f"MR{side}", {"S": f"P{side}", "G": gate, "D": f"G{side}", "B": f"P{side}"},
+                      size["restore_w"], size["restore_l"], 1,
+                      f"weak on purpose: restores G{side} to P{side} over a half period but keeps the AUX step that comes before P{side} falls; own well on P{side}, since G{side} falls more than VDD below OUT"),
+            "MC": mos(size["clamp_model"], f"MC{side}", {"S": clamp_source, "G": f"G{side}", "D": f"G{side}", "B": f"P{side}"},
+                      size["clamp_w"], size["clamp_l"], 1,
+                      f"clamp: holds G{side} within one HVT threshold of {clamp_source} at start-up; in the well on P{side}"),
+            "CP": dict(side=size["pump_side"], units=size["pump_units"], note=f"pump, {pump * 1e12:.1f} pF: droop under 0.2 V at 10 pC"),
+            "CA": dict(side=size["aux_side"], units=size["aux_units"], note=f"aux, {aux * 1e12:.3f} pF: about 0.8 of the AUX swing onto G{side}"),
+            "loads": {"CK": (f"CW{1 + 4 * number}", f"{pump * 0.01 * 1e12:.3f}p"), "P": (f"CW{2 + 4 * number}", "300f"),
+                      "G": (f"CW{3 + 4 * number}", "15f"), "AUX": (f"CW{4 + 4 * number}", f"{aux * 0.01 * 1e12:.4f}p")},
+        }
+    bypass = {
+        "MBP": mos("pfet_g5v0d10v5", "MBP", {"S": "IN", "G": "BG", "D": "OUT", "B": "OUT"}, size["bypass_w"], 0.5, size["bypass_nf"],
+                   "W=50: 430 Ohm at ss_cold with 1.6 V of gate drive, under 0.2 V at the first refill of the next stage; 5 V device, its gate swings to OUT"),
+        "MBU": mos("pfet_g5v0d10v5", "MBU", {"S": "OUT", "G": "BYP", "D": "BG", "B": "OUT"}, size["bypass_up_w"], size["bypass_up_l"], 1,
+                   "weak: loses to MBN when BYP rises with OUT still high"),
+        "MBN": mos("nfet_g5v0d10v5", "MBN", {"D": "BG", "G": "BYP", "S": "BS", "B": "VSS"}, size["bypass_down_w"], 0.5, 1,
+                   "switches the slow pull-down of BG"),
+        "MBS": mos("nfet_01v8", "MBS", {"D": "BS", "G": "NBIAS", "S": "VSS", "B": "VSS"}, 0.42, 8, 1,
+                   "about 50 nA from NBIAS: BG falls over microseconds, so a short EN low leaves the rail up; MBU wins while OUT is a threshold above VDD"),
+    }
+    return sides, bypass, {"OUT": ("CW9", "80f"), "BG": ("CW10", "10f")}
+
+
+def levelshift(size, folder):
+    device = levelshift_devices(size)
+    sheet = Sheet("Level shifter", "scripts/pumpcore_cells.py")
+    sheet.declare([("BS", "in"), ("PD", "in"), ("AUX", "out"), ("VDD", "inout"), ("VSS", "inout")])
+
+    # P1 refills A from VDD, P2 over N1 drives AUX
+    p1 = sheet.device(device["P1"], 400, 80)
+    p2 = sheet.device(device["P2"], 400, 240)
+    n1 = sheet.device(device["N1"], 400, 400)
+    sheet.rail("VDD", 0, 380, 500)
+    sheet.tap("VDD", 0, p1["S"])
+    sheet.label("VDD", 380, 0, right=False)
+    sheet.wire("A", p1["D"], (420, 160), p2["S"])
+    sheet.wire("AUX", p2["D"], (420, 320), n1["D"])
+    sheet.rail("VSS", 480, 380, 500)
+    sheet.tap("VSS", 480, n1["S"])
+    sheet.label("VSS", 380, 480, right=False)
+    sheet.wire("PD", p2["G"], (380, 320), n1["G"])
+    sheet.wire("PD", (380, 320), (200, 320))
+    sheet.port("PD", 200, 320)
+
+    # bootstrap from BS onto A
+    cb = sheet.mim("CB", 160, 190, "A", "BS", device["CB"]["side"], device["CB"]["side"], device["CB"]["units"])
+    sheet.note(device["CB"]["note"], 0, 560)
+    sheet.wire("A", cb["c0"], (160, 160), (420, 160))
+    sheet.wire("BS", cb["c1"], (160, 240), (0, 240))
+    sheet.port("BS", 0, 240)
+
+    # AUX out to the right, fed back to P1
+    sheet.wire("AUX", (420, 320), (800, 320))
+    sheet.port("AUX", 800, 320)
+    sheet.label("AUX", p1["G"][0], p1["G"][1], right=False)
+
+    # wire loads
+    for (name, net, value), x in zip(device["loads"], (100, 600, 700)):
+        sheet.wire_load(name, x, 380 if net != "BS" else 290, net, value)
+    sheet.wire("BS", (100, 240), (100, 280))
+    sheet.wire("A", (420, 160), (600, 160), (600, 370))
+    sheet.wire("AUX", (700, 320), (700, 370))
+    sheet.text("P1 and P2 see 2VDD from gate to source, so both are 5 V devices in a well on A", 0, 600)
     sheet.write(Path(folder, "levelshift.sch"))
 
 
 def pumpstage(size, folder):
-    sheet = Sheet()
-    sheet.text("Pump stage", 0, -400, 0.4)
-    sheet.text("typed out by scripts/pumpcore_cells.py", 0, -360)
-    for x, (kind, net) in enumerate([("ipin", "IN"), ("opin", "OUT"), ("ipin", "CKA"), ("ipin", "CKB"),
-                                     ("ipin", "AUXA"), ("ipin", "AUXB"), ("ipin", "BYP"), ("ipin", "NBIAS"), ("iopin", "VSS")]):
-        sheet.port(kind, net, 0, -300 + 40 * x)
-    lvt = "pfet_01v8_lvt"
-    for column, side in enumerate("AB"):
-        other = "B" if side == "A" else "A"
-        left = 300 + 900 * column
-        sheet.mos("pmos", lvt, f"MI{side}", left, -300, {"S": "IN", "G": f"G{side}", "D": f"P{side}", "B": "OUT"},
-                  size["input_w"], 0.35, size["input_nf"], "W=40: about 0.1 V drop at 250 uA, ss_cold")
-        sheet.mos("pmos", lvt, f"MO{side}", left, -100, {"S": f"P{side}", "G": f"P{other}", "D": "OUT", "B": "OUT"},
-                  size["output_w"], 0.35, size["output_nf"], "W=40: kicked node within 0.2 V of the well at the limited current")
-        gate = "IN" if size["restore_gate"] == "IN" else f"P{other}"
-        well = f"P{side}"
-        sheet.mos("pmos", lvt, f"MR{side}", left, 100, {"S": f"P{side}", "G": gate, "D": f"G{side}", "B": well},
-                  size["restore_w"], size["restore_l"], 1, f"weak on purpose: restores G{side} to P{side} over a half period but keeps the AUX step that comes before P{side} falls; own well on P{side}, since G{side} falls more than VDD below OUT")
-        clamp_source = "IN" if size["clamp_from"] == "IN" else f"P{side}"
-        sheet.mos("pmos", size["clamp_model"], f"MC{side}", left, 300, {"S": clamp_source, "G": f"G{side}", "D": f"G{side}", "B": well},
-                  size["clamp_w"], size["clamp_l"], 1, f"clamp: holds G{side} within one HVT threshold of {clamp_source} at start-up; in the well on P{side}")
-        pump = mim_value(size["pump_side"], size["pump_units"])
-        aux = mim_value(size["aux_side"], size["aux_units"])
-        sheet.mim(f"CP{side}", left + 400, -200, f"P{side}", f"CK{side}", size["pump_side"], size["pump_side"], size["pump_units"],
-                  f"pump, {pump * 1e12:.1f} pF: droop under 0.2 V at 10 pC")
-        sheet.mim(f"CA{side}", left + 400, 100, f"G{side}", f"AUX{side}", size["aux_side"], size["aux_side"], size["aux_units"],
-                  f"aux, {aux * 1e12:.3f} pF: about 0.8 of the AUX swing onto G{side}")
-        sheet.wire_load(f"CW{1 + 4 * column}", left + 600, -200, f"CK{side}", f"{pump * 0.01 * 1e12:.3f}p")
-        sheet.wire_load(f"CW{2 + 4 * column}", left + 600, 0, f"P{side}", "300f")
-        sheet.wire_load(f"CW{3 + 4 * column}", left + 600, 200, f"G{side}", "15f")
-        sheet.wire_load(f"CW{4 + 4 * column}", left + 600, 400, f"AUX{side}", f"{aux * 0.01 * 1e12:.4f}p")
-    sheet.wire_load("CW9", 0, 200, "OUT", "80f")
+    sides, bypass, loads = pumpstage_devices(size)
+    sheet = Sheet("Pump stage", "scripts/pumpcore_cells.py")
+    sheet.declare([("IN", "in"), ("OUT", "out"), ("CKA", "in"), ("CKB", "in"), ("AUXA", "in"), ("AUXB", "in"),
+                   ("BYP", "in"), ("NBIAS", "in"), ("VSS", "inout")])
+
+    for row, side in enumerate("AB"):
+        device, top = sides[side], 700 * row
+        gate, pump = f"G{side}", f"P{side}"
+
+        # gate node: aux capacitor, clamp and restore beside the input switch gate
+        ca = sheet.mim(f"CA{side}", 0, top + 30, gate, f"AUX{side}", device["CA"]["side"], device["CA"]["side"], device["CA"]["units"])
+        sheet.note(device["CA"]["note"], -100, top + 320)
+        mc = sheet.device(device["MC"], 200, top - 30, note_at=(-100, top + 400))
+        mr = sheet.device(device["MR"], 400, top - 30, note_at=(-100, top + 440))
+        mi = sheet.device(device["MI"], 700, top)
+        name, value = device["loads"]["G"]
+        load = sheet.wire_load(name, 100, top + 10, gate, value)
+        sheet.wire(gate, mc["G"], (180, top))
+        sheet.wire(gate, ca["c0"], load, (180, top), mc["D"], mr["D"], mi["G"])
+        sheet.wire(f"AUX{side}", ca["c1"], (0, top + 100), (-200, top + 100))
+        sheet.port(f"AUX{side}", -200, top + 100)
+
+        # pump node: input switch, pump capacitor, output switch
+        cp = sheet.mim(f"CP{side}", 1000, top + 130, pump, f"CK{side}", device["CP"]["side"], device["CP"]["side"], device["CP"]["units"])
+        sheet.note(device["CP"]["note"], 900, top + 360)
+        mo = sheet.device(device["MO"], 1300, top + 130)
+        name, value = device["loads"]["P"]
+        load = sheet.wire_load(name, 900, top + 110, pump, value)
+        sheet.wire(pump, mi["D"], (720, top + 100), load, cp["c0"], mo["S"])
+        name, value = device["loads"]["CK"]
+        load = sheet.wire_load(name, 900, top + 210, f"CK{side}", value)
+        sheet.wire(f"CK{side}", cp["c1"], (1000, top + 200), load, (900, top + 250), (-200, top + 250))
+        sheet.port(f"CK{side}", -200, top + 250)
+        name, value = device["loads"]["AUX"]
+        load = sheet.wire_load(name, -100, top + 110, f"AUX{side}", value)
+        sheet.wire(f"AUX{side}", (-100, top + 100), load)
+        sheet.wire("OUT", mo["D"], (1320, top + 200), (1600, top + 200))
+        sheet.wire("IN", mi["S"], (720, top - 100), (-200, top - 100))
+        if side == "A":
+            sheet.port("IN", -200, top - 100)
+        else:
+            sheet.label("IN", -200, top - 100, right=False)
+
+    # OUT bus on the right
+    sheet.wire("OUT", (1600, 200), (1600, 900))
+    sheet.wire("OUT", (1600, 200), (1800, 200))
+    sheet.port("OUT", 1800, 200)
+    sheet.wire_load(loads["OUT"][0], 1700, 210, "OUT", loads["OUT"][1])
+    sheet.wire("OUT", (1700, 200), (1700, 200))
 
     # bypass from IN to OUT while BYP is high
-    sheet.mos("pmos", "pfet_g5v0d10v5", "MBP", 2300, -300, {"S": "IN", "G": "BG", "D": "OUT", "B": "OUT"},
-              size["bypass_w"], 0.5, size["bypass_nf"], "W=50: 430 Ohm at ss_cold with 1.6 V of gate drive, under 0.2 V at the first refill of the next stage; 5 V device, its gate swings to OUT")
-    sheet.mos("pmos", "pfet_g5v0d10v5", "MBU", 2300, 0, {"S": "OUT", "G": "BYP", "D": "BG", "B": "OUT"},
-              size["bypass_up_w"], size["bypass_up_l"], 1, "weak: loses to MBN when BYP rises with OUT still high")
-    sheet.mos("nmos", "nfet_g5v0d10v5", "MBN", 2300, 200, {"D": "BG", "G": "BYP", "S": "BS", "B": "VSS"},
-              size["bypass_down_w"], 0.5, 1, "switches the slow pull-down of BG")
-    sheet.mos("nmos", "nfet_01v8", "MBS", 2300, 400, {"D": "BS", "G": "NBIAS", "S": "VSS", "B": "VSS"},
-              0.42, 8, 1, "about 50 nA from NBIAS: BG falls over microseconds, so a short EN low leaves the rail up; MBU wins while OUT is a threshold above VDD")
-    sheet.wire_load("CW10", 2600, 0, "BG", "10f")
-    sheet.text("MIA, MIB, MOA, MOB and MBP sit in the stage n-well on OUT; MRA and MCA in a well on PA, MRB and MCB in a well on PB", 0, 300)
+    top = 1400
+    mbp = sheet.device(bypass["MBP"], 1000, top, note_at=(-200, top + 420))
+    mbu = sheet.device(bypass["MBU"], 400, top)
+    mbn = sheet.device(bypass["MBN"], 400, top + 160)
+    mbs = sheet.device(bypass["MBS"], 400, top + 320, note_at=(-200, top + 460))
+    sheet.wire("BG", mbu["D"], (420, top + 80), mbn["D"])
+    load = sheet.wire_load(loads["BG"][0], 700, top + 90, "BG", loads["BG"][1])
+    sheet.wire("BG", (420, top + 80), load, (980, top + 80), (980, top), mbp["G"])
+    sheet.wire("BS", mbn["S"], mbs["D"])
+    sheet.wire("BYP", mbu["G"], (380, top + 160), mbn["G"])
+    sheet.wire("IN", mbp["S"], (1020, top - 100), (-200, top - 100))
+    sheet.label("IN", -200, top - 100, right=False)
+    sheet.wire("OUT", mbp["D"], (1020, top + 100), (1600, top + 100))
+    sheet.label("OUT", 1600, top + 100)
+    sheet.text("MIA, MIB, MOA, MOB and MBP sit in the stage n-well on OUT; MRA and MCA in a well on PA, MRB and MCB in a well on PB", -200, top + 500)
     sheet.write(Path(folder, "pumpstage.sch"))
 
 

@@ -2,137 +2,149 @@
 import sys
 from pathlib import Path
 
-HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
-PINS = {
-    "nfet": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
-    "pfet": {"S": (20, -30), "G": (-20, 0), "D": (20, 30), "B": (20, 0)},
-    "res": {"P": (0, -30), "M": (0, 30), "B": (-20, 0)},
-    "cap": {"c0": (0, -30), "c1": (0, 30)},
-}
-SYMBOL = {"nfet_01v8": "nfet", "pfet_01v8": "pfet", "pfet_01v8_lvt": "pfet", "pfet_01v8_hvt": "pfet", "res_high_po": "res", "cap_mim_m3_1": "cap", "capa": "cap"}
-MOS_EXTRA = ("ad=\"'int((nf+1)/2) * W/nf * 0.29'\"\npd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\n"
-             "as=\"'int((nf+2)/2) * W/nf * 0.29'\"\nps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"\n"
-             "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"\nsa=0 sb=0 sd=0")
+from schgen import Sheet
+
+SCRIPT = "scripts/sense_cells.py"
 
 
-class Sheet:
-    def __init__(self, title):
-        self.lines = [HEADER.rstrip("\n")]
-        self.labels = 0
-        self.text(title, 0, -1000, 0.6)
-        self.text("typed out by scripts/sense_cells.py", 0, -950, 0.3)
+def mos(model, name, nets, width, length, fingers=1):
+    return dict(model=model, name=name, nets=nets, W=width, L=length, nf=fingers)
 
-    def text(self, words, x, y, size=0.4):
-        self.lines.append(f"T {{{words}}} {x} {y} 0 0 {size} {size} {{}}")
 
-    def pins(self, ports, x=-400, y=-900):
-        kinds = {"in": "ipin", "out": "opin", "inout": "iopin"}
-        for index, (name, kind) in enumerate(ports):
-            self.lines.append(f"C {{devices/{kinds[kind]}.sym}} {x} {y + 30 * index} 0 0 {{name=p{index + 1} lab={name}}}")
+# divider: 13 equal res_high_po units
+DIVIDER_UNIT = dict(width=1.41, length=666)
+DIVIDER_NODES = ["TOP"] + [f"STRING{index}" for index in range(1, 11)] + ["TAP", "LOWER", "VSS"]
+DIVIDER_CAPS = {"C1": ("TAP", "TOP", 32.7), "C2": ("TAP", "VSS", 70)}
+DIVIDER_LOADS = [("C3", "TAP", "20f"), ("C4", "TOP", "20f")]
 
-    def label(self, net, x, y, right):
-        self.labels += 1
-        self.lines.append(f"C {{devices/lab_pin.sym}} {x} {y} 0 {1 if right else 0} {{name=l{self.labels} lab={net}}}")
+# bias
+BIAS_RESISTOR = dict(width=1.41, length=20)
+BIAS_DIODE = mos("nfet_01v8", "M1", {"D": "NBIAS", "G": "NBIAS", "S": "VSS", "B": "VSS"}, 4, 2)
+BIAS_CAP = 32
+BIAS_LOAD = "10f"
 
-    def device(self, model, name, x, y, nets, **size):
-        kind = SYMBOL[model]
-        if kind in ("nfet", "pfet"):
-            body = (f"name={name}\nL={size['L']}\nW={size['W']}\nnf={size.get('nf', 1)}\nmult=1\n{MOS_EXTRA}\n"
-                    f"model={model}\nspiceprefix=X\n")
-            symbol = f"sky130_fd_pr/{model}.sym"
-        elif model == "res_high_po":
-            body = f"name={name}\nW={size['W']}\nL={size['L']}\nmodel=res_high_po\nspiceprefix=X\nmult=1"
-            symbol = "sky130_fd_pr/res_high_po.sym"
-        elif model == "cap_mim_m3_1":
-            body = f"name={name} model=cap_mim_m3_1 W={size['W']} L={size['L']} MF=1 spiceprefix=X"
-            symbol = "sky130_fd_pr/cap_mim_m3_1.sym"
-        else:
-            body = f"name={name} m=1 value={size['value']}"
-            symbol = "devices/capa.sym"
-        self.lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{{body}}}")
-        for pin, net in nets.items():
-            dx, dy = PINS[kind][pin]
-            stub = 20 if dx > 0 else -20 if dx < 0 else 0
-            if stub:
-                self.lines.append(f"N {x + dx} {y + dy} {x + dx + stub} {y + dy} {{lab={net}}}")
-                self.label(net, x + dx + stub, y + dy, stub > 0)
-            else:
-                step = -20 if dy < 0 else 20
-                self.lines.append(f"N {x + dx} {y + dy} {x + dx} {y + dy + step} {{lab={net}}}")
-                self.label(net, x + dx, y + dy + step, True)
-
-    def write(self, path):
-        Path(path).write_text("\n".join(self.lines) + "\n")
+# comparator
+NFET, PFET, LVT, HVT = "nfet_01v8", "pfet_01v8", "pfet_01v8_lvt", "pfet_01v8_hvt"
+COMPARATOR = {device["name"]: device for device in [
+    mos(NFET, "M1", {"D": "PBIAS", "G": "NBIAS", "S": "VSS", "B": "VSS"}, 1, 2),
+    mos(PFET, "M2", {"S": "VDD", "G": "PBIAS", "D": "PBIAS", "B": "VDD"}, 4, 2, 2),
+    mos(PFET, "M3", {"S": "VDD", "G": "PBIAS", "D": "TAIL", "B": "VDD"}, 46, 2, 23),
+    mos(LVT, "M4", {"S": "TAIL", "G": "INP", "D": "DRAINP", "B": "VDD"}, 100, 2, 10),
+    mos(LVT, "M5", {"S": "TAIL", "G": "INN", "D": "DRAINN", "B": "VDD"}, 100, 2, 10),
+    mos(NFET, "M6", {"D": "DRAINP", "G": "DRAINP", "S": "VSS", "B": "VSS"}, 1, 4),
+    mos(NFET, "M7", {"D": "DRAINP", "G": "DRAINN", "S": "VSS", "B": "VSS"}, 0.65, 4),
+    mos(NFET, "M8", {"D": "DRAINN", "G": "DRAINP", "S": "VSS", "B": "VSS"}, 0.65, 4),
+    mos(NFET, "M9", {"D": "DRAINN", "G": "DRAINN", "S": "VSS", "B": "VSS"}, 1, 4),
+    mos(NFET, "M10", {"D": "DRAINP", "G": "OUT", "S": "HYST", "B": "VSS"}, 0.42, 0.15),
+    mos(NFET, "M11", {"D": "DRAINN", "G": "SECOND", "S": "HYST", "B": "VSS"}, 0.42, 0.15),
+    mos(NFET, "M12", {"D": "HYST", "G": "NBIAS", "S": "VSS", "B": "VSS"}, 0.42, 8),
+    mos(PFET, "M13", {"S": "VDD", "G": "MIRROR", "D": "MIRROR", "B": "VDD"}, 0.84, 1),
+    mos(PFET, "M14", {"S": "VDD", "G": "MIRROR", "D": "SECOND", "B": "VDD"}, 0.84, 1),
+    mos(NFET, "M15", {"D": "MIRROR", "G": "DRAINP", "S": "TAIL2", "B": "VSS"}, 1, 1),
+    mos(NFET, "M16", {"D": "SECOND", "G": "DRAINN", "S": "TAIL2", "B": "VSS"}, 1, 1),
+    mos(NFET, "M17", {"D": "TAIL2", "G": "NBIAS", "S": "VSS", "B": "VSS"}, 2, 2),
+    mos(HVT, "M18", {"S": "VDD", "G": "SECOND", "D": "OUT", "B": "VDD"}, 1, 0.15),
+    mos(NFET, "M19", {"D": "OUT", "G": "SECOND", "S": "VSS", "B": "VSS"}, 0.5, 0.15),
+]}
+COMPARATOR_LOADS = [("DRAINP", "5f"), ("DRAINN", "5f"), ("TAIL", "5f"), ("SECOND", "3f"), ("MIRROR", "3f"),
+                    ("PBIAS", "3f"), ("OUT", "3f"), ("TAIL2", "2f")]
 
 
 def divider(path):
-    sheet = Sheet("Output divider")
-    sheet.pins([("TOP", "inout"), ("TAP", "out"), ("VSS", "inout")])
-    sheet.text("13 equal units, 11 above TAP and 2 below", 0, -940)
-    nodes = ["TOP"] + [f"STRING{index}" for index in range(1, 11)] + ["TAP", "LOWER", "VSS"]
+    sheet = Sheet("Output divider", SCRIPT)
+    sheet.declare([("TOP", "inout"), ("TAP", "out"), ("VSS", "inout")])
+    sheet.text("13 equal units, 11 above TAP and 2 below", 0, -160)
+
+    # string from TOP down to VSS
+    pins = []
     for index in range(13):
-        sheet.device("res_high_po", f"R{index + 1}", 0, -800 + 120 * index,
-                     {"P": nodes[index], "M": nodes[index + 1], "B": "VSS"}, W=1.41, L=666)
-    sheet.text("speed-up capacitors", 300, -940)
-    sheet.text("C1 is sized above 2/11 of C2 to cover the resistor substrate capacitance", 300, -910, 0.3)
-    sheet.text("and the comparator input, so TAP steps by 2/13 of TOP.", 300, -885, 0.3)
-    sheet.device("cap_mim_m3_1", "C1", 400, -700, {"c0": "TAP", "c1": "TOP"}, W=32.7, L=32.7)
-    sheet.device("cap_mim_m3_1", "C2", 400, -500, {"c0": "TAP", "c1": "VSS"}, W=70, L=70)
-    sheet.text("wire loads, C4 includes the bottom plate of C1", 300, -300)
-    sheet.device("capa", "C3", 400, -200, {"c0": "TAP", "c1": "VSS"}, value="20f")
-    sheet.device("capa", "C4", 500, -200, {"c0": "TOP", "c1": "VSS"}, value="20f")
+        nets = {"P": DIVIDER_NODES[index], "M": DIVIDER_NODES[index + 1], "B": "VSS"}
+        pins.append(sheet.resistor(f"R{index + 1}", 200, 120 * index, nets, **DIVIDER_UNIT))
+    for index, (upper, lower) in enumerate(zip(pins, pins[1:])):
+        sheet.wire(DIVIDER_NODES[index + 1], upper["M"], lower["P"])
+    sheet.wire("TOP", (0, -60), (200, -60), pins[0]["P"])
+    sheet.port("TOP", 0, -60)
+    tap = (200, 120 * 11 - 60)
+
+    # speed-up capacitors beside TAP
+    sheet.text("speed-up capacitors", 500, -160)
+    sheet.text("C1 is sized above 2/11 of C2 to cover the resistor substrate capacitance", 500, -120, 0.2)
+    sheet.text("and the comparator input, so TAP steps by 2/13 of TOP.", 500, -90, 0.2)
+    top, bottom, side = DIVIDER_CAPS["C1"]
+    c1 = sheet.mim("C1", 600, tap[1] - 30, top, bottom, side, side)
+    top, bottom, side = DIVIDER_CAPS["C2"]
+    c2 = sheet.mim("C2", 800, tap[1] + 30, top, bottom, side, side)
+    sheet.wire("TAP", tap, c1["c0"], (800, tap[1]), (1100, tap[1]))
+    sheet.wire("TAP", c2["c0"], (800, tap[1]))
+    sheet.port("TAP", 1100, tap[1])
+    sheet.label("TOP", *c1["c1"])
+    sheet.text("wire loads, C4 includes the bottom plate of C1", 500, 1700)
+    for index, (name, net, value) in enumerate(DIVIDER_LOADS):
+        sheet.wire_load(name, 600 + 200 * index, 1810, net, value)
     sheet.write(path)
 
 
 def bias(path):
-    sheet = Sheet("Bias")
-    sheet.pins([("IBIAS", "in"), ("NBIAS", "out"), ("VDD", "inout"), ("VSS", "inout")])
-    sheet.text("input isolation", -100, -700)
-    sheet.device("res_high_po", "R1", 0, -600, {"P": "IBIAS", "M": "NBIAS", "B": "VSS"}, W=1.41, L=20)
-    sheet.text("reference diode", 200, -700)
-    sheet.device("nfet_01v8", "M1", 300, -500, {"D": "NBIAS", "G": "NBIAS", "S": "VSS", "B": "VSS"}, W=4, L=2)
-    sheet.text("decoupling", 500, -700)
-    sheet.device("cap_mim_m3_1", "C1", 600, -500, {"c0": "NBIAS", "c1": "VSS"}, W=32, L=32)
-    sheet.text("wire load", 750, -700)
-    sheet.device("capa", "C2", 800, -500, {"c0": "NBIAS", "c1": "VSS"}, value="10f")
+    sheet = Sheet("Bias", SCRIPT)
+    sheet.declare([("IBIAS", "in"), ("NBIAS", "out"), ("VDD", "inout"), ("VSS", "inout")])
+    band = sheet.band(0, 520)
+    sheet.text("input isolation, reference diode, decoupling and wire load", 0, -120)
+
+    # IBIAS through R1 into the diode
+    r1 = sheet.resistor("R1", 0, 150, {"P": "IBIAS", "M": "NBIAS", "B": "VSS"}, **BIAS_RESISTOR)
+    sheet.wire("IBIAS", r1["P"], (0, 80), (-200, 80))
+    sheet.port("IBIAS", -200, 80)
+    pins, out = band.column(200, (), [BIAS_DIODE], "NBIAS", formulas=True)
+    c1 = sheet.mim("C1", 400, 330, "NBIAS", "VSS", BIAS_CAP, BIAS_CAP)
+    load = sheet.wire_load("C2", 600, 310, "NBIAS", BIAS_LOAD)
+    sheet.wire("NBIAS", r1["M"], (0, 300), out, (400, 300), load, (800, 300))
+    sheet.wire("NBIAS", (400, 300), c1["c0"])
+    sheet.wire("NBIAS", pins["M1"]["G"], (180, 300))
+    sheet.tap("VSS", 520, c1["c1"])
+    sheet.port("NBIAS", 800, 300)
     sheet.write(path)
 
 
 def comparator(path):
-    sheet = Sheet("Comparator with hysteresis")
-    sheet.pins([("INP", "in"), ("INN", "in"), ("NBIAS", "in"), ("OUT", "out"), ("VDD", "inout"), ("VSS", "inout")])
-    nfet, pfet, lvt = "nfet_01v8", "pfet_01v8", "pfet_01v8_lvt"
-    sheet.text("tail mirror", 0, -900)
-    sheet.device(nfet, "M1", 0, -600, {"D": "PBIAS", "G": "NBIAS", "S": "VSS", "B": "VSS"}, W=1, L=2)
-    sheet.device(pfet, "M2", 0, -800, {"S": "VDD", "G": "PBIAS", "D": "PBIAS", "B": "VDD"}, W=4, L=2, nf=2)
-    sheet.device(pfet, "M3", 200, -800, {"S": "VDD", "G": "PBIAS", "D": "TAIL", "B": "VDD"}, W=46, L=2, nf=23)
-    sheet.text("input pair", 400, -900)
-    sheet.device(lvt, "M4", 400, -650, {"S": "TAIL", "G": "INP", "D": "DRAINP", "B": "VDD"}, W=100, L=2, nf=10)
-    sheet.device(lvt, "M5", 600, -650, {"S": "TAIL", "G": "INN", "D": "DRAINN", "B": "VDD"}, W=100, L=2, nf=10)
-    sheet.text("diode and cross-coupled loads", 400, -450)
-    sheet.device(nfet, "M6", 400, -350, {"D": "DRAINP", "G": "DRAINP", "S": "VSS", "B": "VSS"}, W=1, L=4)
-    sheet.device(nfet, "M7", 600, -350, {"D": "DRAINP", "G": "DRAINN", "S": "VSS", "B": "VSS"}, W=0.65, L=4)
-    sheet.device(nfet, "M8", 800, -350, {"D": "DRAINN", "G": "DRAINP", "S": "VSS", "B": "VSS"}, W=0.65, L=4)
-    sheet.device(nfet, "M9", 1000, -350, {"D": "DRAINN", "G": "DRAINN", "S": "VSS", "B": "VSS"}, W=1, L=4)
-    sheet.text("hysteresis current", 400, -200)
-    sheet.text("OUT and SECOND steer about 60 nA from NBIAS into the load of the losing side,", 400, -170, 0.3)
-    sheet.text("so the input must pass about 1.5 mV beyond balance to switch back.", 400, -145, 0.3)
-    sheet.device(nfet, "M10", 400, -50, {"D": "DRAINP", "G": "OUT", "S": "HYST", "B": "VSS"}, W=0.42, L=0.15)
-    sheet.device(nfet, "M11", 600, -50, {"D": "DRAINN", "G": "SECOND", "S": "HYST", "B": "VSS"}, W=0.42, L=0.15)
-    sheet.device(nfet, "M12", 500, 100, {"D": "HYST", "G": "NBIAS", "S": "VSS", "B": "VSS"}, W=0.42, L=8)
-    sheet.text("second stage", 1300, -900)
-    sheet.device(pfet, "M13", 1300, -800, {"S": "VDD", "G": "MIRROR", "D": "MIRROR", "B": "VDD"}, W=0.84, L=1)
-    sheet.device(pfet, "M14", 1500, -800, {"S": "VDD", "G": "MIRROR", "D": "SECOND", "B": "VDD"}, W=0.84, L=1)
-    sheet.device(nfet, "M15", 1300, -600, {"D": "MIRROR", "G": "DRAINP", "S": "TAIL2", "B": "VSS"}, W=1, L=1)
-    sheet.device(nfet, "M16", 1500, -600, {"D": "SECOND", "G": "DRAINN", "S": "TAIL2", "B": "VSS"}, W=1, L=1)
-    sheet.device(nfet, "M17", 1400, -450, {"D": "TAIL2", "G": "NBIAS", "S": "VSS", "B": "VSS"}, W=2, L=2)
-    sheet.text("output inverter", 1700, -900)
-    sheet.device("pfet_01v8_hvt", "M18", 1700, -800, {"S": "VDD", "G": "SECOND", "D": "OUT", "B": "VDD"}, W=1, L=0.15)
-    sheet.device(nfet, "M19", 1700, -650, {"D": "OUT", "G": "SECOND", "S": "VSS", "B": "VSS"}, W=0.5, L=0.15)
-    sheet.text("wire loads", 1300, -250)
-    for index, (net, value) in enumerate([("DRAINP", "5f"), ("DRAINN", "5f"), ("TAIL", "5f"), ("SECOND", "3f"), ("MIRROR", "3f"),
-                                          ("PBIAS", "3f"), ("OUT", "3f"), ("TAIL2", "2f")]):
-        sheet.device("capa", f"C{index + 1}", 1300 + 100 * index, -150, {"c0": net, "c1": "VSS"}, value=value)
+    sheet = Sheet("Comparator with hysteresis", SCRIPT)
+    sheet.declare([("INP", "in"), ("INN", "in"), ("NBIAS", "in"), ("OUT", "out"), ("VDD", "inout"), ("VSS", "inout")])
+    device = COMPARATOR
+
+    def pick(*names):
+        return [device[name] for name in names]
+
+    band = sheet.band(0, 600)
+    # tail mirror, input pair with diode and cross-coupled loads, hysteresis current
+    sheet.text("tail mirror", 0, -80)
+    band.column(0, pick("M2"), pick("M1"), "PBIAS", formulas=True)
+    sheet.label("PBIAS", 20, band.out)
+    sheet.text("input pair and loads", 300, -80)
+    _, drainp = band.column(300, pick("M3", "M4"), pick("M6"), "DRAINP", formulas=True)
+    _, cross_p = band.column(460, (), pick("M7"), "DRAINP", formulas=True)
+    _, cross_n = band.column(620, (), pick("M8"), "DRAINN", formulas=True)
+    _, drainn = band.column(780, pick("M5"), pick("M9"), "DRAINN", formulas=True)
+    sheet.wire("DRAINP", drainp, cross_p)
+    sheet.wire("DRAINN", cross_n, drainn)
+    sheet.label("DRAINP", *drainp, right=False)
+    sheet.label("DRAINN", *drainn)
+    sheet.text("hysteresis current", 1000, -80)
+    sheet.text("OUT and SECOND steer about 60 nA from NBIAS into the load of the losing side,", 1000, 700, 0.2)
+    sheet.text("so the input must pass about 1.5 mV beyond balance to switch back.", 1000, 730, 0.2)
+    band.column(1000, (), pick("M10", "M12"), "DRAINP", formulas=True)
+    band.column(1160, (), pick("M11"), "DRAINN", formulas=True)
+
+    # second stage and output inverter
+    sheet.text("second stage", 1400, -80)
+    band.column(1400, pick("M13"), pick("M15", "M17"), "MIRROR", formulas=True)
+    band.column(1560, pick("M14"), pick("M16"), "SECOND", formulas=True)
+    sheet.text("output inverter", 1800, -80)
+    _, out = band.column(1800, pick("M18"), pick("M19"), "OUT", formulas=True)
+    sheet.wire("OUT", out, (1950, out[1]))
+    sheet.port("OUT", 1950, out[1])
+
+    sheet.text("wire loads", 0, 700)
+    for index, (net, value) in enumerate(COMPARATOR_LOADS):
+        sheet.wire_load(f"C{index + 1}", 100 * index, 810, net, value)
     sheet.write(path)
 
 

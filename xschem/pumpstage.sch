@@ -1,137 +1,149 @@
-v {xschem version=3.4.5 file_version=1.2
-}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {Pump stage} 0 -400 0 0 0.4 0.4 {}
-T {typed out by scripts/pumpcore_cells.py} 0 -360 0 0 0.2 0.2 {}
-C {devices/ipin.sym} 0 -300 0 0 {name=P_IN lab=IN}
-C {devices/opin.sym} 0 -260 0 0 {name=P_OUT lab=OUT}
-C {devices/ipin.sym} 0 -220 0 0 {name=P_CKA lab=CKA}
-C {devices/ipin.sym} 0 -180 0 0 {name=P_CKB lab=CKB}
-C {devices/ipin.sym} 0 -140 0 0 {name=P_AUXA lab=AUXA}
-C {devices/ipin.sym} 0 -100 0 0 {name=P_AUXB lab=AUXB}
-C {devices/ipin.sym} 0 -60 0 0 {name=P_BYP lab=BYP}
-C {devices/ipin.sym} 0 -20 0 0 {name=P_NBIAS lab=NBIAS}
-C {devices/iopin.sym} 0 20 0 0 {name=P_VSS lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=MIA W=40 L=0.35 nf=8 mult=1 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 -330 0 1 {name=p1 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 280 -300 0 0 {name=p2 sig_type=std_logic lab=GA}
-C {devices/lab_pin.sym} 320 -270 0 1 {name=p3 sig_type=std_logic lab=PA}
-C {devices/lab_pin.sym} 320 -300 0 1 {name=p4 sig_type=std_logic lab=OUT}
-T {W=40: about 0.1 V drop at 250 uA, ss_cold} 360 -260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -100 0 0 {name=MOA W=40 L=0.35 nf=8 mult=1 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 -130 0 1 {name=p5 sig_type=std_logic lab=PA}
-C {devices/lab_pin.sym} 280 -100 0 0 {name=p6 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 320 -70 0 1 {name=p7 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 320 -100 0 1 {name=p8 sig_type=std_logic lab=OUT}
-T {W=40: kicked node within 0.2 V of the well at the limited current} 360 -60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 100 0 0 {name=MRA W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 70 0 1 {name=p9 sig_type=std_logic lab=PA}
-C {devices/lab_pin.sym} 280 100 0 0 {name=p10 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 320 130 0 1 {name=p11 sig_type=std_logic lab=GA}
-C {devices/lab_pin.sym} 320 100 0 1 {name=p12 sig_type=std_logic lab=PA}
-T {weak on purpose: restores GA to PA over a half period but keeps the AUX step that comes before PA falls; own well on PA, since GA falls more than VDD below OUT} 360 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 300 0 0 {name=MCA W=2 L=0.35 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 270 0 1 {name=p13 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 280 300 0 0 {name=p14 sig_type=std_logic lab=GA}
-C {devices/lab_pin.sym} 320 330 0 1 {name=p15 sig_type=std_logic lab=GA}
-C {devices/lab_pin.sym} 320 300 0 1 {name=p16 sig_type=std_logic lab=PA}
-T {clamp: holds GA within one HVT threshold of IN at start-up; in the well on PA} 360 340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -200 0 0 {name=CPA[43:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 700 -230 0 1 {name=p17 sig_type=std_logic lab=PA}
-C {devices/lab_pin.sym} 700 -170 0 1 {name=p18 sig_type=std_logic lab=CKA}
-T {pump, 80.2 pF: droop under 0.2 V at 10 pC} 740 -160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 100 0 0 {name=CAA[1:0] model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 700 70 0 1 {name=p19 sig_type=std_logic lab=GA}
-C {devices/lab_pin.sym} 700 130 0 1 {name=p20 sig_type=std_logic lab=AUXA}
-T {aux, 0.153 pF: about 0.8 of the AUX swing onto GA} 740 140 0 0 0.15 0.15 {}
-C {devices/parax_cap.sym} 900 -200 0 0 {name=CW1 gnd=VSS value=0.802p m=1}
-C {devices/lab_pin.sym} 900 -210 0 1 {name=p21 sig_type=std_logic lab=CKA}
-T {wire load, estimate} 920 -180 0 0 0.15 0.15 {}
-C {devices/parax_cap.sym} 900 0 0 0 {name=CW2 gnd=VSS value=300f m=1}
-C {devices/lab_pin.sym} 900 -10 0 1 {name=p22 sig_type=std_logic lab=PA}
-T {wire load, estimate} 920 20 0 0 0.15 0.15 {}
-C {devices/parax_cap.sym} 900 200 0 0 {name=CW3 gnd=VSS value=15f m=1}
-C {devices/lab_pin.sym} 900 190 0 1 {name=p23 sig_type=std_logic lab=GA}
-T {wire load, estimate} 920 220 0 0 0.15 0.15 {}
-C {devices/parax_cap.sym} 900 400 0 0 {name=CW4 gnd=VSS value=0.0015p m=1}
-C {devices/lab_pin.sym} 900 390 0 1 {name=p24 sig_type=std_logic lab=AUXA}
-T {wire load, estimate} 920 420 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -300 0 0 {name=MIB W=40 L=0.35 nf=8 mult=1 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -330 0 1 {name=p25 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 1180 -300 0 0 {name=p26 sig_type=std_logic lab=GB}
-C {devices/lab_pin.sym} 1220 -270 0 1 {name=p27 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 1220 -300 0 1 {name=p28 sig_type=std_logic lab=OUT}
-T {W=40: about 0.1 V drop at 250 uA, ss_cold} 1260 -260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -100 0 0 {name=MOB W=40 L=0.35 nf=8 mult=1 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -130 0 1 {name=p29 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 1180 -100 0 0 {name=p30 sig_type=std_logic lab=PA}
-C {devices/lab_pin.sym} 1220 -70 0 1 {name=p31 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1220 -100 0 1 {name=p32 sig_type=std_logic lab=OUT}
-T {W=40: kicked node within 0.2 V of the well at the limited current} 1260 -60 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 100 0 0 {name=MRB W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 70 0 1 {name=p33 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 1180 100 0 0 {name=p34 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 1220 130 0 1 {name=p35 sig_type=std_logic lab=GB}
-C {devices/lab_pin.sym} 1220 100 0 1 {name=p36 sig_type=std_logic lab=PB}
-T {weak on purpose: restores GB to PB over a half period but keeps the AUX step that comes before PB falls; own well on PB, since GB falls more than VDD below OUT} 1260 140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 300 0 0 {name=MCB W=2 L=0.35 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 270 0 1 {name=p37 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 1180 300 0 0 {name=p38 sig_type=std_logic lab=GB}
-C {devices/lab_pin.sym} 1220 330 0 1 {name=p39 sig_type=std_logic lab=GB}
-C {devices/lab_pin.sym} 1220 300 0 1 {name=p40 sig_type=std_logic lab=PB}
-T {clamp: holds GB within one HVT threshold of IN at start-up; in the well on PB} 1260 340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -200 0 0 {name=CPB[43:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 -230 0 1 {name=p41 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 1600 -170 0 1 {name=p42 sig_type=std_logic lab=CKB}
-T {pump, 80.2 pF: droop under 0.2 V at 10 pC} 1640 -160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 100 0 0 {name=CAB[1:0] model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 70 0 1 {name=p43 sig_type=std_logic lab=GB}
-C {devices/lab_pin.sym} 1600 130 0 1 {name=p44 sig_type=std_logic lab=AUXB}
-T {aux, 0.153 pF: about 0.8 of the AUX swing onto GB} 1640 140 0 0 0.15 0.15 {}
-C {devices/parax_cap.sym} 1800 -200 0 0 {name=CW5 gnd=VSS value=0.802p m=1}
-C {devices/lab_pin.sym} 1800 -210 0 1 {name=p45 sig_type=std_logic lab=CKB}
-T {wire load, estimate} 1820 -180 0 0 0.15 0.15 {}
-C {devices/parax_cap.sym} 1800 0 0 0 {name=CW6 gnd=VSS value=300f m=1}
-C {devices/lab_pin.sym} 1800 -10 0 1 {name=p46 sig_type=std_logic lab=PB}
-T {wire load, estimate} 1820 20 0 0 0.15 0.15 {}
-C {devices/parax_cap.sym} 1800 200 0 0 {name=CW7 gnd=VSS value=15f m=1}
-C {devices/lab_pin.sym} 1800 190 0 1 {name=p47 sig_type=std_logic lab=GB}
-T {wire load, estimate} 1820 220 0 0 0.15 0.15 {}
-C {devices/parax_cap.sym} 1800 400 0 0 {name=CW8 gnd=VSS value=0.0015p m=1}
-C {devices/lab_pin.sym} 1800 390 0 1 {name=p48 sig_type=std_logic lab=AUXB}
-T {wire load, estimate} 1820 420 0 0 0.15 0.15 {}
-C {devices/parax_cap.sym} 0 200 0 0 {name=CW9 gnd=VSS value=80f m=1}
-C {devices/lab_pin.sym} 0 190 0 1 {name=p49 sig_type=std_logic lab=OUT}
-T {wire load, estimate} 20 220 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2300 -300 0 0 {name=MBP W=50 L=0.5 nf=10 mult=1 ad=7.25 as=8.7 pd=52.9 ps=63.48 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 2320 -330 0 1 {name=p50 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 2280 -300 0 0 {name=p51 sig_type=std_logic lab=BG}
-C {devices/lab_pin.sym} 2320 -270 0 1 {name=p52 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 2320 -300 0 1 {name=p53 sig_type=std_logic lab=OUT}
-T {W=50: 430 Ohm at ss_cold with 1.6 V of gate drive, under 0.2 V at the first refill of the next stage; 5 V device, its gate swings to OUT} 2360 -260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2300 0 0 0 {name=MBU W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 2320 -30 0 1 {name=p54 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 2280 0 0 0 {name=p55 sig_type=std_logic lab=BYP}
-C {devices/lab_pin.sym} 2320 30 0 1 {name=p56 sig_type=std_logic lab=BG}
-C {devices/lab_pin.sym} 2320 0 0 1 {name=p57 sig_type=std_logic lab=OUT}
-T {weak: loses to MBN when BYP rises with OUT still high} 2360 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2300 200 0 0 {name=MBN W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 2320 170 0 1 {name=p58 sig_type=std_logic lab=BG}
-C {devices/lab_pin.sym} 2280 200 0 0 {name=p59 sig_type=std_logic lab=BYP}
-C {devices/lab_pin.sym} 2320 230 0 1 {name=p60 sig_type=std_logic lab=BS}
-C {devices/lab_pin.sym} 2320 200 0 1 {name=p61 sig_type=std_logic lab=VSS}
-T {switches the slow pull-down of BG} 2360 240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 400 0 0 {name=MBS W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2320 370 0 1 {name=p62 sig_type=std_logic lab=BS}
-C {devices/lab_pin.sym} 2280 400 0 0 {name=p63 sig_type=std_logic lab=NBIAS}
-C {devices/lab_pin.sym} 2320 430 0 1 {name=p64 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2320 400 0 1 {name=p65 sig_type=std_logic lab=VSS}
-T {about 50 nA from NBIAS: BG falls over microseconds, so a short EN low leaves the rail up; MBU wins while OUT is a threshold above VDD} 2360 440 0 0 0.15 0.15 {}
-C {devices/parax_cap.sym} 2600 0 0 0 {name=CW10 gnd=VSS value=10f m=1}
-C {devices/lab_pin.sym} 2600 -10 0 1 {name=p66 sig_type=std_logic lab=BG}
-T {wire load, estimate} 2620 20 0 0 0.15 0.15 {}
-T {MIA, MIB, MOA, MOB and MBP sit in the stage n-well on OUT; MRA and MCA in a well on PA, MRB and MCB in a well on PB} 0 300 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -200 -100 0 0 {name=p1 lab=IN}
+C {devices/opin.sym} 1800 200 0 0 {name=p2 lab=OUT}
+C {devices/ipin.sym} -200 250 0 0 {name=p3 lab=CKA}
+C {devices/ipin.sym} -200 950 0 0 {name=p4 lab=CKB}
+C {devices/ipin.sym} -200 100 0 0 {name=p5 lab=AUXA}
+C {devices/ipin.sym} -200 800 0 0 {name=p6 lab=AUXB}
+C {devices/ipin.sym} -400 -140 0 0 {name=p7 lab=BYP}
+C {devices/ipin.sym} -400 -100 0 0 {name=p8 lab=NBIAS}
+C {devices/iopin.sym} -400 -60 0 0 {name=p9 lab=VSS}
+T {Pump stage} 0 -260 0 0 0.6 0.6 {}
+T {typed out by scripts/pumpcore_cells.py} 0 -210 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 30 0 0 {name=CAA[1:0] model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+T {aux, 0.153 pF: about 0.8 of the AUX swing onto GA} -100 320 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -30 0 0 {name=MCA W=2 L=0.35 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {MCA: clamp: holds GA within one HVT threshold of IN at start-up; in the well on PA} -100 400 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -30 0 0 {name=MRA W=0.42 L=1 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {MRA: weak on purpose: restores GA to PA over a half period but keeps the AUX step that comes before PA falls; own well on PA, since GA falls more than VDD below OUT} -100 440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=MIA W=40 L=0.35 nf=8 mult=1 ad=5.8 pd=42.32 as=7.25 ps=52.9 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {W=40: about 0.1 V drop at 250 uA, ss_cold} 760 20 0 0 0.15 0.15 {}
+C {devices/parax_cap.sym} 100 10 0 0 {name=CW3 gnd=VSS value=15f m=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 130 0 0 {name=CPA[43:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {pump, 80.2 pF: droop under 0.2 V at 10 pC} 900 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 130 0 0 {name=MOA W=40 L=0.35 nf=8 mult=1 ad=5.8 pd=42.32 as=7.25 ps=52.9 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {W=40: kicked node within 0.2 V of the well at the limited current} 1360 150 0 0 0.15 0.15 {}
+C {devices/parax_cap.sym} 900 110 0 0 {name=CW2 gnd=VSS value=300f m=1}
+C {devices/parax_cap.sym} 900 210 0 0 {name=CW1 gnd=VSS value=0.802p m=1}
+C {devices/parax_cap.sym} -100 110 0 0 {name=CW4 gnd=VSS value=0.0015p m=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 730 0 0 {name=CAB[1:0] model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+T {aux, 0.153 pF: about 0.8 of the AUX swing onto GB} -100 1020 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 670 0 0 {name=MCB W=2 L=0.35 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {MCB: clamp: holds GB within one HVT threshold of IN at start-up; in the well on PB} -100 1100 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 670 0 0 {name=MRB W=0.42 L=1 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {MRB: weak on purpose: restores GB to PB over a half period but keeps the AUX step that comes before PB falls; own well on PB, since GB falls more than VDD below OUT} -100 1140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 700 0 0 {name=MIB W=40 L=0.35 nf=8 mult=1 ad=5.8 pd=42.32 as=7.25 ps=52.9 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {W=40: about 0.1 V drop at 250 uA, ss_cold} 760 720 0 0 0.15 0.15 {}
+C {devices/parax_cap.sym} 100 710 0 0 {name=CW7 gnd=VSS value=15f m=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 830 0 0 {name=CPB[43:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {pump, 80.2 pF: droop under 0.2 V at 10 pC} 900 1060 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 830 0 0 {name=MOB W=40 L=0.35 nf=8 mult=1 ad=5.8 pd=42.32 as=7.25 ps=52.9 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {W=40: kicked node within 0.2 V of the well at the limited current} 1360 850 0 0 0.15 0.15 {}
+C {devices/parax_cap.sym} 900 810 0 0 {name=CW6 gnd=VSS value=300f m=1}
+C {devices/parax_cap.sym} 900 910 0 0 {name=CW5 gnd=VSS value=0.802p m=1}
+C {devices/parax_cap.sym} -100 810 0 0 {name=CW8 gnd=VSS value=0.0015p m=1}
+C {devices/lab_pin.sym} -200 600 0 0 {name=l1 sig_type=std_logic lab=IN}
+C {devices/parax_cap.sym} 1700 210 0 0 {name=CW9 gnd=VSS value=80f m=1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 1400 0 0 {name=MBP W=50 L=0.5 nf=10 mult=1 ad=7.25 pd=52.9 as=8.7 ps=63.48 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {MBP: W=50: 430 Ohm at ss_cold with 1.6 V of gate drive, under 0.2 V at the first refill of the next stage; 5 V device, its gate swings to OUT} -200 1820 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 1400 0 0 {name=MBU W=0.42 L=1 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {weak: loses to MBN when BYP rises with OUT still high} 460 1420 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1560 0 0 {name=MBN W=2 L=0.5 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {switches the slow pull-down of BG} 460 1580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1720 0 0 {name=MBS W=0.42 L=8 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MBS: about 50 nA from NBIAS: BG falls over microseconds, so a short EN low leaves the rail up; MBU wins while OUT is a threshold above VDD} -200 1860 0 0 0.15 0.15 {}
+C {devices/parax_cap.sym} 700 1490 0 0 {name=CW10 gnd=VSS value=10f m=1}
+C {devices/lab_pin.sym} -200 1300 0 0 {name=l2 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 1600 1500 0 1 {name=l3 sig_type=std_logic lab=OUT}
+T {MIA, MIB, MOA, MOB and MBP sit in the stage n-well on OUT; MRA and MCA in a well on PA, MRB and MCB in a well on PB} -200 1900 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 220 -60 0 1 {name=l4 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 220 -30 0 1 {name=l5 sig_type=std_logic lab=PA}
+C {devices/lab_pin.sym} 420 -60 0 1 {name=l6 sig_type=std_logic lab=PA}
+C {devices/lab_pin.sym} 380 -30 0 0 {name=l7 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l8 sig_type=std_logic lab=PA}
+C {devices/lab_pin.sym} 720 0 0 1 {name=l9 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1280 130 0 0 {name=l10 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 1320 130 0 1 {name=l11 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} -100 100 0 1 {name=l12 sig_type=std_logic lab=AUXA}
+C {devices/lab_pin.sym} 220 640 0 1 {name=l13 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 220 670 0 1 {name=l14 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 420 640 0 1 {name=l15 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 380 670 0 0 {name=l16 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 420 670 0 1 {name=l17 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 720 700 0 1 {name=l18 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1280 830 0 0 {name=l19 sig_type=std_logic lab=PA}
+C {devices/lab_pin.sym} 1320 830 0 1 {name=l20 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} -100 800 0 1 {name=l21 sig_type=std_logic lab=AUXB}
+C {devices/lab_pin.sym} 1700 200 0 1 {name=l22 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1020 1400 0 1 {name=l23 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 420 1370 0 1 {name=l24 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 420 1400 0 1 {name=l25 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 420 1560 0 1 {name=l26 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 380 1720 0 0 {name=l27 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} 420 1750 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 1720 0 1 {name=l29 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 180 -30 0 1 {name=l30 sig_type=std_logic lab=GA}
+C {devices/lab_pin.sym} 720 30 0 1 {name=l31 sig_type=std_logic lab=PA}
+C {devices/lab_pin.sym} 180 670 0 1 {name=l32 sig_type=std_logic lab=GB}
+C {devices/lab_pin.sym} 720 730 0 1 {name=l33 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 420 1430 0 1 {name=l34 sig_type=std_logic lab=BG}
+C {devices/lab_pin.sym} 420 1590 0 1 {name=l35 sig_type=std_logic lab=BS}
+C {devices/lab_pin.sym} 380 1400 0 1 {name=l36 sig_type=std_logic lab=BYP}
+N 180 -30 180 0 {lab=GA}
+N 0 0 100 0 {lab=GA}
+N 100 0 180 0 {lab=GA}
+N 180 0 220 0 {lab=GA}
+N 220 0 420 0 {lab=GA}
+N 420 0 680 0 {lab=GA}
+N 0 60 0 100 {lab=AUXA}
+N 0 100 -200 100 {lab=AUXA}
+N 720 30 720 100 {lab=PA}
+N 720 100 900 100 {lab=PA}
+N 900 100 1000 100 {lab=PA}
+N 1000 100 1320 100 {lab=PA}
+N 1000 160 1000 200 {lab=CKA}
+N 1000 200 900 200 {lab=CKA}
+N 900 200 900 250 {lab=CKA}
+N 900 250 -200 250 {lab=CKA}
+N 1320 160 1320 200 {lab=OUT}
+N 1320 200 1600 200 {lab=OUT}
+N 720 -30 720 -100 {lab=IN}
+N 720 -100 -200 -100 {lab=IN}
+N 180 670 180 700 {lab=GB}
+N 0 700 100 700 {lab=GB}
+N 100 700 180 700 {lab=GB}
+N 180 700 220 700 {lab=GB}
+N 220 700 420 700 {lab=GB}
+N 420 700 680 700 {lab=GB}
+N 0 760 0 800 {lab=AUXB}
+N 0 800 -200 800 {lab=AUXB}
+N 720 730 720 800 {lab=PB}
+N 720 800 900 800 {lab=PB}
+N 900 800 1000 800 {lab=PB}
+N 1000 800 1320 800 {lab=PB}
+N 1000 860 1000 900 {lab=CKB}
+N 1000 900 900 900 {lab=CKB}
+N 900 900 900 950 {lab=CKB}
+N 900 950 -200 950 {lab=CKB}
+N 1320 860 1320 900 {lab=OUT}
+N 1320 900 1600 900 {lab=OUT}
+N 720 670 720 600 {lab=IN}
+N 720 600 -200 600 {lab=IN}
+N 1600 200 1600 900 {lab=OUT}
+N 1600 200 1800 200 {lab=OUT}
+N 420 1430 420 1480 {lab=BG}
+N 420 1480 420 1530 {lab=BG}
+N 420 1480 700 1480 {lab=BG}
+N 700 1480 980 1480 {lab=BG}
+N 980 1480 980 1400 {lab=BG}
+N 420 1590 420 1690 {lab=BS}
+N 380 1400 380 1560 {lab=BYP}
+N 1020 1370 1020 1300 {lab=IN}
+N 1020 1300 -200 1300 {lab=IN}
+N 1020 1430 1020 1500 {lab=OUT}
+N 1020 1500 1600 1500 {lab=OUT}

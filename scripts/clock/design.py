@@ -1,5 +1,4 @@
 from cells import Cell
-import schgen
 
 NO_PORTS = [('CLK','in'),('EN1','in'),('EN2','in'),('PH1','out'),('PH2','out'),('VDD','inout'),('VSS','inout')]
 CD_PORTS = [('PH','in'),('NBIAS','in'),('CKX','in'),('CK','out'),('BS','out'),('PD','out'),('VDD','inout'),('VSS','inout')]
@@ -95,7 +94,7 @@ def clkdriver2(P=None):
              nbcap=24, pbcap=32, capn_w=5, capn_l=5)
     Q.update(P or {}); P = Q
     c = Cell()
-    c.inv('PH', 'phb', 0.42, 0.84, lp=0.15)       # PMOS on while parked
+    c.inv('PH', 'phb', 0.42, 0.84)
     prev = 'phb'
     for i in range(P['dl_n']):
         nxt = 'phd%d' % (i + 1)
@@ -135,8 +134,8 @@ def clkdriver2(P=None):
     if P['pbcap']:
         c.p('VDD', 'pb', 'VDD', P['capn_w'], P['capn_l'], P['pbcap'], name='MPCAP')
     c.inv('CK', 'ckl', 0.84, 0.84)
-    c.inv('ckl', 'bs1', 0.84, 2.0, lp=0.15)       # PMOS on while parked
+    c.inv('ckl', 'bs1', 0.84, 2.0)
     c.inv('bs1', 'bs2', P['bs2_wn'], P['bs2_wp'])
-    c.inv('bs2', 'BS', P['bs_wn'], P['bs_wp'], ln=P['bsn_l'], lp=0.15, m=2)   # PMOS on while parked
+    c.inv('bs2', 'BS', P['bs_wn'], P['bs_wp'], ln=P['bsn_l'], m=2)
     c.nor2('phb', 'BS', 'PD', 1.5, 6.0)
     return c

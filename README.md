@@ -86,7 +86,7 @@ Hold EN low until VDD and CLK are valid, and until VREF and IBIAS have settled. 
 
 The control logic samples the comparator at the rising clock edge into EN2, which enables PH2 in the clock-high half. EN1 follows EN2 at the falling edge and enables PH1 in the clock-low half. A burst therefore always starts with PH2 and ends with PH1, so no flying node is kicked twice without delivering its charge. Each clock driver starts its CK fall only once the other driver's CK is above mid-rail, so the two pump phases never overlap low.
 
-Every leaf schematic is typed out by a script from a table of sizes (`scripts/pumpcore_cells.py`, `scripts/sense_cells.py`, `scripts/clock/gen_sch.py`), and each schematic says so in a text line. Only ctrl and the levels above are hand-written.
+Every leaf schematic is typed out by a script from a table of sizes (`scripts/pumpcore_cells.py`, `scripts/sense_cells.py`, `scripts/clock/gen_sch.py`, all drawing through `scripts/schgen.py`), and each schematic says so in a text line. `make schematics` types them out again. Only ctrl and the levels above are hand-written.
 
 The design choices that differ from the plan, and the failures met while designing, are in `doc/failures.md`. The review of the plan is in `doc/design_review.rst`.
 
