@@ -1,5 +1,4 @@
 from cells import Cell
-import schgen
 
 NO_PORTS = [('CLK','in'),('EN1','in'),('EN2','in'),('PH1','out'),('PH2','out'),('VDD','inout'),('VSS','inout')]
 CD_PORTS = [('PH','in'),('NBIAS','in'),('CKX','in'),('CK','out'),('BS','out'),('PD','out'),('VDD','inout'),('VSS','inout')]
