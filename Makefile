@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAF_CELLS := nonoverlap clkdriver levelshift pumpstage divider comparator bias
 NETLISTS := $(LEAF_CELLS:%=build/netlist/%.spice) build/netlist/ctrl.spice
-CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml signoff/corners.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlist schematics test check clean
 
@@ -61,3 +61,21 @@ clean:
 phases: netlist
 	$(SIGNOFF) sim signoff/globoost.toml phases --corner ss_cold
 	$(SIGNOFF) sim signoff/globoost.toml phases --corner ff_hot
+
+# Each block's shortest bench at the crossings of the specification's ranges:
+# ctrl (ctrl), ctrl with nonoverlap and clkdriver (phases), the pump core with
+# its drivers (unregulated), and the sense blocks in the whole circuit at 60 uA
+# (regulation). About 110 CPU minutes, one core a run.
+CROSSING_CORNERS := ss_cold ff_hot_low ss_cold_rc_low ff_hot_rc_high
+.PHONY: crossings substrate
+crossings: netlist
+	@status=0; for corner in $(CROSSING_CORNERS); do \
+		for bench in ctrl phases unregulated; do \
+			$(SIGNOFF) sim signoff/crossings.toml $$bench --corner $$corner --samples 0 || status=1; \
+		done; \
+		$(SIGNOFF) sim signoff/crossings.toml regulation --corner $$corner --at iload=60u --samples 0 || status=1; \
+	done; exit $$status
+
+# start-up at ss_cold with vertical PNPs at the two worst junctions, about 12 CPU minutes
+substrate: netlist
+	$(SIGNOFF) sim signoff/crossings.toml substrate --corner ss_cold

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from .figures import (MeasurementError, average, burst_window, efficiency, level_at_rising,
-                      rising_edges, ripple, settling_time, swing)
+                      rising_edges, ripple, settling_time, sustained_peak, swing)
 from .stress import OXIDE_PAIRS, all_devices, all_junctions, peak_forward_bias, peak_stress
 from .waveforms import WaveformError, read_table, signal
 
@@ -110,6 +110,22 @@ def startup(signals):
     return figures
 
 
+def substrate(signals):
+    """Collector current of the vertical PNPs from enable, peak and mean."""
+    time = signal(signals, "time")
+    vdd = supply_level(signals)
+    edges = rising_edges(time, signal(signals, "en"), vdd / 2)
+    if len(edges) != 1:
+        raise MeasurementError(f"expected one rising edge of EN, found {len(edges)}")
+    figures = {}
+    for name in ("gate", "pump"):
+        current = signal(signals, f"isub_{name}")
+        figures[f"substrate_{name}_peak_ua"] = sustained_peak(time, current, 1e-9) * 1e6
+        figures[f"substrate_{name}_mean_na"] = average(time, current, edges[0], time[-1]) * 1e9
+    figures.update(device_figures(signals, vdd))
+    return figures
+
+
 def unregulated(signals):
     """Open-loop output over 3 VDD, read once it moves less than 1 mV a microsecond."""
     time = signal(signals, "time")
@@ -159,7 +175,7 @@ def phases(folder):
             "shortest_pd_ns": shortest["pd"] * 1e9}
 
 
-BENCHES = {"regulation": regulation, "startup": startup, "unregulated": unregulated}
+BENCHES = {"regulation": regulation, "startup": startup, "unregulated": unregulated, "substrate": substrate}
 
 
 def main(argv):

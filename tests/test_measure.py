@@ -357,3 +357,26 @@ def test_oxide_stress_leaves_out_junctions():
     assert full == pytest.approx(0.7, abs=1e-9)
     assert where == "mia1 bulk-drain"
     assert oxide == pytest.approx(-0.8, abs=1e-9)
+
+
+# substrate current of the vertical PNPs
+def test_substrate_peak_and_mean_from_enable():
+    print("substrate figures: a 10 ns, 2 uA pulse every 1 us after EN rises at 1 us")
+    time, vout, enable = ramp_signals()
+    pulse = np.where(np.mod(time, 1e-6) < 10e-9, 2e-6, 0.0) * (time >= 1e-6)
+    signals = {"time": time, "vout": vout, "en": enable, "vdd": np.full_like(time, 1.8),
+               "isub_gate": pulse, "isub_pump": 0.5 * pulse}
+    signals.update({name: np.interp(time, time, column)
+                    for name, column in _stage_columns({"time": time}).items()})
+    found = measure.substrate(signals)
+    assert found["substrate_gate_peak_ua"] == pytest.approx(2.0, rel=0.02)
+    assert found["substrate_pump_peak_ua"] == pytest.approx(1.0, rel=0.02)
+    # 20 fC a microsecond is a mean of 20 nA
+    assert found["substrate_gate_mean_na"] == pytest.approx(20.0, rel=0.1)
+
+
+def test_substrate_without_collector_current_fails():
+    time, vout, enable = ramp_signals()
+    signals = {"time": time, "vout": vout, "en": enable, "vdd": np.full_like(time, 1.8)}
+    with pytest.raises(WaveformError):
+        measure.substrate(signals)

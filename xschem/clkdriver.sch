@@ -81,23 +81,23 @@ C {sky130_fd_pr/nfet_01v8.sym} 3920 360 0 0 {name=MN60 W=0.84 L=0.15 nf=1 mult=1
 C {sky130_fd_pr/nfet_01v8.sym} 3920 440 0 0 {name=MN61 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 4080 80 0 0 {name=MP63 W=0.84 L=0.18 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3810 300 0 1 {name=l22 sig_type=std_logic lab=bs1}
-C {sky130_fd_pr/pfet_01v8.sym} 4300 80 0 0 {name=MP65 W=2 L=0.15 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4300 440 0 0 {name=MN64 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4300 80 0 0 {name=MP71 W=2 L=0.15 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 440 0 0 {name=MN70 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4100 300 0 1 {name=l23 sig_type=std_logic lab=bsq}
 C {devices/lab_pin.sym} 4280 300 0 0 {name=l24 sig_type=std_logic lab=bs1}
-C {sky130_fd_pr/pfet_01v8.sym} 4520 80 0 0 {name=MP67 W=3.5 L=0.18 nf=1 mult=1 ad=1.015 pd=7.58 as=1.015 ps=7.58 nrd=0.08286 nrs=0.08286 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4520 440 0 0 {name=MN66 W=1.5 L=0.15 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4520 80 0 0 {name=MP73 W=3.5 L=0.18 nf=1 mult=1 ad=1.015 pd=7.58 as=1.015 ps=7.58 nrd=0.08286 nrs=0.08286 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4520 440 0 0 {name=MN72 W=1.5 L=0.15 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4410 300 0 1 {name=l25 sig_type=std_logic lab=bs1b}
-C {sky130_fd_pr/pfet_01v8.sym} 4740 80 0 0 {name=MP69 W=7.5 L=0.18 nf=1 mult=1 ad=2.175 pd=15.58 as=2.175 ps=15.58 nrd=0.03867 nrs=0.03867 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4740 440 0 0 {name=MN68 W=3 L=0.15 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4740 80 0 0 {name=MP75 W=7.5 L=0.18 nf=1 mult=1 ad=2.175 pd=15.58 as=2.175 ps=15.58 nrd=0.03867 nrs=0.03867 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4740 440 0 0 {name=MN74 W=3 L=0.15 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4630 300 0 1 {name=l26 sig_type=std_logic lab=bs1d}
-C {sky130_fd_pr/pfet_01v8.sym} 4960 80 0 0 {name=MP71 W=15 L=0.15 nf=1 mult=2 ad=4.35 pd=30.58 as=4.35 ps=30.58 nrd=0.01933 nrs=0.01933 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4960 440 0 0 {name=MN70 W=6 L=0.15 nf=1 mult=2 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4960 80 0 0 {name=MP77 W=15 L=0.15 nf=1 mult=2 ad=4.35 pd=30.58 as=4.35 ps=30.58 nrd=0.01933 nrs=0.01933 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4960 440 0 0 {name=MN76 W=6 L=0.15 nf=1 mult=2 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4850 300 0 1 {name=l27 sig_type=std_logic lab=bs2}
-C {sky130_fd_pr/pfet_01v8.sym} 5180 80 0 0 {name=MP73 W=6 L=0.18 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 5180 160 0 0 {name=MP72 W=6 L=0.18 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 5180 440 0 0 {name=MN74 W=1.5 L=0.15 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 5340 440 0 0 {name=MN75 W=1.5 L=0.15 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5180 80 0 0 {name=MP79 W=6 L=0.18 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5180 160 0 0 {name=MP78 W=6 L=0.18 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5180 440 0 0 {name=MN80 W=1.5 L=0.15 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5340 440 0 0 {name=MN81 W=1.5 L=0.15 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 5160 300 0 0 {name=l28 sig_type=std_logic lab=phb}
 C {devices/lab_pin.sym} -40 800 0 0 {name=l29 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -40 1640 0 0 {name=l30 sig_type=std_logic lab=VSS}
@@ -121,6 +121,12 @@ C {sky130_fd_pr/nfet_01v8.sym} 400 1560 0 0 {name=MND6 W=1 L=0.5 nf=1 mult=1 ad=
 C {devices/lab_pin.sym} 420 1100 0 1 {name=l32 sig_type=std_logic lab=nbh}
 C {sky130_fd_pr/pfet_01v8.sym} 800 880 0 0 {name=MPCAP W=5 L=5 nf=1 mult=32 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1560 0 0 {name=MNCAP W=5 L=5 nf=1 mult=24 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 880 0 0 {name=MPC_BS1 W=1 L=2 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1560 0 0 {name=MNC_BS1 W=1 L=2 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 880 0 0 {name=MPC_BSQ W=1 L=2 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1560 0 0 {name=MNC_BSQ W=1 L=2 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 880 0 0 {name=MPC_DNB W=1 L=2 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1560 0 0 {name=MNC_DNB W=1 L=2 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {CK = not PH. Pull-down: MNMIR (mirror of nbh) + series switch MNSW (gate dn = PH and CKX above mid-rail).} 0 1800 0 0 0.25 0.25 {}
 T {Pull-up: MPMIR (mirror of pb) + series switch MPSW (L=0.18 against ff_hot leakage) (gate pub = NAND(phb, PH delayed), so the rise waits ~6 ns at ss_cold after PH falls).} 0 1840 0 0 0.25 0.25 {}
 T {Bias: NBIAS drives only the gates of MNREF1-4 (0.5 uA), so switching never kicks NBIAS; pb = PMOS diode stack, nbh = NMOS diode stack} 0 1880 0 0 0.25 0.25 {}
@@ -243,28 +249,46 @@ C {devices/lab_pin.sym} 820 880 0 1 {name=l145 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1020 1530 0 1 {name=l146 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 980 1560 0 0 {name=l147 sig_type=std_logic lab=nbh}
 C {devices/lab_pin.sym} 1020 1560 0 1 {name=l148 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 680 390 0 1 {name=l149 sig_type=std_logic lab=pub_n}
-C {devices/lab_pin.sym} 1060 390 0 1 {name=l150 sig_type=std_logic lab=ckxs}
-C {devices/lab_pin.sym} 1520 110 0 1 {name=l151 sig_type=std_logic lab=dnb_p}
-C {devices/lab_pin.sym} 1900 110 0 1 {name=l152 sig_type=std_logic lab=dn_p}
-C {devices/lab_pin.sym} 2280 110 0 1 {name=l153 sig_type=std_logic lab=xp}
-C {devices/lab_pin.sym} 2280 390 0 1 {name=l154 sig_type=std_logic lab=xn}
-C {devices/lab_pin.sym} 2960 390 0 1 {name=l155 sig_type=std_logic lab=bsset_n}
-C {devices/lab_pin.sym} 3560 390 0 1 {name=l156 sig_type=std_logic lab=bs1_n}
-C {devices/lab_pin.sym} 3940 390 0 1 {name=l157 sig_type=std_logic lab=bsq_n}
-C {devices/lab_pin.sym} 5200 110 0 1 {name=l158 sig_type=std_logic lab=PD_p}
-C {devices/lab_pin.sym} 20 910 0 1 {name=l159 sig_type=std_logic lab=pd1}
-C {devices/lab_pin.sym} 20 990 0 1 {name=l160 sig_type=std_logic lab=pd2}
-C {devices/lab_pin.sym} 20 1350 0 1 {name=l161 sig_type=std_logic lab=rs1}
-C {devices/lab_pin.sym} 20 1430 0 1 {name=l162 sig_type=std_logic lab=rs2}
-C {devices/lab_pin.sym} 20 1510 0 1 {name=l163 sig_type=std_logic lab=rs3}
-C {devices/lab_pin.sym} 420 910 0 1 {name=l164 sig_type=std_logic lab=pc1}
-C {devices/lab_pin.sym} 420 990 0 1 {name=l165 sig_type=std_logic lab=pc2}
-C {devices/lab_pin.sym} 420 1190 0 1 {name=l166 sig_type=std_logic lab=nd1}
-C {devices/lab_pin.sym} 420 1270 0 1 {name=l167 sig_type=std_logic lab=nd2}
-C {devices/lab_pin.sym} 420 1350 0 1 {name=l168 sig_type=std_logic lab=nd3}
-C {devices/lab_pin.sym} 420 1430 0 1 {name=l169 sig_type=std_logic lab=nd4}
-C {devices/lab_pin.sym} 420 1510 0 1 {name=l170 sig_type=std_logic lab=nd5}
+C {devices/lab_pin.sym} 1220 910 0 1 {name=l149 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1180 880 0 0 {name=l150 sig_type=std_logic lab=bs1}
+C {devices/lab_pin.sym} 1220 880 0 1 {name=l151 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1220 1530 0 1 {name=l152 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1180 1560 0 0 {name=l153 sig_type=std_logic lab=bs1}
+C {devices/lab_pin.sym} 1220 1560 0 1 {name=l154 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1420 910 0 1 {name=l155 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1380 880 0 0 {name=l156 sig_type=std_logic lab=bsq}
+C {devices/lab_pin.sym} 1420 880 0 1 {name=l157 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1420 1530 0 1 {name=l158 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1380 1560 0 0 {name=l159 sig_type=std_logic lab=bsq}
+C {devices/lab_pin.sym} 1420 1560 0 1 {name=l160 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1620 910 0 1 {name=l161 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1580 880 0 0 {name=l162 sig_type=std_logic lab=dnb}
+C {devices/lab_pin.sym} 1620 880 0 1 {name=l163 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1620 1530 0 1 {name=l164 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1580 1560 0 0 {name=l165 sig_type=std_logic lab=dnb}
+C {devices/lab_pin.sym} 1620 1560 0 1 {name=l166 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 680 390 0 1 {name=l167 sig_type=std_logic lab=pub_n}
+C {devices/lab_pin.sym} 1060 390 0 1 {name=l168 sig_type=std_logic lab=ckxs}
+C {devices/lab_pin.sym} 1520 110 0 1 {name=l169 sig_type=std_logic lab=dnb_p}
+C {devices/lab_pin.sym} 1900 110 0 1 {name=l170 sig_type=std_logic lab=dn_p}
+C {devices/lab_pin.sym} 2280 110 0 1 {name=l171 sig_type=std_logic lab=xp}
+C {devices/lab_pin.sym} 2280 390 0 1 {name=l172 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 2960 390 0 1 {name=l173 sig_type=std_logic lab=bsset_n}
+C {devices/lab_pin.sym} 3560 390 0 1 {name=l174 sig_type=std_logic lab=bs1_n}
+C {devices/lab_pin.sym} 3940 390 0 1 {name=l175 sig_type=std_logic lab=bsq_n}
+C {devices/lab_pin.sym} 5200 110 0 1 {name=l176 sig_type=std_logic lab=PD_p}
+C {devices/lab_pin.sym} 20 910 0 1 {name=l177 sig_type=std_logic lab=pd1}
+C {devices/lab_pin.sym} 20 990 0 1 {name=l178 sig_type=std_logic lab=pd2}
+C {devices/lab_pin.sym} 20 1350 0 1 {name=l179 sig_type=std_logic lab=rs1}
+C {devices/lab_pin.sym} 20 1430 0 1 {name=l180 sig_type=std_logic lab=rs2}
+C {devices/lab_pin.sym} 20 1510 0 1 {name=l181 sig_type=std_logic lab=rs3}
+C {devices/lab_pin.sym} 420 910 0 1 {name=l182 sig_type=std_logic lab=pc1}
+C {devices/lab_pin.sym} 420 990 0 1 {name=l183 sig_type=std_logic lab=pc2}
+C {devices/lab_pin.sym} 420 1190 0 1 {name=l184 sig_type=std_logic lab=nd1}
+C {devices/lab_pin.sym} 420 1270 0 1 {name=l185 sig_type=std_logic lab=nd2}
+C {devices/lab_pin.sym} 420 1350 0 1 {name=l186 sig_type=std_logic lab=nd3}
+C {devices/lab_pin.sym} 420 1430 0 1 {name=l187 sig_type=std_logic lab=nd4}
+C {devices/lab_pin.sym} 420 1510 0 1 {name=l188 sig_type=std_logic lab=nd5}
 N 20 50 20 0 {lab=VDD}
 N 20 470 20 520 {lab=VSS}
 N 20 110 20 300 {lab=phb}
@@ -455,6 +479,12 @@ N 420 1070 420 1100 {lab=nbh}
 N 420 1100 420 1130 {lab=nbh}
 N 820 850 820 800 {lab=VDD}
 N 1020 1590 1020 1640 {lab=VSS}
+N 1220 850 1220 800 {lab=VDD}
+N 1220 1590 1220 1640 {lab=VSS}
+N 1420 850 1420 800 {lab=VDD}
+N 1420 1590 1420 1640 {lab=VSS}
+N 1620 850 1620 800 {lab=VDD}
+N 1620 1590 1620 1640 {lab=VSS}
 N -40 0 0 0 {lab=VDD}
 N 0 0 20 0 {lab=VDD}
 N 20 0 60 0 {lab=VDD}
@@ -566,6 +596,12 @@ N 420 800 460 800 {lab=VDD}
 N 460 800 820 800 {lab=VDD}
 N 820 800 860 800 {lab=VDD}
 N 860 800 1060 800 {lab=VDD}
+N 1060 800 1220 800 {lab=VDD}
+N 1220 800 1260 800 {lab=VDD}
+N 1260 800 1420 800 {lab=VDD}
+N 1420 800 1460 800 {lab=VDD}
+N 1460 800 1620 800 {lab=VDD}
+N 1620 800 1660 800 {lab=VDD}
 N -40 1640 0 1640 {lab=VSS}
 N 0 1640 20 1640 {lab=VSS}
 N 20 1640 60 1640 {lab=VSS}
@@ -574,3 +610,9 @@ N 420 1640 460 1640 {lab=VSS}
 N 460 1640 860 1640 {lab=VSS}
 N 860 1640 1020 1640 {lab=VSS}
 N 1020 1640 1060 1640 {lab=VSS}
+N 1060 1640 1220 1640 {lab=VSS}
+N 1220 1640 1260 1640 {lab=VSS}
+N 1260 1640 1420 1640 {lab=VSS}
+N 1420 1640 1460 1640 {lab=VSS}
+N 1460 1640 1620 1640 {lab=VSS}
+N 1620 1640 1660 1640 {lab=VSS}

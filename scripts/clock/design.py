@@ -152,6 +152,11 @@ def clkdriver2(P=None):
     c.inv('dn', 'bsclr', 0.42, 0.84)
     c.nand2('bsset', 'bsq', 'bs1', 0.84, 0.84)
     c.nand2('bs1', 'bsclr', 'bsq', 0.84, 0.84)
+    # 2 um2 of gate to each rail on the latch nodes, so that the simulator's
+    # charge tolerance cannot let them settle wrong within one time step
+    for node in ('bs1', 'bsq', 'dnb'):
+        c.n('VSS', node, 'VSS', 1.0, 2.0, name='MNC_%s' % node.upper())
+        c.p('VDD', node, 'VDD', 1.0, 2.0, name='MPC_%s' % node.upper())
     c.inv('bs1', 'bs1b', 0.84, 2.0, lp=0.15)      # PMOS on while parked
     c.inv('bs1b', 'bs1d', 1.5, 3.5)
     c.inv('bs1d', 'bs2', P['bs2_wn'], P['bs2_wp'])

@@ -100,6 +100,8 @@ def clkdriver(cell, path):
         band.column(800, pick('MPCAP'), ())
     if 'MNCAP' in named:
         band.column(1000, (), pick('MNCAP'))
+    for index, node in enumerate(('BS1', 'BSQ', 'DNB')):
+        band.column(1200 + 200 * index, pick('MPC_' + node), pick('MNC_' + node))
     notes(sheet, CD_TEXT, 1800)
     sheet.write(path)
 
