@@ -7,6 +7,7 @@ import numpy as np
 
 from .figures import (MeasurementError, average, burst_window, efficiency, level_at_rising,
                       rising_edges, ripple, settling_time, swing)
+from .logic import expected_bits, slowest_output, wrong_bits
 from .stress import OXIDE_PAIRS, all_devices, all_junctions, peak_forward_bias, peak_stress
 from .waveforms import WaveformError, read_table, signal
 
@@ -159,7 +160,22 @@ def phases(folder):
             "shortest_pd_ns": shortest["pd"] * 1e9}
 
 
-BENCHES = {"regulation": regulation, "startup": startup, "unregulated": unregulated}
+def ctrl(signals):
+    """Every bit that the control logic stores, against its function."""
+    time = signal(signals, "time")
+    vdd = supply_level(signals)
+    bits = expected_bits(time, signal(signals, "clk"), signal(signals, "en"),
+                         signal(signals, "cmp"), vdd / 2)
+    outputs = {name: signal(signals, name) for name in bits}
+    checked, wrong = wrong_bits(time, outputs, bits, vdd)
+    for line in wrong:
+        print(line, file=sys.stderr)
+    print(f"{checked} bits checked, {len(wrong)} wrong", file=sys.stderr)
+    slowest = slowest_output(time, outputs, bits, vdd / 2)
+    return {"wrong_bits": len(wrong), "bits_checked": checked, "slowest_output_ns": slowest * 1e9}
+
+
+BENCHES = {"regulation": regulation, "startup": startup, "unregulated": unregulated, "ctrl": ctrl}
 
 
 def main(argv):

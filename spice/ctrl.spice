@@ -1,30 +1,103 @@
 * globoost control logic
 
+* Positive-edge flop with active-low asynchronous reset, static and without
+* ratioed nodes. The kit flop netlists carry no diffusion area, so their
+* storage nodes hold only a few fC, under the simulator's charge tolerance
+* (chgtol, 1e-14 C). The step control then lets a clock edge pass in one
+* 0.5 ns step, and a kit latch can settle in the wrong state. Each storage
+* node here carries 4 um2 of gate, well above that tolerance.
+.subckt ctrl_flop CLK D RB Q VDD VSS
+
+* reset and clock polarities
+xreset_p reset RB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xreset_n reset RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclock_p clock_n CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xclock_n clock_n CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclock_pp clock_p clock_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xclock_pn clock_p clock_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* master input, open while CLK is low, stacked devices at twice the inverter width
+xmaster_in_p1 master_in_p D VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmaster_in_p2 master clock_p master_in_p VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmaster_in_n2 master clock_n master_in_n VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmaster_in_n1 master_in_n D VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* master store, NOR with reset so that reset stores a 0, series PMOS at four times the NMOS
+xmaster_nor_p1 master_nor_p reset VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmaster_nor_p2 master_out master master_nor_p VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xmaster_nor_n1 master_out master VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmaster_nor_n2 master_out reset VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* master feedback, closed while CLK is high, minimum stack since it only holds
+xmaster_fb_p1 master_fb_p master_out VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmaster_fb_p2 master clock_n master_fb_p VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmaster_fb_n2 master clock_p master_fb_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmaster_fb_n1 master_fb_n master_out VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* slave input, open while CLK is high, stacked devices at twice the inverter width
+xslave_in_p1 slave_in_p master_out VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xslave_in_p2 slave clock_n slave_in_p VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xslave_in_n2 slave clock_p slave_in_n VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xslave_in_n1 slave_in_n master_out VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* slave store, NOR with reset, series PMOS at four times the NMOS
+xslave_nor_p1 slave_nor_p reset VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xslave_nor_p2 slave_out slave slave_nor_p VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xslave_nor_n1 slave_out slave VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xslave_nor_n2 slave_out reset VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* slave feedback, closed while CLK is low, minimum stack since it only holds
+xslave_fb_p1 slave_fb_p slave_out VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xslave_fb_p2 slave clock_p slave_fb_p VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xslave_fb_n2 slave clock_n slave_fb_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xslave_fb_n1 slave_fb_n slave_out VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* output buffer, so that the load never sits on the store
+xout_p Q slave VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xout_n Q slave VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* storage capacitors, 2 um2 of gate to each rail on every store
+xmaster_cap_n VSS master VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster_cap_p VDD master VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster_out_cap_n VSS master_out VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaster_out_cap_p VDD master_out VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xslave_cap_n VSS slave VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xslave_cap_p VDD slave VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xslave_out_cap_n VSS slave_out VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xslave_out_cap_p VDD slave_out VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends ctrl_flop
+
 .subckt ctrl CLK EN CMP EN1 EN2 BYP READY VDD VSS
 
 * tie high
 xtie VSS VSS VDD VDD high nc_low sky130_fd_sc_hd__conb_1
 
-* synchronise EN, reset while EN is low
-xsync1 CLK high EN VSS VSS VDD VDD sync1 sky130_fd_sc_hd__dfrtp_1
-xsync2 CLK sync1 EN VSS VSS VDD VDD enabled sky130_fd_sc_hd__dfrtp_1
+* Synchronise EN. Every flop is reset by EN itself and is qualified through its
+* D input, so that no reset is released next to a clock edge that the flop samples.
+xsync1 CLK high EN sync1 VDD VSS ctrl_flop
+xsync2 CLK sync1 EN enabled VDD VSS ctrl_flop
 
 * sample CMP for the CLK-high phase
-xen2 CLK CMP enabled VSS VSS VDD VDD EN2 sky130_fd_sc_hd__dfrtp_1
+xen2_gate CMP enabled VSS VSS VDD VDD en2_next sky130_fd_sc_hd__and2_1
+xen2 CLK en2_next EN EN2 VDD VSS ctrl_flop
 
 * Let PH1 follow only a PH2 that ran, at the falling edge. A burst then always
 * ends with PH1 and resumes with PH2, so no flying node is kicked twice.
-xen1 CLK EN2 enabled VSS VSS VDD VDD EN1 sky130_fd_sc_hd__dfrtn_1
+xclock_n CLK VSS VSS VDD VDD clock_n sky130_fd_sc_hd__inv_1
+xen1_gate EN2 enabled VSS VSS VDD VDD en1_next sky130_fd_sc_hd__and2_1
+xen1 clock_n en1_next EN EN1 VDD VSS ctrl_flop
 
 * bypass the pump stages until the synchronised enable
 xbypass enabled VSS VSS VDD VDD BYP sky130_fd_sc_hd__inv_1
 
 * mark the first CMP sample after enable
-xarm CLK high enabled VSS VSS VDD VDD armed sky130_fd_sc_hd__dfrtp_1
+xarm CLK enabled EN armed VDD VSS ctrl_flop
 
 * set READY on the first sample that finds the rail at target
 xen2n EN2 VSS VSS VDD VDD en2_n sky130_fd_sc_hd__inv_1
-xready_set armed en2_n READY VSS VSS VDD VDD ready_next sky130_fd_sc_hd__a21o_1
-xready CLK ready_next enabled VSS VSS VDD VDD READY sky130_fd_sc_hd__dfrtp_1
+xready_set armed en2_n READY VSS VSS VDD VDD ready_hold sky130_fd_sc_hd__a21o_1
+xready_gate ready_hold enabled VSS VSS VDD VDD ready_next sky130_fd_sc_hd__and2_1
+xready CLK ready_next EN READY VDD VSS ctrl_flop
 
 .ends ctrl

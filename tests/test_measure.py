@@ -357,3 +357,109 @@ def test_oxide_stress_leaves_out_junctions():
     assert full == pytest.approx(0.7, abs=1e-9)
     assert where == "mia1 bulk-drain"
     assert oxide == pytest.approx(-0.8, abs=1e-9)
+
+
+# control logic
+CLOCK = 100e-9
+SAMPLES_CMP = [1, 1, 1, 1, 0, 1, 0, 0, 1, 1]
+EXPECTED_EN2 = [0, 0, 1, 1, 0, 1, 0, 0, 1, 1, 0, 0, 0]
+EXPECTED_READY = [0, 0, 0, 0, 0, 1, 1, 1, 1, 1, 0, 0, 0]
+EXPECTED_BYP = [1] + [0] * 12
+ENABLE_FALL = 1020e-9
+
+
+def digital(time, changes, vdd=1.8):
+    """A rail-to-rail signal from (time, level) changes, each with a 0.2 ns ramp."""
+    wave = np.zeros_like(time)
+    for at, high in changes:
+        wave = np.where(time >= at, vdd * high, wave)
+    width = 0.2e-9
+    kernel = np.ones(int(round(width / (time[1] - time[0])))) / round(width / (time[1] - time[0]))
+    return np.convolve(wave, kernel, mode="same")
+
+
+def logic_signals(delay=0.3e-9, late=None, early=None, flip=None):
+    """CLK rising at 50 ns + k * 100 ns, EN high from 20 ns to ENABLE_FALL, and
+    outputs that follow the function by hand. late, early and flip name
+    (output, edge) changes to spoil."""
+    time = np.arange(0, 1300e-9, 0.05e-9)
+    rises = 50e-9 + CLOCK * np.arange(13)
+    clock = np.zeros_like(time)
+    for rise in rises:
+        clock = np.where((time >= rise) & (time < rise + CLOCK / 2), 1.8, clock)
+    signals = {"time": time, "vdd": np.full_like(time, 1.8), "clk": clock,
+               "en": digital(time, [(20e-9, 1), (ENABLE_FALL, 0)]),
+               "cmp": digital(time, [(rise - 25e-9, bit) for rise, bit in zip(rises, SAMPLES_CMP)])}
+    for name, bits, edges in (("en2", EXPECTED_EN2, rises), ("ready", EXPECTED_READY, rises),
+                              ("byp", EXPECTED_BYP, rises), ("en1", EXPECTED_EN2, rises + CLOCK / 2)):
+        changes = [(0, 1)] if name == "byp" else []
+        for index, (edge, bit) in enumerate(zip(edges, bits)):
+            at = edge + delay
+            if late == (name, index):
+                at += 15e-9
+            if early == (name, index):
+                at -= 5e-9
+            if flip == (name, index):
+                bit = 1 - bit
+            if edge < ENABLE_FALL:
+                changes.append((at, bit))
+        changes.append((ENABLE_FALL + delay, int(name == "byp")))
+        signals[name] = digital(time, changes)
+    return signals
+
+
+def test_ctrl_known_good_gives_zero():
+    print("control logic against its function, 13 clocks and an EN fall")
+    found = measure.ctrl(logic_signals())
+    assert found["wrong_bits"] == 0
+    # 13 rising edges for EN2, BYP and READY, 12 falling edges for EN1, two resets for all four
+    assert found["bits_checked"] == 3 * 13 + 12 + 4 * 2
+    assert found["slowest_output_ns"] == pytest.approx(0.4, abs=0.15)
+
+
+def test_ctrl_flipped_bit_gives_one():
+    print("EN2 wrong after the seventh rising edge")
+    assert measure.ctrl(logic_signals(flip=("en2", 6)))["wrong_bits"] == 1
+
+
+@pytest.mark.parametrize("spoil, wrong", [
+    ({"late": ("en2", 2)}, 1),
+    ({"early": ("en2", 2)}, 1),
+    ({"late": ("en1", 5)}, 1),
+    ({"flip": ("byp", 1)}, 1),
+    ({"late": ("byp", 1)}, 1),
+    ({"delay": 3e-9}, 0),
+])
+def test_ctrl_early_and_late_outputs(spoil, wrong):
+    print(f"outputs spoiled by {spoil}")
+    assert measure.ctrl(logic_signals(**spoil))["wrong_bits"] == wrong
+
+
+def test_ctrl_input_at_clock_edge_fails():
+    signals = logic_signals()
+    signals["cmp"] = np.roll(signals["cmp"], int(round(25e-9 / 0.05e-9)))
+    with pytest.raises(figures.MeasurementError, match="CMP moves"):
+        measure.ctrl(signals)
+
+
+@pytest.mark.parametrize("content", [None, "garbled"])
+def test_ctrl_post_script_fails_without_waveform(tmp_path, content):
+    print(f"ctrl post script with a {content or 'missing'} waveform file")
+    if content:
+        with open(os.path.join(CASES, "garbled_regulation.txt")) as garbled:
+            (tmp_path / "ctrl.txt").write_text(garbled.read())
+    result = subprocess.run([sys.executable, "-m", "globoost.measure", "ctrl"],
+                            cwd=ROOT, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+def test_ctrl_post_script_prints_figures(tmp_path):
+    write_table(tmp_path / "ctrl.txt", logic_signals())
+    result = subprocess.run([sys.executable, "-m", "globoost.measure", "ctrl"],
+                            cwd=ROOT, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert printed["wrong_bits"] == "0"
