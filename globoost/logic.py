@@ -5,6 +5,7 @@ from .figures import MeasurementError, rising_edges
 
 SETTLE = 10e-9
 SETUP = 5e-9
+GUARD = 1e-9
 HIGH = 0.8
 LOW = 0.2
 
@@ -74,7 +75,8 @@ def expected_bits(time, clk, en, cmp, threshold):
 
 def wrong_bits(time, outputs, bits, vdd):
     """Bits whose output leaves its expected rail band between SETTLE after their
-    edge and the next edge of the same output. Returns (checked, [descriptions])."""
+    edge and GUARD before the next edge of the same output. Returns (checked,
+    [descriptions])."""
     checked = 0
     wrong = []
     for name, entries in bits.items():
@@ -84,9 +86,10 @@ def wrong_bits(time, outputs, bits, vdd):
             start = at + SETTLE
             if start >= end:
                 continue
-            # Only points before the next edge count, since a point interpolated
-            # across it would take in the next transition.
-            inside = (time > start) & (time < end)
+            # Stop GUARD before the next edge. At a 0.5 ns step the output already
+            # moves in the step in which the clock crosses mid-rail, and the
+            # interpolated points before that crossing take in the next transition.
+            inside = (time > start) & (time < end - GUARD)
             window = np.concatenate(([np.interp(start, time, value)], value[inside]))
             checked += 1
             if expected and window.min() < HIGH * vdd:

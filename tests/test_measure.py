@@ -429,6 +429,7 @@ def test_ctrl_flipped_bit_gives_one():
     ({"flip": ("byp", 1)}, 1),
     ({"late": ("byp", 1)}, 1),
     ({"delay": 3e-9}, 0),
+    ({"delay": -0.3e-9}, 0),
 ])
 def test_ctrl_early_and_late_outputs(spoil, wrong):
     print(f"outputs spoiled by {spoil}")
