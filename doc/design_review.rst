@@ -103,3 +103,18 @@ Second review
      - medium
      - Fixed by the port contract. VREF and IBIAS must be valid before EN rises. Requiring CMP to be seen high and then low would bring back the 24 us READY delay of finding 7 after a short EN glitch, so it is not done.
      - The port contract in the README. The logic bench that will exercise it is not built yet.
+
+Review of the revised pump stage
+--------------------------------
+
+The review of the landed design (whole circuit on schematic, four corners) gave six cases, numbered 1 to 6 below. The revised pump stage (the project's plan "globoost pump stage, revised") was then reviewed twice by reviewers who had only the specification and that plan. The first reviewed its first draft, in which the gate clamp hung from the pump node and the CKX threshold moved to 0.3 VDD (findings A1 to A6). The second reviewed the plan as it now stands (findings B1 to B8). Results name their run: probes are ``signoff sim`` runs of one bench at one point, and "the final CI run" is the run on a clean clone whose figures the README gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by

@@ -8,7 +8,7 @@ SIZES = {
     "aux_units": 2, "aux_side": 6,
     "boot_units": 13, "boot_side": 10,
     "input_w": 40, "input_nf": 8, "output_w": 40, "output_nf": 8,
-    "restore_w": 0.42, "restore_l": 1, "restore_gate": "IN", "clamp_w": 0.42, "clamp_l": 2,
+    "restore_w": 2, "restore_l": 0.5, "restore_gate": "IN", "clamp_w": 0.42, "clamp_l": 2,
     "bypass_w": 50, "bypass_nf": 10, "bypass_up_w": 0.42, "bypass_up_l": 1, "bypass_down_w": 2,
     "n1_w": 6, "p1_w": 4, "p2_w": 20, "p2_nf": 4,
 }
@@ -52,7 +52,7 @@ def pumpstage_devices(size):
                       size["output_w"], 0.35, size["output_nf"], "W=40: kicked node within 0.2 V of the well at the limited current"),
             "MR": mos(lvt, f"MR{side}", {"S": f"P{side}", "G": gate, "D": f"G{side}", "B": f"P{side}"},
                       size["restore_w"], size["restore_l"], 1,
-                      f"weak on purpose: restores G{side} to P{side} over a half period but keeps the AUX step that comes before P{side} falls; own well on P{side}, since G{side} falls more than VDD below OUT"),
+                      f"W=2 L=0.5: pulls G{side} down to P{side} within about 1 ns after the bootstrap step, which holds the restore well within about 0.2 V at ff_hot; own well on P{side}, since G{side} falls more than VDD below OUT"),
             "MC": mos("nfet_g5v0d10v5", f"MC{side}", {"D": "IN", "G": "IN", "S": f"G{side}", "B": "VSS"},
                       size["clamp_w"], size["clamp_l"], 1,
                       f"clamp: holds G{side} within one 5 V NMOS threshold of IN (0.8 V to 1.4 V at 0.3 uA with body effect), so MI{side} keeps its oxide at start-up; n+ only, so no p+ on IN in the well on P{side}"),

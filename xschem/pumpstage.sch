@@ -20,8 +20,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 30 0 0 {name=CAA[1:0] model=cap_mim_m3_1 W=6
 T {aux, 0.153 pF: about 0.8 of the AUX swing onto GA} -100 320 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -30 0 0 {name=MCA W=0.42 L=2 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 T {MCA: clamp: holds GA within one 5 V NMOS threshold of IN (0.8 V to 1.4 V at 0.3 uA with body effect), so MIA keeps its oxide at start-up; n+ only, so no p+ on IN in the well on PA} -100 400 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -30 0 0 {name=MRA W=0.42 L=1 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {MRA: weak on purpose: restores GA to PA over a half period but keeps the AUX step that comes before PA falls; own well on PA, since GA falls more than VDD below OUT} -100 440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -30 0 0 {name=MRA W=2 L=0.5 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {MRA: W=2 L=0.5: pulls GA down to PA within about 1 ns after the bootstrap step, which holds the restore well within about 0.2 V at ff_hot; own well on PA, since GA falls more than VDD below OUT} -100 440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=MIA W=40 L=0.35 nf=8 mult=1 ad=5.8 pd=42.32 as=7.25 ps=52.9 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {W=40: about 0.1 V drop at 250 uA, ss_cold} 760 20 0 0 0.15 0.15 {}
 C {devices/parax_cap.sym} 100 10 0 0 {name=CW3 gnd=VSS value=15f m=1}
@@ -36,8 +36,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 730 0 0 {name=CAB[1:0] model=cap_mim_m3_1 W=
 T {aux, 0.153 pF: about 0.8 of the AUX swing onto GB} -100 1020 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 670 0 0 {name=MCB W=0.42 L=2 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 T {MCB: clamp: holds GB within one 5 V NMOS threshold of IN (0.8 V to 1.4 V at 0.3 uA with body effect), so MIB keeps its oxide at start-up; n+ only, so no p+ on IN in the well on PB} -100 1100 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 670 0 0 {name=MRB W=0.42 L=1 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {MRB: weak on purpose: restores GB to PB over a half period but keeps the AUX step that comes before PB falls; own well on PB, since GB falls more than VDD below OUT} -100 1140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 670 0 0 {name=MRB W=2 L=0.5 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {MRB: W=2 L=0.5: pulls GB down to PB within about 1 ns after the bootstrap step, which holds the restore well within about 0.2 V at ff_hot; own well on PB, since GB falls more than VDD below OUT} -100 1140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 700 0 0 {name=MIB W=40 L=0.35 nf=8 mult=1 ad=5.8 pd=42.32 as=7.25 ps=52.9 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {W=40: about 0.1 V drop at 250 uA, ss_cold} 760 720 0 0 0.15 0.15 {}
 C {devices/parax_cap.sym} 100 710 0 0 {name=CW7 gnd=VSS value=15f m=1}

@@ -16,7 +16,7 @@ A first stage whose hysteresis came only from cross-coupled loads was too slow a
 
 ## Pump device stress at the restore devices
 
-The stress rows are missed at every corner (418.0 mV to 829.5 mV over VDD while regulating, CI signoff run of 2026-12-25). The largest pair is the drain junction of MRA or MRB on the gate node, which sits the gate swing S below the stage well. The technique needs S above VDD, so a p+ diffusion on the gate node inside the well at OUT always sees more than VDD. A fix needs the restore path outside the stage well, or a well of its own for the restore devices. The oxide pairs stay at least 149 mV below VDD at the 16 points of the row, but reach 37.0 mV above it at ss_cold with 1.8 V and 60 uA, where AUX is late at some kicks.
+The stress rows were missed at every corner (418.0 mV to 829.5 mV over VDD while regulating, CI signoff run of 2026-12-25). The largest pair was the drain junction of MRA or MRB on the gate node, which sits the gate swing S below the stage well, and the technique needs S above VDD. The restore devices now sit in n-wells of their own on PA and PB, and the gate clamps are 5 V NMOS diodes from IN in the substrate. A probe of the regulation bench at ff_hot, 1.95 V, 60 uA then gave -468.9 mV, and the startup bench at ss_cold -93.8 mV. The figures of the final CI run are in the README.
 
 ## Wells forward-biased at rest and in start-up
 
@@ -24,15 +24,17 @@ From enable with the rail at rest, a p+ junction sits 602.5 mV to 994.0 mV above
 
 ## Regulation lost in one mismatch sample
 
-In mismatch sample 5 at tt with 60 uA the output rose to 4.41 V in a signoff run on an earlier clock-driver version (logic PMOS at L=0.15), and to 4.12 V in the CI signoff run of 2026-12-25. A rerun of the earlier sample with more probes showed EN2 set at every other rising clock edge while CMP stayed below 2 mV, so the pump never parked. The cause inside the sampled logic or its clocking is not found yet, and the row is open.
+In mismatch sample 5 at tt with 60 uA the output rose to 4.12 V (CI signoff run of 2026-12-25). The kit cell netlists give their transistors no diffusion areas, so a storage node inside a kit flop holds only a few fC, below ngspice's charge tolerance (chgtol, 1e-14 C). At the regulation bench's 0.5 ns step a clock edge passes in one step, and the solver can settle the latch in the wrong one of its two states. Which flop is hit depends on the mismatch draw. In a rerun of sample 5 on the revised stage, EN2 alternated at every rising edge with CMP at 0 V and the output averaged 4.870 V. The same 3 us were clean with the largest step at 0.05 ns, and gave 10 wrong EN2 bits in 30 edges at 0.5 ns.
+
+The control logic now uses a flop of its own (ctrl_flop in spice/ctrl.spice), static and unratioed, with 2 um2 of gate to each rail on every storage node. Over the 10 samples the output is then 3.895 V to 3.935 V, and sigma over mean is 0.0029 (probe of vout_regulated_mismatch at tt, 60 uA). The ctrl bench gives 0 wrong bits over 50 mismatch samples. Global chgtol=1e-16 also cured the sample, but made each regulation run about 40 % longer, so it is not used.
 
 ## AUX late at the kick
 
-In some cycles at ff_hot with 1.95 V (no load and 60 uA) and at ss_cold with 1.8 V and 60 uA, BS starts to rise while AUX is still near 0 V (CI signoff run of 2026-12-25, ``aux_at_kick_pct`` down to 0.14% of VDD). The gate of the input switch is then still low when its pump node is kicked. The PD runt below is a likely cause.
+In some cycles at ff_hot with 1.95 V and at ss_cold with 1.8 V and 60 uA, BS started to rise while AUX was still near 0 V (CI signoff run of 2026-12-25, down to 0.14 % of VDD). Two causes were found. Kit flops in the control logic settled wrong (see the mismatch note above), so EN1 was missing in some bursts and the B branch ran twice as often as A (83 and 197 bootstrap steps in a probe at ff_hot, 1.8 V, 60 uA), which left CKA idling near 0.8 V above the BS threshold. And BS followed CK through plain inverters, so it chattered on a slow CK. BS is now a latch set once per phase and cleared by the pull-down enable, and ctrl uses its own flop. A probe of the same point then gave 98.4 % (``aux_at_kick_pct``).
 
 ## Runt pulse on PD at ff_hot
 
-The phase sweep at ff_hot gives a PD pulse of only 1.4 ns, while PH pulses stay 46.1 ns or longer (``make phases``, 2026-12-25). BS is taken from the current-limited CK through plain inverters, and CK can linger near mid-rail when a stage needs little charge, so BS and with it PD can chatter. A threshold with hysteresis on BS, or a BS latched once per phase, is the likely fix and is not built yet.
+The phase sweep at ff_hot gave a PD pulse of only 1.4 ns (``make phases``, 2026-12-25), because BS followed the slow, current-limited CK through plain inverters. With BS latched once per phase and the pull-down enable latched too, the shortest PD pulse is 39.4 ns at ss_cold and 42.0 ns at ff_hot, and the shortest PH pulse 42.8 ns and 46.1 ns (phase sweep on the revised driver).
 
 ## Clock driver mirror kicked NBIAS
 
@@ -52,4 +54,41 @@ The level shifters and the BS loads they put on the clock drivers draw about 23 
 
 ## Gate clamp conducts at ff_hot
 
-The diode clamps that hold each gate node near its stage input at start-up follow the HVT threshold, which falls as the supply rises. At ff_hot they sit 0.85 V to 1.1 V from IN and conduct in regulation, and the charge they add comes back as the gate node overshooting OUT on the next rising step (0.35 V of well forward bias in a heavy-load block bench at ff_hot). A clamp referred to VDD, or a stronger restore on the rising edge, is needed.
+The HVT diode clamps that held each gate node near its stage input sat 0.85 V to 1.1 V from IN at ff_hot and conducted in regulation. Hung from IN inside the restore well on PA, their p+ source was also forward-biased whenever PA fell below IN (0.34 V in a probe at ff_hot, 1.95 V, 60 uA). The clamps are now nfet_g5v0d10v5 diodes from IN (W=0.42 um, L=2 um), 0.8 V to 1.4 V at 0.3 uA with body effect over the corners (device probe), with no p+ diffusion. A longer clamp (L=8 um) gave no better figure at ff_hot (well forward bias 747 mV against 595 mV, probes at ff_hot, 1.95 V, 60 uA).
+
+## Gate node above its restore well on the rising step
+
+With the restore device in a well on PA, a p+ diffusion on GA is forward-biased whenever GA sits above PA. AUX rises first so that MIA is off before PA is kicked, and GA then waits at its restored level minus the bootstrap step while PA is still at IN. The attempts, each a probe of the regulation bench at the point named:
+
+| Attempt | ff_hot, 1.95 V, 60 uA | ss_cold, 1.6 V, 60 uA |
+|---|---|---|
+| Restore wells on PA and PB, HVT clamps from IN | 622 mV (GB2 over PB2) | |
+| Larger aux and bootstrap capacitors (3 and 20 units), NMOS clamps | 800 mV | 879 mV |
+| BS latched, cleared by the pull-down enable | 595 mV | 246 mV |
+| BS set one or two delay pairs later | 750 mV, 746 mV | |
+| Restore device W=2 um, L=0.5 um instead of W=0.42 um, L=1 um | 319 mV (PA2 over OUT2), restore wells lower | 245 mV (PA2 over OUT2), restore wells 110 mV |
+| Restore device W=4 um, L=0.35 um | 392 mV | |
+
+The weak restore device was chosen when BS fell after the pump node, so that it would not give back the AUX step. With BS cleared by the pull-down enable, that step and the fall of PA now start together, and a restore device five times as strong pulls GA down to PA within about a nanosecond. At ff_hot, 1.8 V, 60 uA the restore wells then stay at 208 mV or less, and the worst junction becomes the kicked pump node (below). A still stronger device (W=4 um) gave worse figures (485 mV at ff_hot, 1.8 V, 60 uA against 254 mV), so W=2 um, L=0.5 um is kept.
+
+## Kicked node over the stage well
+
+A kicked pump node rises above OUT whenever its output switch is still off, because the other CK has not yet fallen. A fall three times as fast as the rise (pull-down mirror of 516 units instead of 172) brought the forward bias at ss_cold, 1.6 V, 60 uA from 854 mV to 347 mV, but at ff_hot, 1.95 V, 60 uA it raised the ripple to 160 mV, the stress to 108 mV over VDD and the supply current from 306 uA to 376 uA, with 618 mV of forward bias. A fall twice as fast gave 148 mV of ripple and 141 mV of stress there. At ff_hot each CK swings only about 1 V in a phase, and a fast fall then empties the pump node into MIA before the other node can deliver. The fall keeps its current limit.
+
+The worst remaining case is the park at the end of a burst: the last PH1 ends, CKA rises and kicks PA, but CKB stays high, so MOA never turns on and PA floats above OUT (254 mV at ff_hot, 1.8 V, 60 uA with the stronger restore device). Letting the PH2 driver also fall while both phases are low, so that a burst parks with CKB low, made it worse: 619 mV at ff_hot, 1.95 V, 60 uA, 642 mV at ss_cold, 1.6 V, 60 uA, 751 mV at tt, 1.8 V, 60 uA, AUX at the kick down to 33 % of VDD, and 129 mV of stress over VDD in start-up. Its cause was not traced, and the change was taken out.
+
+## BS set from the delayed phase
+
+Setting BS only once the delayed PH low had enabled the pull-up, so that a CK idling above the threshold could not set it early, lost efficiency: 35.2 % at ff_hot, 1.8 V, 60 uA against 42.5 % without it. While the delayed copy of PH was still low, the set input overrode the clear from the pull-down enable, which held BS and AUX up for several nanoseconds after the fall of CK had started. Gating the set with the pull-up itself removed the conflict but still gave 36.1 %. The set is taken from PH again, and the cause it guarded against (CKA idling near 0.8 V) came from the flops in ctrl.
+
+## Latch nodes below the charge tolerance
+
+The charge-tolerance problem of the kit flops also applies to small latches of our own. The BS latch and the pull-down enable latch of the clock driver therefore carry 2 um2 of gate to each rail on their storage nodes, as the ctrl flop does.
+
+## Reset released at the edge it samples
+
+EN2, armed and READY were reset by the synchronised enable, which rises just after the same clock edge at which they sample, so their first value was a race. Every flop of ctrl is now reset by EN and qualified through its D input by the synchronised enable.
+
+## Ctrl-only bench missed the failure
+
+At a 0.1 ns step the first ctrl-only bench never showed the flop failure. It now lets the step reach 0.5 ns, as the regulation bench does, and the kit-flop ctrl fails 6 of 10 mismatch samples there. Its checker ends each window 1 ns before the next edge, because at a 0.5 ns step an output starts to move in the step in which the clock crosses mid-rail, which had given 8 to 20 false wrong bits a sample.
