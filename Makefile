@@ -13,6 +13,8 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml signoff/crossings.tom
 STARTUP_CPU_S_PER_US := 16.6
 STARTUP_US := 35
 STARTUP_MINUTES := $(shell awk 'BEGIN { printf "%.0f", $(STARTUP_US) * $(STARTUP_CPU_S_PER_US) / 60 }')
+# CPU minutes of the whole signoff run, from the CI run in the README
+CHECK_CPU_MINUTES := 250
 
 all: netlist
 	@echo "make: the whole circuit from enable at tt (startup bench, $(STARTUP_US) us simulated)"
@@ -46,11 +48,13 @@ test:
 
 check: netlist test
 	@test -n "$(CONFIGS)" || (echo "no configuration in signoff/"; exit 1)
+	@echo "make check: signoff run on $(CONFIGS), every bench at every corner and sample that a row names"
+	@echo "make check: about $(CHECK_CPU_MINUTES) CPU minutes, one core a simulation, all cores in parallel"
 	@status=0; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config || status=1; \
+		$(SIGNOFF) run $$config || { code=$$?; [ $$code -gt $$status ] && status=$$code; }; \
 	done; \
-	echo "open items (signoff/pending):"; cat signoff/pending; \
+	echo "open items (signoff/pending), which explain a missed row above:"; cat signoff/pending; \
 	exit $$status
 
 clean:

@@ -107,7 +107,7 @@ Second review
 Review of the revised pump stage
 --------------------------------
 
-The review of the landed design (whole circuit on schematic, four corners) gave six cases, numbered 1 to 6 below. The revised pump stage (the project's plan "globoost pump stage, revised") was then reviewed twice by reviewers who had only the specification and that plan. The first reviewed its first draft, in which the gate clamp hung from the pump node and the CKX threshold moved to 0.3 VDD (findings A1 to A6). The second reviewed the plan as it now stands (findings B1 to B8). Results name their run: probes are ``signoff sim`` runs of one bench at one point, and "the final CI run" is the run on a clean clone whose figures the README gives.
+The review of the landed design (whole circuit on schematic, four corners) gave six cases, numbered 1 to 6 below. The revised pump stage (the project's plan "globoost pump stage, revised") was then reviewed twice by reviewers who had only the specification and that plan. The first reviewed its first draft, in which the gate clamp hung from the pump node and the CKX threshold moved to 0.3 VDD (findings A1 to A6). The second reviewed the plan as revised after the first review, with the 5 V NMOS clamp, the chained bypass gates and a three-times faster CK fall (findings B1 to B8). Results name their run: probes are ``signoff sim`` runs of one bench at one point, and "the final CI run" is the run on a clean clone whose figures the README gives.
 
 .. list-table::
    :header-rows: 1
@@ -118,3 +118,103 @@ The review of the landed design (whole circuit on schematic, four corners) gave 
      - Severity
      - Fix
      - Covered by
+   * - 1
+     - Mismatch sample 5 (tt, 60 uA) ends at 4.117 V with CMP low. Kit flops inside ctrl settle in the wrong state.
+     - high
+     - Cause: the kit cell netlists carry no diffusion area, so flop storage nodes hold a few fC, below ngspice's charge tolerance, and at a 0.5 ns step a latch can settle wrong, depending on the mismatch draw. ctrl now uses a flop of its own with 2 um2 of gate to each rail on every storage node, reset by EN and qualified through D.
+     - ``ctrl_storage`` (ctrl bench, 50 mismatch samples at tt), ``ctrl_function`` (every corner), ``vout_regulated_mismatch`` and ``vout_sigma``. Result: {R1}
+   * - 2
+     - Restore and clamp drains on GA inside the stage well: 418 mV to 830 mV over VDD at every regulation point.
+     - high
+     - Restore devices in n-wells of their own on PA and PB. Gate clamps are 5 V NMOS diodes from IN in the substrate.
+     - ``stress_regulation`` and ``stress_startup``. Result: {R2}
+   * - 3
+     - Junctions forward at rest and in start-up (602 mV to 994 mV), as no path from VDD holds a stage output at its input.
+     - high
+     - A 5 V PMOS bypass from IN to OUT in each stage, on while BYP is high (EN low, and until one whole PH1 has run). Stage 1's bypass gate pulls down only through stage 2's, and stage 2's through a 50 nA sink.
+     - ``well_forward_startup``. Result: {R3}
+   * - 4
+     - Kicked pump node above its well in bursts (157 mV to 540 mV), because a CK rises before the other CK falls.
+     - high
+     - Tried: a CK fall three and two times as fast as the rise (rejected, it broke ripple and stress at ff_hot), a park with CKB low (rejected, worse everywhere). Kept: BS latched and cleared by the pull-down enable, and a restore device five times as strong, which took the restore wells below the kicked node. The park at the end of a burst, with both CKs high, is the remaining case.
+     - ``well_forward_regulation``. Result: {R4}
+   * - 5
+     - BS and PD chatter while a slow CK lingers near mid-rail: a 1.4 ns PD pulse at ff_hot, AUX below 2 % of VDD at some kicks.
+     - medium
+     - BS is a latch set once per phase and cleared by the pull-down enable, the pull-down enable is latched for the phase, and ctrl's flops no longer drop EN1 (which had left CKA idling above the BS threshold).
+     - ``aux_before_kick`` and ``aux_before_kick_1v8`` (at least 90 % of VDD, every regulation point), and ``make phases``. Result: {R5}
+   * - 6
+     - Gate swing over 2VDD outside the 0.72 to 0.75 budget.
+     - low
+     - Budget restated: MIA's oxide allows S up to VDD + (OUT - IN), 0.75 of 2VDD at 1.95 V and 0.86 at 1.6 V, and the NMOS clamp holds the oxide where S is larger. The ratio is printed for information.
+     - ``oxide_stress_mv`` printed by the regulation and startup benches. Result: {R6}
+   * - A1
+     - Clamp hung from PA gives no start-up oxide protection: PA falls about 0.9 VDD below IN in the first cycles, and GA may follow it one threshold lower.
+     - high
+     - Clamp from IN as a 5 V NMOS diode, with no p+ diffusion in the restore well.
+     - ``stress_startup`` (oxide pairs included). Result: {RA1}
+   * - A2
+     - CKX threshold at 0.3 VDD lets OUT flow back through MOB at 1.6 V and 60 uA.
+     - high
+     - The threshold stays near mid-rail. A faster fall was tried instead and rejected (case 4).
+     - ``efficiency`` and ``voltage_gain_unregulated``. Result: {RA2}
+   * - A3
+     - The bypass, sized on the average current, drops about 0.7 V at the first refill of stage 2.
+     - medium
+     - BYP stays high until one whole PH1 has run, so the stage-1 bypass carries the first refill.
+     - ``well_forward_startup`` (IN over OUT1). Result: {RA3}
+   * - A4
+     - EN falling with the rail at 3.9 V makes the bypass gate inverter a crowbar, and parked pump nodes sit above a falling well.
+     - medium
+     - The bypass gates pull down through a 50 nA sink, so MBU holds them at OUT and no crowbar flows. The EN-fall case is not benched, and parked nodes are case B8.
+     - Not covered by a bench (listed as an open item).
+   * - A5
+     - GA - PA within +0.2 V is not held on either edge.
+     - medium
+     - BS is cleared by the pull-down enable, so GA starts down with PA, and a stronger restore device pulls GA to PA within about a nanosecond after the bootstrap step.
+     - ``well_forward_regulation`` (GA over PA). Result: {RA5}
+   * - A6
+     - The new latches need a defined state at power-up and while parked.
+     - low
+     - The pull-down enable latch is cleared while PH is low, and the BS latch is set while PH is low and CK is high, which is the parked state.
+     - ``ctrl_function``, ``startup`` and ``make phases``, which start from EN low.
+   * - B1
+     - At start-up GA of stage 1 can fall below VSS, forward-biasing the clamp's n+ into the substrate, and a weak clamp cannot catch a fast AUX step.
+     - high
+     - None beyond the clamp. Its effect is judged by the oxide pairs of ``stress_startup``. The lowest gate-node level in start-up is stated below.
+     - ``stress_startup``. Result: {RB1}
+   * - B2
+     - The gate level at the kick cannot keep GA - PA within 0.2 V at both supply ends.
+     - high
+     - A stronger restore device (case 4). A well selector at max(PA, GA) is not built.
+     - ``well_forward_regulation``. Result: {RB2}
+   * - B3
+     - At start-up, with OUT near IN, a kicked node rises 0.8 V to 1.1 V above OUT before the other CK falls, whatever the CKX threshold.
+     - high
+     - Not fixed. It needs a fall-first sequence or a soft start while OUT - IN is small.
+     - ``well_forward_startup`` and the substrate run. Result: {RB3}
+   * - B4
+     - With EN falling and the rail up, the stage-1 bypass turns on first and puts OUT - OUT1 = 2.3 V across stage 2 at 1.6 V.
+     - medium
+     - Stage 1's bypass gate pulls down only through stage 2's gate, so stage 1 is bypassed only once stage 2 is.
+     - Not covered by a bench (listed as an open item).
+   * - B5
+     - PD can rise before the pull-down enable, so AUX falls with PA still high.
+     - medium
+     - PD is PH and not BS, and BS is held until the pull-down enable clears it, so PD waits for the fall of CK.
+     - ``aux_before_kick`` and ``stress_regulation``. Result: {RB5}
+   * - B6
+     - The clamp conducts in regulation at 1.95 V at every corner, not only at ff_hot.
+     - medium
+     - Accepted. A clamp with L = 8 um gave no better figures.
+     - ``efficiency`` at 1.8 V. Result: {RB6}
+   * - B7
+     - NBIAS must stay defined with EN low, and the first PH1 returns charge through the stage-1 bypass.
+     - low
+     - IBIAS is part of the port contract (valid before EN rises). The one-cycle return is accepted.
+     - ``settling_time``. Result: {RB7}
+   * - B8
+     - Gate to bulk is left out of the stress figure, and both CKs park high, so both pump nodes float above a drooping OUT.
+     - low
+     - Gate to bulk stays out, with the reason in the README. The park is the remaining case of 4.
+     - ``well_forward_regulation``.

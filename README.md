@@ -48,12 +48,21 @@ The stress figure counts every terminal pair except gate to bulk. Its worst pair
 
 You need the SKY130 PDK under `PDK_ROOT`, ngspice, xschem, Python 3 with NumPy and pytest, and the `signoff` command, which is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the open-items list in `signoff/pending`.
 
-```
-make          # netlist the leaf cells into build/ and run the whole circuit from enable at tt
-make check    # netlist, pytest, signoff run on each configuration in signoff/, then the open items
-```
+| Command | What it runs | One core | Eight cores | Non-zero exit |
+|---|---|---|---|---|
+| `make` | netlists the leaf cells, then `signoff sim` of the startup bench at tt: the whole circuit from EN low to a regulated rail, 35 us simulated | {MAKE_1} | the same, one simulation | the exit status of `signoff sim`: a row of the startup bench missed, or the simulation or its post script failed |
+| `make check` | netlists, the pytest tests of the measurement code, then `signoff run signoff/globoost.toml`: every bench at every corner, supply, load and mismatch sample that a row names, and the planted fault | {CHECK_1} | {CHECK_8} | the largest exit status of `signoff run`: 1 for SIGNOFF FAIL (a row missed that is not on the open-items list, a stale open item, a fault not caught, a run that could not complete), 2 for a configuration that can't be read. A pytest failure stops it before any simulation |
 
-`.ci/run` installs what the checks use and then runs `make check`. `make phases` runs the phase sweep at ss_cold and ff_hot, outside CI.
+Both commands say what they run and how long it takes before they start, print no progress while the simulations run, and print the open items (`signoff/pending`) after the verdict, so that a missed row can be read against its reason. `.ci/run` installs what the checks use and then runs `make check`.
+
+Runs outside CI, recorded in `doc/design_review.rst`:
+
+| Command | What it runs |
+|---|---|
+| `make phases` | the phase sweep at ss_cold and ff_hot, about 7 minutes a corner |
+| `make crossings` | the ctrl, phases, unregulated and regulation (60 uA) benches at the crossings of the specification's ranges: ss_cold, ff at 125 C and 1.6 V, ss with low resistors and capacitors, ff with high ones; about {CROSS} CPU minutes, run one after another |
+| `make substrate` | start-up at ss_cold with the kit's vertical PNPs at the two worst junctions; about {SUB} minutes |
+| `make schematics` | types out the leaf schematics again from their scripts |
 
 ## Ports
 
@@ -75,16 +84,16 @@ Hold EN low until VDD and CLK are valid, and until VREF and IBIAS have settled. 
 | Block | Source | Contents |
 |---|---|---|
 | nonoverlap | xschem/nonoverlap.sch | clock delay, cross-coupled NOR3 pair with delay inverters |
-| clkdriver | xschem/clkdriver.sch | current-limited CK stage mirrored from NBIAS, full-swing BS, PD gate |
+| clkdriver | xschem/clkdriver.sch | current-limited CK stage mirrored from NBIAS, pull-down enable latched for the phase, BS latch, PD gate |
 | levelshift | xschem/levelshift.sch | N1 nfet_g5v0d10v5, P1 and P2 pfet_g5v0d10v5, bootstrap MIM |
-| pumpstage | xschem/pumpstage.sch | six pfet_01v8_lvt switches at L=0.35 um, gate clamps, 2 x 80 pF pump and 2 aux MIM arrays |
+| pumpstage | xschem/pumpstage.sch | four pfet_01v8_lvt switches at L=0.35 um in the stage well, two pfet_01v8_lvt restore devices in wells on PA and PB, two nfet_g5v0d10v5 gate clamps, a pfet_g5v0d10v5 bypass with its gate inverter, 2 x 80 pF pump and 2 aux MIM arrays |
 | divider | xschem/divider.sch | 13 res_high_po units, speed-up MIMs |
 | comparator | xschem/comparator.sch | PMOS-input two-stage comparator with hysteresis |
 | bias | xschem/bias.sch | IBIAS diode and NBIAS decoupling |
-| ctrl | spice/ctrl.spice | sky130_fd_sc_hd flip-flops: EN synchroniser, phase enables, READY |
+| ctrl | spice/ctrl.spice | a flop of its own (ctrl_flop) with sky130_fd_sc_hd gates: EN synchroniser, phase enables, bypass release, READY |
 | pumpcore, pump, globoost | spice/*.spice | levels above the leaf cells |
 
-The control logic samples the comparator at the rising clock edge into EN2, which enables PH2 in the clock-high half. EN1 follows EN2 at the falling edge and enables PH1 in the clock-low half. A burst therefore always starts with PH2 and ends with PH1, so no flying node is kicked twice without delivering its charge. Each clock driver starts its CK fall only once the other driver's CK is above mid-rail, so the two pump phases never overlap low.
+The control logic samples the comparator at the rising clock edge into EN2, which enables PH2 in the clock-high half. EN1 follows EN2 at the falling edge and enables PH1 in the clock-low half. A burst therefore always starts with PH2 and ends with PH1, so no flying node is kicked twice without delivering its charge. Each clock driver starts its CK fall only once the other driver's CK is above mid-rail, so the two pump phases never overlap low. The revised pump stage (restore wells, gate clamps, bypass and edge sequence, with its budgets) is described in `doc/architecture.md`.
 
 Every leaf schematic is typed out by a script from a table of sizes (`scripts/pumpcore_cells.py`, `scripts/sense_cells.py`, `scripts/clock/gen_sch.py`, all drawing through `scripts/schgen.py`), and each schematic says so in a text line. `make schematics` types them out again. Only ctrl and the levels above are hand-written.
 
@@ -98,8 +107,10 @@ The design choices that differ from the plan, and the failures met while designi
 | startup | globoost, 60 uA | EN rises at 1 us with VOUT at rest, 35 us | settling_us, vout_avg, stress_mv, well_forward_mv |
 | unregulated | pump with both enables high, no load, 47 pF | from rest, 10 us | voltage_gain |
 | phases | ctrl and pump, CMP fall swept over one cycle | 10 runs of 1.4 us | shortest_ph_ns, shortest_pd_ns |
+| ctrl | ctrl alone, CLK and EN through kit buffers, a CMP pattern of bursts and skips, EN low and high again, its outputs loaded as in the IP | 4.1 us at steps up to 0.5 ns | wrong_bits, bits_checked, slowest_output_ns |
+| substrate (outside CI) | the startup bench with the kit's vertical PNPs at the restore drain of stage 2 and the stage-1 pump node | EN rises at 1 us, 35 us | substrate_gate_peak_ua, substrate_gate_mean_na, substrate_pump_peak_ua, substrate_pump_mean_na |
 
-CLK and EN reach the IP through kit clock buffers from 2 ns edges, VREF through 10 kOhm, IBIAS as 2 uA with 100 MOhm across it and VDD through 0.5 Ohm. The load is 470 pF and a sink that draws iload above 0.5 V and proportionally less below. The Python package `globoost` measures the waveforms that each bench writes. Averages, ripple and supply current are taken between the first and the last burst start after the first 2 us, so they span whole regulation cycles. Settling uses the output averaged over a sliding 1 us window. `stress_mv` is the largest excess over VDD of any terminal pair of a pump switch or gate clamp, from levels held for 1 ns or more. Gate to bulk is left out, because a gate far below its well is reached only with the channel inverted, and the oxide then sees the source potential. `well_forward_mv` is the largest level, held for 1 ns, of any p+ net above its stage well.
+CLK and EN reach the IP through kit clock buffers from 2 ns edges, VREF through 10 kOhm, IBIAS as 2 uA with 100 MOhm across it and VDD through 0.5 Ohm. The load is 470 pF and a sink that draws iload above 0.5 V and proportionally less below. The Python package `globoost` measures the waveforms that each bench writes. Averages, ripple and supply current are taken between the first and the last burst start after the first 2 us, so they span whole regulation cycles. Settling uses the output averaged over a sliding 1 us window. `stress_mv` is the largest excess over VDD of any terminal pair of a pump switch or restore device, from levels held for 1 ns or more. The gate clamps and the bypass devices are 5 V devices and are left out. Gate to bulk is left out, because a gate far below its well is reached only with the channel inverted, and the oxide then sees the source potential. `well_forward_mv` is the largest level, held for 1 ns, of any p+ net above its well: IN, PA and PB over the stage well, GA over the restore well on PA and GB over the one on PB. The ctrl bench checks every stored bit of EN1, EN2, BYP and READY against the logic function at each clock edge and EN fall.
 
 ## CI time
 

@@ -23,41 +23,46 @@ Each stage keeps its four switches in the stage well, tied to OUT. The restore d
 |---|---|---|---|---|
 | MIA, MIB | IN and PA, IN and PB | GA, GB | OUT | input switches, pfet_01v8_lvt |
 | MOA, MOB | PA and OUT, PB and OUT | PB, PA | OUT | output switches, cross-coupled, pfet_01v8_lvt |
-| MRA, MRB | PA and GA, PB and GB | IN | PA, PB | restore GA to PA while PA is high, pfet_01v8_lvt |
+| MRA, MRB | PA and GA, PB and GB | IN | PA, PB | restore GA to PA while PA is high, pfet_01v8_lvt, W = 2 um, L = 0.5 um |
 | MCA, MCB | IN and GA, IN and GB | IN | VSS | gate clamp, nfet_g5v0d10v5 diode from IN |
 | MBP | IN and OUT | BG | OUT | bypass, pfet_g5v0d10v5 |
-| MBU, MBN, MBS | OUT and BG, BG to VSS | BYP, BYP, NBIAS | OUT, VSS, VSS | bypass gate inverter, 5 V devices, with a 50 nA sink |
+| MBU, MBN | OUT and BG, BG and BGI | BYP | OUT, VSS | bypass gate inverter, 5 V devices |
 
 The clamp conducts once IN - GA exceeds its threshold, 0.8 V to 1.4 V at 0.3 uA over the corners with body effect (W = 0.42 um, L = 2 um). It holds MIA's gate oxide within VDD at start-up, when OUT is still near IN and the full gate swing would put S across it. Its n+ diffusions stay above VSS, because the clamp itself holds GA above IN minus a threshold. In regulation it conducts only where S - (OUT - IN) exceeds its threshold, mostly at ff_hot, and the charge it passes is a few microamperes.
 
-With the restore well at PA, each p+ on GA sees GA - PA. Its budget is -VDD to +0.2 V. The negative end is MIA's gate to source in the receiving half, S - (OUT - IN), which the clamp holds within VDD. The positive end is the difficult one, and it is set by the order of the edges below.
+With the restore well at PA, each p+ on GA sees GA - PA. Its budget is -VDD to +0.2 V. The negative end is MIA's gate to source in the receiving half, S - (OUT - IN), which the clamp holds within VDD. The positive end is the difficult one, and it is set by the order of the edges below and by the strength of the restore device, which must pull GA down to PA within about a nanosecond after the bootstrap step.
 
 ## Bypass
 
-Each stage has a bypass from its input to its output, so that a stage output does not sit below its input while the pump is not lifting it. MBP is a pfet_g5v0d10v5 in the stage well. Its gate BG is driven by MBU (pfet_g5v0d10v5, source OUT) and MBN (nfet_g5v0d10v5), both gated by BYP from the control logic, with MBS in series below MBN as a 50 nA sink from NBIAS.
+Each stage has a bypass from its input to its output, so that a stage output does not sit below its input while the pump is not lifting it. MBP is a pfet_g5v0d10v5 in the stage well. Its gate BG is driven by MBU (pfet_g5v0d10v5, source OUT) and MBN (nfet_g5v0d10v5), both gated by BYP from the control logic. MBN of the last stage pulls down into a 50 nA sink from NBIAS in the pump core. MBN of stage 1 pulls down into the bypass gate of stage 2, so stage 1 is bypassed only once stage 2 is. Otherwise, with EN low and the rail still at 3.9 V, OUT1 would fall to VDD first and put OUT - OUT1 across stage 2.
 
 | BYP | OUT | BG | MBP |
 |---|---|---|---|
-| high | below VDD + 1 V | falls over about 1 us through MBS | on, 1.6 V or more of gate drive |
+| high | below VDD + 1 V | falls through the 50 nA sink | on, 1.6 V or more of gate drive |
 | high | above VDD + 1 V | held at OUT by MBU, which wins against 50 nA | off |
 | low | any | OUT through MBU | off, gate at drain |
 
 BYP is high while EN is low. It stays high after the synchronised enable until a falling clock edge finds EN1 high, so it covers the first PH2 and the first PH1 of the first burst. In the first PH2 stage 2 refills from OUT1 while stage 1 has delivered nothing, and the bypass of stage 1 must still hold OUT1 at VDD. The flop that clears BYP is reset by EN low.
 
-The sink MBS makes the bypass slow to turn on and weak against MBU. A short EN low with the rail at 3.9 V therefore draws no crowbar current, and the bypass takes over only after the load has pulled the rail down to about VDD + 1 V. The three bypass devices see OUT across them and are 5 V devices, judged against their own rating and not against VDD.
+The sink makes the bypass slow to turn on and weak against MBU. A short EN low with the rail at 3.9 V therefore draws no crowbar current, and the bypass takes over only after the load has pulled the rail down to about VDD + 1 V. The three bypass devices see OUT across them and are 5 V devices, judged against their own rating and not against VDD.
 
 A stopped clock leaves EN high and BYP low, so the bypass does not cover it. The rail then discharges through the load, and the junctions conduct once VOUT falls below OUT1. This case is listed, not built.
 
 ## Edge sequence
 
-The clock drivers keep their current-limited rise and the order of the plan: CK and BS of the phase that ends rise after PH falls, and CK of the phase that starts falls only after the other CK has risen past a threshold near mid-rail. Four changes are made.
+The clock drivers keep their current limit on both edges and the order of the plan: CK and BS of the phase that ends rise after PH falls, and CK of the phase that starts falls only after the other CK has risen past a threshold near mid-rail. Three changes are made.
 
-1. The fall of CK is about three times as fast as its rise. The kicked node PA meets a conducting output switch only when PB has fallen about one threshold below OUT. If the fall were as slow as the rise, PA would overshoot OUT by about that threshold, which is the 157 mV to 540 mV of the first runs. A falling PB below OUT, with PA still low, also lets OUT flow back through MOB, so the fall cannot simply start earlier. A fast fall from a mid-rail threshold satisfies both, with a window of several hundred millivolts on the threshold at both supply ends.
-2. The pull-down enable of CK (PH and the other CK above threshold) is latched for the rest of the phase and cleared by PH falling. A CK that lingers near the threshold cannot stop and restart the fall.
-3. BS is latched once per phase. It is set when its own CK has risen past mid-rail with PH low, and cleared by the pull-down enable, so AUX starts down with the pump node instead of after it. PD is PH and not BS, as before, so PD follows the latch and cannot chatter either.
-4. The CKX threshold stays near mid-rail and is a parameter of the clock driver's generator.
+1. The pull-down enable of CK (PH and the other CK above threshold) is latched for the rest of the phase and cleared by PH falling. A CK that lingers near the threshold cannot stop and restart the fall.
+2. BS is latched once per phase. It is set when its own CK has risen past mid-rail with PH low, and cleared by the pull-down enable, so AUX starts down with the pump node instead of after it. PD is PH and not BS, as before, so PD follows the latch and cannot chatter either.
+3. The storage nodes of both latches carry 2 um2 of gate to each rail, so that the simulator's charge tolerance cannot let them settle wrong within one time step.
 
-The rising edge keeps a window in which GA sits above PA. PD falls first, and AUX rises to VDD so that GA turns MIA off before PA is kicked. GA then sits at its restored level minus the bootstrap step, OUT - c2 x boot, while PA is still at IN. The excess GA - PA = (OUT - IN) - c2 x boot is forward bias on the restore well until BS adds the bootstrap step. A larger bootstrap step shrinks it, within the oxide budget below.
+The kicked node PA meets a conducting output switch only when PB has fallen about one threshold below OUT, so PA overshoots OUT by up to that threshold while the falling CK catches up. A falling PB below OUT with PA still low would let OUT flow back through MOB, so the fall cannot simply start earlier. A fall three times as fast as the rise was tried and broke ripple and stress at ff_hot, where each CK swings only about 1 V in a phase, so the fall keeps its current limit.
+
+At the end of a burst both CKs park high. The last kicked node then has no conducting output switch and floats above a drooping OUT. This is the largest remaining forward bias while regulating. Parking with CKB low was tried and was worse at every point tried.
+
+The rising edge keeps a window in which GA sits above PA. PD falls first, and AUX rises to VDD so that GA turns MIA off before PA is kicked. GA then sits at its restored level minus the bootstrap step, OUT - c2 x boot, while PA is still at IN, and the bootstrap step lands when CK crosses mid-rail, before PA has reached OUT. Both leave GA above PA until the restore device pulls GA down. A restore device of W = 2 um, L = 0.5 um does that within about a nanosecond, five times faster than the weak device of the first design. Larger aux and bootstrap capacitors, and a later bootstrap step, were tried and were worse.
+
+In start-up, with OUT still near IN, each kicked node rises nearly VDD above OUT before the other CK falls, and the gate node follows. No threshold of the present sequence avoids that, so the forward bias from enable stays open. A fall-first sequence or a soft start while OUT - IN is small would be needed.
 
 ## Budgets
 
