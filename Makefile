@@ -70,14 +70,15 @@ phases: netlist
 # ctrl (ctrl), ctrl with nonoverlap and clkdriver (phases), the pump core with
 # its drivers (unregulated), and the sense blocks in the whole circuit at 60 uA
 # (regulation). About 110 CPU minutes, one core a run.
-CROSSING_CORNERS := ss_cold ff_hot_low ss_cold_rc_low ff_hot_rc_high
+CROSSING_CORNERS := ss_cold:1.6 ff_hot_low:1.6 ss_cold_rc_low:1.6 ff_hot_rc_high:1.95
 .PHONY: crossings substrate
 crossings: netlist
-	@status=0; for corner in $(CROSSING_CORNERS); do \
+	@status=0; for point in $(CROSSING_CORNERS); do \
+		corner=$${point%:*}; vdd=$${point#*:}; \
 		for bench in ctrl phases unregulated; do \
 			$(SIGNOFF) sim signoff/crossings.toml $$bench --corner $$corner --samples 0 || status=1; \
 		done; \
-		$(SIGNOFF) sim signoff/crossings.toml regulation --corner $$corner --at iload=60u --samples 0 || status=1; \
+		$(SIGNOFF) sim signoff/crossings.toml regulation --corner $$corner --at iload=60u --at vdd=$$vdd --samples 0 || status=1; \
 	done; exit $$status
 
 # start-up at ss_cold with vertical PNPs at the two worst junctions, about 12 CPU minutes

@@ -7,9 +7,9 @@ E {}
 C {devices/ipin.sym} -120 300 0 0 {name=p1 lab=PH}
 C {devices/ipin.sym} -320 -140 0 0 {name=p2 lab=NBIAS}
 C {devices/ipin.sym} -320 -100 0 0 {name=p3 lab=CKX}
-C {devices/opin.sym} 5660 -140 0 0 {name=p4 lab=CK}
-C {devices/opin.sym} 5080 300 0 0 {name=p5 lab=BS}
-C {devices/opin.sym} 5460 300 0 0 {name=p6 lab=PD}
+C {devices/opin.sym} 5880 -140 0 0 {name=p4 lab=CK}
+C {devices/opin.sym} 5300 300 0 0 {name=p5 lab=BS}
+C {devices/opin.sym} 5680 300 0 0 {name=p6 lab=PD}
 C {devices/iopin.sym} -320 -60 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -320 -20 0 0 {name=p8 lab=VSS}
 T {clkdriver: current-limited charge-pump clock driver (nfet_01v8 / pfet_01v8 only)} 0 -260 0 0 0.6 0.6 {}
@@ -61,46 +61,51 @@ C {devices/lab_pin.sym} 2480 300 0 0 {name=l15 sig_type=std_logic lab=CK}
 C {sky130_fd_pr/pfet_01v8.sym} 2720 80 0 0 {name=MP49 W=0.84 L=0.18 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2720 440 0 0 {name=MN48 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2610 300 0 1 {name=l16 sig_type=std_logic lab=ckl}
-C {sky130_fd_pr/pfet_01v8.sym} 2940 80 0 0 {name=MP52 W=0.84 L=0.18 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2940 360 0 0 {name=MN50 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2940 440 0 0 {name=MN51 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3100 80 0 0 {name=MP53 W=0.84 L=0.18 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2830 300 0 1 {name=l17 sig_type=std_logic lab=ckh}
+C {sky130_fd_pr/pfet_01v8.sym} 2940 80 0 0 {name=MP51 W=0.84 L=0.18 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2940 440 0 0 {name=MN50 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2740 300 0 1 {name=l17 sig_type=std_logic lab=ckh}
+C {devices/lab_pin.sym} 2920 300 0 0 {name=l18 sig_type=std_logic lab=pub}
+C {sky130_fd_pr/pfet_01v8.sym} 3160 80 0 0 {name=MP54 W=0.84 L=0.18 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3160 360 0 0 {name=MN52 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3160 440 0 0 {name=MN53 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3320 80 0 0 {name=MP55 W=0.84 L=0.18 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3320 440 0 0 {name=MN54 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3120 300 0 1 {name=l18 sig_type=std_logic lab=bsset}
-C {devices/lab_pin.sym} 3300 300 0 0 {name=l19 sig_type=std_logic lab=dn}
-C {sky130_fd_pr/pfet_01v8.sym} 3540 80 0 0 {name=MP58 W=0.84 L=0.18 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3540 360 0 0 {name=MN56 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3540 440 0 0 {name=MN57 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3700 80 0 0 {name=MP59 W=0.84 L=0.18 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3340 300 0 1 {name=l20 sig_type=std_logic lab=bsclr}
-C {devices/lab_pin.sym} 3520 300 0 0 {name=l21 sig_type=std_logic lab=bsset}
-C {sky130_fd_pr/pfet_01v8.sym} 3920 80 0 0 {name=MP62 W=0.84 L=0.18 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3920 360 0 0 {name=MN60 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3920 440 0 0 {name=MN61 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 4080 80 0 0 {name=MP63 W=0.84 L=0.18 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3810 300 0 1 {name=l22 sig_type=std_logic lab=bs1}
-C {sky130_fd_pr/pfet_01v8.sym} 4300 80 0 0 {name=MP71 W=2 L=0.15 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4300 440 0 0 {name=MN70 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4100 300 0 1 {name=l23 sig_type=std_logic lab=bsq}
-C {devices/lab_pin.sym} 4280 300 0 0 {name=l24 sig_type=std_logic lab=bs1}
-C {sky130_fd_pr/pfet_01v8.sym} 4520 80 0 0 {name=MP73 W=3.5 L=0.18 nf=1 mult=1 ad=1.015 pd=7.58 as=1.015 ps=7.58 nrd=0.08286 nrs=0.08286 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4520 440 0 0 {name=MN72 W=1.5 L=0.15 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4410 300 0 1 {name=l25 sig_type=std_logic lab=bs1b}
-C {sky130_fd_pr/pfet_01v8.sym} 4740 80 0 0 {name=MP75 W=7.5 L=0.18 nf=1 mult=1 ad=2.175 pd=15.58 as=2.175 ps=15.58 nrd=0.03867 nrs=0.03867 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4740 440 0 0 {name=MN74 W=3 L=0.15 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4630 300 0 1 {name=l26 sig_type=std_logic lab=bs1d}
-C {sky130_fd_pr/pfet_01v8.sym} 4960 80 0 0 {name=MP77 W=15 L=0.15 nf=1 mult=2 ad=4.35 pd=30.58 as=4.35 ps=30.58 nrd=0.01933 nrs=0.01933 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 4960 440 0 0 {name=MN76 W=6 L=0.15 nf=1 mult=2 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 4850 300 0 1 {name=l27 sig_type=std_logic lab=bs2}
-C {sky130_fd_pr/pfet_01v8.sym} 5180 80 0 0 {name=MP79 W=6 L=0.18 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 5180 160 0 0 {name=MP78 W=6 L=0.18 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 5180 440 0 0 {name=MN80 W=1.5 L=0.15 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 5340 440 0 0 {name=MN81 W=1.5 L=0.15 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 5160 300 0 0 {name=l28 sig_type=std_logic lab=phb}
-C {devices/lab_pin.sym} -40 800 0 0 {name=l29 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -40 1640 0 0 {name=l30 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2960 300 0 1 {name=l19 sig_type=std_logic lab=puon}
+C {devices/lab_pin.sym} 3140 300 0 0 {name=l20 sig_type=std_logic lab=ckh}
+C {sky130_fd_pr/pfet_01v8.sym} 3540 80 0 0 {name=MP57 W=0.84 L=0.18 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3540 440 0 0 {name=MN56 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3340 300 0 1 {name=l21 sig_type=std_logic lab=bsset}
+C {devices/lab_pin.sym} 3520 300 0 0 {name=l22 sig_type=std_logic lab=dn}
+C {sky130_fd_pr/pfet_01v8.sym} 3760 80 0 0 {name=MP60 W=0.84 L=0.18 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3760 360 0 0 {name=MN58 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3760 440 0 0 {name=MN59 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3920 80 0 0 {name=MP61 W=0.84 L=0.18 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3560 300 0 1 {name=l23 sig_type=std_logic lab=bsclr}
+C {devices/lab_pin.sym} 3740 300 0 0 {name=l24 sig_type=std_logic lab=bsset}
+C {sky130_fd_pr/pfet_01v8.sym} 4140 80 0 0 {name=MP64 W=0.84 L=0.18 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4140 360 0 0 {name=MN62 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4140 440 0 0 {name=MN63 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4300 80 0 0 {name=MP65 W=0.84 L=0.18 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4030 300 0 1 {name=l25 sig_type=std_logic lab=bs1}
+C {sky130_fd_pr/pfet_01v8.sym} 4520 80 0 0 {name=MP73 W=2 L=0.15 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4520 440 0 0 {name=MN72 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4320 300 0 1 {name=l26 sig_type=std_logic lab=bsq}
+C {devices/lab_pin.sym} 4500 300 0 0 {name=l27 sig_type=std_logic lab=bs1}
+C {sky130_fd_pr/pfet_01v8.sym} 4740 80 0 0 {name=MP75 W=3.5 L=0.18 nf=1 mult=1 ad=1.015 pd=7.58 as=1.015 ps=7.58 nrd=0.08286 nrs=0.08286 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4740 440 0 0 {name=MN74 W=1.5 L=0.15 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4630 300 0 1 {name=l28 sig_type=std_logic lab=bs1b}
+C {sky130_fd_pr/pfet_01v8.sym} 4960 80 0 0 {name=MP77 W=7.5 L=0.18 nf=1 mult=1 ad=2.175 pd=15.58 as=2.175 ps=15.58 nrd=0.03867 nrs=0.03867 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4960 440 0 0 {name=MN76 W=3 L=0.15 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4850 300 0 1 {name=l29 sig_type=std_logic lab=bs1d}
+C {sky130_fd_pr/pfet_01v8.sym} 5180 80 0 0 {name=MP79 W=15 L=0.15 nf=1 mult=2 ad=4.35 pd=30.58 as=4.35 ps=30.58 nrd=0.01933 nrs=0.01933 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5180 440 0 0 {name=MN78 W=6 L=0.15 nf=1 mult=2 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5070 300 0 1 {name=l30 sig_type=std_logic lab=bs2}
+C {sky130_fd_pr/pfet_01v8.sym} 5400 80 0 0 {name=MP81 W=6 L=0.18 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5400 160 0 0 {name=MP80 W=6 L=0.18 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5400 440 0 0 {name=MN82 W=1.5 L=0.15 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5560 440 0 0 {name=MN83 W=1.5 L=0.15 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 5380 300 0 0 {name=l31 sig_type=std_logic lab=phb}
+C {devices/lab_pin.sym} -40 800 0 0 {name=l32 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -40 1640 0 0 {name=l33 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=MPPD1 W=1 L=0.5 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=MPPD2 W=1 L=0.5 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=MPPD3 W=1 L=0.5 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -108,7 +113,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 1320 0 0 {name=MNREF1 W=4 L=2 nf=1 mult=1 ad=1.
 C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MNREF2 W=4 L=2 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1480 0 0 {name=MNREF3 W=4 L=2 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=MNREF4 W=4 L=2 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1100 0 1 {name=l31 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 20 1100 0 1 {name=l34 sig_type=std_logic lab=pb}
 C {sky130_fd_pr/pfet_01v8.sym} 400 880 0 0 {name=MPPC1 W=1 L=0.5 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 400 960 0 0 {name=MPPC2 W=1 L=0.5 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1040 0 0 {name=MPPC3 W=1 L=0.5 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -118,7 +123,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 400 1320 0 0 {name=MND3 W=1 L=0.5 nf=1 mult=1 ad=
 C {sky130_fd_pr/nfet_01v8.sym} 400 1400 0 0 {name=MND4 W=1 L=0.5 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1480 0 0 {name=MND5 W=1 L=0.5 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1560 0 0 {name=MND6 W=1 L=0.5 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1100 0 1 {name=l32 sig_type=std_logic lab=nbh}
+C {devices/lab_pin.sym} 420 1100 0 1 {name=l35 sig_type=std_logic lab=nbh}
 C {sky130_fd_pr/pfet_01v8.sym} 800 880 0 0 {name=MPCAP W=5 L=5 nf=1 mult=32 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1560 0 0 {name=MNCAP W=5 L=5 nf=1 mult=24 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 880 0 0 {name=MPC_BS1 W=1 L=2 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -133,162 +138,164 @@ T {Bias: NBIAS drives only the gates of MNREF1-4 (0.5 uA), so switching never ki
 T {fed by the matched copy MPPC; MNCAP / MPCAP hold nbh / pb against the switches. Mirrors stay biased; only the series switches toggle.} 0 1920 0 0 0.25 0.25 {}
 T {BS = full-swing copy of CK sensed at mid-rail (4 inverters); PD = NOR(phb, BS) = PH and not BS.} 0 1960 0 0 0.25 0.25 {}
 T {Logic and switch PMOS use L=0.18: off-state leakage at ff_hot about 25x lower than at L=0.15 for about 10% less drive.} 0 2000 0 0 0.25 0.25 {}
-C {devices/lab_pin.sym} 20 80 0 1 {name=l33 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 20 440 0 1 {name=l34 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 240 80 0 1 {name=l35 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 240 440 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 460 80 0 1 {name=l37 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 460 440 0 1 {name=l38 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 680 80 0 1 {name=l39 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 680 360 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 640 440 0 0 {name=l41 sig_type=std_logic lab=phd2}
-C {devices/lab_pin.sym} 680 440 0 1 {name=l42 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 800 80 0 0 {name=l43 sig_type=std_logic lab=phd2}
-C {devices/lab_pin.sym} 840 80 0 1 {name=l44 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1020 80 0 0 {name=l45 sig_type=std_logic lab=CKX}
-C {devices/lab_pin.sym} 1060 80 0 1 {name=l46 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1020 360 0 0 {name=l47 sig_type=std_logic lab=CKX}
-C {devices/lab_pin.sym} 1060 360 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1020 440 0 0 {name=l49 sig_type=std_logic lab=CKX}
-C {devices/lab_pin.sym} 1060 440 0 1 {name=l50 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1300 80 0 1 {name=l51 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1300 440 0 1 {name=l52 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1480 80 0 0 {name=l53 sig_type=std_logic lab=dn}
-C {devices/lab_pin.sym} 1520 80 0 1 {name=l54 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1520 160 0 1 {name=l55 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1520 440 0 1 {name=l56 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1640 440 0 0 {name=l57 sig_type=std_logic lab=dn}
-C {devices/lab_pin.sym} 1680 440 0 1 {name=l58 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1860 80 0 0 {name=l59 sig_type=std_logic lab=dnb}
-C {devices/lab_pin.sym} 1900 80 0 1 {name=l60 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1900 160 0 1 {name=l61 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1900 440 0 1 {name=l62 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2020 440 0 0 {name=l63 sig_type=std_logic lab=dnb}
-C {devices/lab_pin.sym} 2060 440 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2240 80 0 0 {name=l65 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 2280 80 0 1 {name=l66 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2240 160 0 0 {name=l67 sig_type=std_logic lab=pub}
-C {devices/lab_pin.sym} 2280 160 0 1 {name=l68 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2240 360 0 0 {name=l69 sig_type=std_logic lab=dn}
-C {devices/lab_pin.sym} 2280 360 0 1 {name=l70 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2240 440 0 0 {name=l71 sig_type=std_logic lab=nbh}
-C {devices/lab_pin.sym} 2280 440 0 1 {name=l72 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2520 80 0 1 {name=l73 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2520 440 0 1 {name=l74 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2740 80 0 1 {name=l75 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2740 440 0 1 {name=l76 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2960 80 0 1 {name=l77 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2960 360 0 1 {name=l78 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2920 440 0 0 {name=l79 sig_type=std_logic lab=phb}
-C {devices/lab_pin.sym} 2960 440 0 1 {name=l80 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3080 80 0 0 {name=l81 sig_type=std_logic lab=phb}
-C {devices/lab_pin.sym} 3120 80 0 1 {name=l82 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3340 80 0 1 {name=l83 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3340 440 0 1 {name=l84 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3560 80 0 1 {name=l85 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3560 360 0 1 {name=l86 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3520 440 0 0 {name=l87 sig_type=std_logic lab=bsq}
-C {devices/lab_pin.sym} 3560 440 0 1 {name=l88 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3680 80 0 0 {name=l89 sig_type=std_logic lab=bsq}
-C {devices/lab_pin.sym} 3720 80 0 1 {name=l90 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3940 80 0 1 {name=l91 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3940 360 0 1 {name=l92 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3900 440 0 0 {name=l93 sig_type=std_logic lab=bsclr}
-C {devices/lab_pin.sym} 3940 440 0 1 {name=l94 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 4060 80 0 0 {name=l95 sig_type=std_logic lab=bsclr}
-C {devices/lab_pin.sym} 4100 80 0 1 {name=l96 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 4320 80 0 1 {name=l97 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 4320 440 0 1 {name=l98 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 4540 80 0 1 {name=l99 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 4540 440 0 1 {name=l100 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 4760 80 0 1 {name=l101 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 4760 440 0 1 {name=l102 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 4980 80 0 1 {name=l103 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 4980 440 0 1 {name=l104 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 5160 80 0 0 {name=l105 sig_type=std_logic lab=BS}
-C {devices/lab_pin.sym} 5200 80 0 1 {name=l106 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 5200 160 0 1 {name=l107 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 5200 440 0 1 {name=l108 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 5320 440 0 0 {name=l109 sig_type=std_logic lab=BS}
-C {devices/lab_pin.sym} 5360 440 0 1 {name=l110 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -20 880 0 0 {name=l111 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 20 880 0 1 {name=l112 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -20 960 0 0 {name=l113 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 20 960 0 1 {name=l114 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -20 1040 0 0 {name=l115 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 20 1040 0 1 {name=l116 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -20 1320 0 0 {name=l117 sig_type=std_logic lab=NBIAS}
-C {devices/lab_pin.sym} 20 1320 0 1 {name=l118 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -20 1400 0 0 {name=l119 sig_type=std_logic lab=NBIAS}
-C {devices/lab_pin.sym} 20 1400 0 1 {name=l120 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -20 1480 0 0 {name=l121 sig_type=std_logic lab=NBIAS}
-C {devices/lab_pin.sym} 20 1480 0 1 {name=l122 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -20 1560 0 0 {name=l123 sig_type=std_logic lab=NBIAS}
-C {devices/lab_pin.sym} 20 1560 0 1 {name=l124 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 380 880 0 0 {name=l125 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 420 880 0 1 {name=l126 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 380 960 0 0 {name=l127 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 420 960 0 1 {name=l128 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 380 1040 0 0 {name=l129 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 420 1040 0 1 {name=l130 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 380 1160 0 0 {name=l131 sig_type=std_logic lab=nbh}
-C {devices/lab_pin.sym} 420 1160 0 1 {name=l132 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 380 1240 0 0 {name=l133 sig_type=std_logic lab=nbh}
-C {devices/lab_pin.sym} 420 1240 0 1 {name=l134 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 380 1320 0 0 {name=l135 sig_type=std_logic lab=nbh}
-C {devices/lab_pin.sym} 420 1320 0 1 {name=l136 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 380 1400 0 0 {name=l137 sig_type=std_logic lab=nbh}
-C {devices/lab_pin.sym} 420 1400 0 1 {name=l138 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 380 1480 0 0 {name=l139 sig_type=std_logic lab=nbh}
-C {devices/lab_pin.sym} 420 1480 0 1 {name=l140 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 380 1560 0 0 {name=l141 sig_type=std_logic lab=nbh}
-C {devices/lab_pin.sym} 420 1560 0 1 {name=l142 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 820 910 0 1 {name=l143 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 780 880 0 0 {name=l144 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 820 880 0 1 {name=l145 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1020 1530 0 1 {name=l146 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 980 1560 0 0 {name=l147 sig_type=std_logic lab=nbh}
-C {devices/lab_pin.sym} 1020 1560 0 1 {name=l148 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1220 910 0 1 {name=l149 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1180 880 0 0 {name=l150 sig_type=std_logic lab=bs1}
-C {devices/lab_pin.sym} 1220 880 0 1 {name=l151 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1220 1530 0 1 {name=l152 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1180 1560 0 0 {name=l153 sig_type=std_logic lab=bs1}
-C {devices/lab_pin.sym} 1220 1560 0 1 {name=l154 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1420 910 0 1 {name=l155 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1380 880 0 0 {name=l156 sig_type=std_logic lab=bsq}
-C {devices/lab_pin.sym} 1420 880 0 1 {name=l157 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1420 1530 0 1 {name=l158 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1380 1560 0 0 {name=l159 sig_type=std_logic lab=bsq}
-C {devices/lab_pin.sym} 1420 1560 0 1 {name=l160 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1620 910 0 1 {name=l161 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1580 880 0 0 {name=l162 sig_type=std_logic lab=dnb}
-C {devices/lab_pin.sym} 1620 880 0 1 {name=l163 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1620 1530 0 1 {name=l164 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1580 1560 0 0 {name=l165 sig_type=std_logic lab=dnb}
-C {devices/lab_pin.sym} 1620 1560 0 1 {name=l166 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 680 390 0 1 {name=l167 sig_type=std_logic lab=pub_n}
-C {devices/lab_pin.sym} 1060 390 0 1 {name=l168 sig_type=std_logic lab=ckxs}
-C {devices/lab_pin.sym} 1520 110 0 1 {name=l169 sig_type=std_logic lab=dnb_p}
-C {devices/lab_pin.sym} 1900 110 0 1 {name=l170 sig_type=std_logic lab=dn_p}
-C {devices/lab_pin.sym} 2280 110 0 1 {name=l171 sig_type=std_logic lab=xp}
-C {devices/lab_pin.sym} 2280 390 0 1 {name=l172 sig_type=std_logic lab=xn}
-C {devices/lab_pin.sym} 2960 390 0 1 {name=l173 sig_type=std_logic lab=bsset_n}
-C {devices/lab_pin.sym} 3560 390 0 1 {name=l174 sig_type=std_logic lab=bs1_n}
-C {devices/lab_pin.sym} 3940 390 0 1 {name=l175 sig_type=std_logic lab=bsq_n}
-C {devices/lab_pin.sym} 5200 110 0 1 {name=l176 sig_type=std_logic lab=PD_p}
-C {devices/lab_pin.sym} 20 910 0 1 {name=l177 sig_type=std_logic lab=pd1}
-C {devices/lab_pin.sym} 20 990 0 1 {name=l178 sig_type=std_logic lab=pd2}
-C {devices/lab_pin.sym} 20 1350 0 1 {name=l179 sig_type=std_logic lab=rs1}
-C {devices/lab_pin.sym} 20 1430 0 1 {name=l180 sig_type=std_logic lab=rs2}
-C {devices/lab_pin.sym} 20 1510 0 1 {name=l181 sig_type=std_logic lab=rs3}
-C {devices/lab_pin.sym} 420 910 0 1 {name=l182 sig_type=std_logic lab=pc1}
-C {devices/lab_pin.sym} 420 990 0 1 {name=l183 sig_type=std_logic lab=pc2}
-C {devices/lab_pin.sym} 420 1190 0 1 {name=l184 sig_type=std_logic lab=nd1}
-C {devices/lab_pin.sym} 420 1270 0 1 {name=l185 sig_type=std_logic lab=nd2}
-C {devices/lab_pin.sym} 420 1350 0 1 {name=l186 sig_type=std_logic lab=nd3}
-C {devices/lab_pin.sym} 420 1430 0 1 {name=l187 sig_type=std_logic lab=nd4}
-C {devices/lab_pin.sym} 420 1510 0 1 {name=l188 sig_type=std_logic lab=nd5}
+C {devices/lab_pin.sym} 20 80 0 1 {name=l36 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 440 0 1 {name=l37 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 240 80 0 1 {name=l38 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 240 440 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 460 80 0 1 {name=l40 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 460 440 0 1 {name=l41 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 680 80 0 1 {name=l42 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 680 360 0 1 {name=l43 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 640 440 0 0 {name=l44 sig_type=std_logic lab=phd2}
+C {devices/lab_pin.sym} 680 440 0 1 {name=l45 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 800 80 0 0 {name=l46 sig_type=std_logic lab=phd2}
+C {devices/lab_pin.sym} 840 80 0 1 {name=l47 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1020 80 0 0 {name=l48 sig_type=std_logic lab=CKX}
+C {devices/lab_pin.sym} 1060 80 0 1 {name=l49 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1020 360 0 0 {name=l50 sig_type=std_logic lab=CKX}
+C {devices/lab_pin.sym} 1060 360 0 1 {name=l51 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1020 440 0 0 {name=l52 sig_type=std_logic lab=CKX}
+C {devices/lab_pin.sym} 1060 440 0 1 {name=l53 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1300 80 0 1 {name=l54 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1300 440 0 1 {name=l55 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1480 80 0 0 {name=l56 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 1520 80 0 1 {name=l57 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1520 160 0 1 {name=l58 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1520 440 0 1 {name=l59 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1640 440 0 0 {name=l60 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 1680 440 0 1 {name=l61 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1860 80 0 0 {name=l62 sig_type=std_logic lab=dnb}
+C {devices/lab_pin.sym} 1900 80 0 1 {name=l63 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1900 160 0 1 {name=l64 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1900 440 0 1 {name=l65 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2020 440 0 0 {name=l66 sig_type=std_logic lab=dnb}
+C {devices/lab_pin.sym} 2060 440 0 1 {name=l67 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2240 80 0 0 {name=l68 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 2280 80 0 1 {name=l69 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2240 160 0 0 {name=l70 sig_type=std_logic lab=pub}
+C {devices/lab_pin.sym} 2280 160 0 1 {name=l71 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2240 360 0 0 {name=l72 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 2280 360 0 1 {name=l73 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2240 440 0 0 {name=l74 sig_type=std_logic lab=nbh}
+C {devices/lab_pin.sym} 2280 440 0 1 {name=l75 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2520 80 0 1 {name=l76 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2520 440 0 1 {name=l77 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2740 80 0 1 {name=l78 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2740 440 0 1 {name=l79 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2960 80 0 1 {name=l80 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2960 440 0 1 {name=l81 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3180 80 0 1 {name=l82 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3180 360 0 1 {name=l83 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3140 440 0 0 {name=l84 sig_type=std_logic lab=puon}
+C {devices/lab_pin.sym} 3180 440 0 1 {name=l85 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3300 80 0 0 {name=l86 sig_type=std_logic lab=puon}
+C {devices/lab_pin.sym} 3340 80 0 1 {name=l87 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3560 80 0 1 {name=l88 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3560 440 0 1 {name=l89 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3780 80 0 1 {name=l90 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3780 360 0 1 {name=l91 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3740 440 0 0 {name=l92 sig_type=std_logic lab=bsq}
+C {devices/lab_pin.sym} 3780 440 0 1 {name=l93 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3900 80 0 0 {name=l94 sig_type=std_logic lab=bsq}
+C {devices/lab_pin.sym} 3940 80 0 1 {name=l95 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4160 80 0 1 {name=l96 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4160 360 0 1 {name=l97 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4120 440 0 0 {name=l98 sig_type=std_logic lab=bsclr}
+C {devices/lab_pin.sym} 4160 440 0 1 {name=l99 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4280 80 0 0 {name=l100 sig_type=std_logic lab=bsclr}
+C {devices/lab_pin.sym} 4320 80 0 1 {name=l101 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4540 80 0 1 {name=l102 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4540 440 0 1 {name=l103 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4760 80 0 1 {name=l104 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4760 440 0 1 {name=l105 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4980 80 0 1 {name=l106 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4980 440 0 1 {name=l107 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 5200 80 0 1 {name=l108 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 5200 440 0 1 {name=l109 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 5380 80 0 0 {name=l110 sig_type=std_logic lab=BS}
+C {devices/lab_pin.sym} 5420 80 0 1 {name=l111 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 5420 160 0 1 {name=l112 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 5420 440 0 1 {name=l113 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 5540 440 0 0 {name=l114 sig_type=std_logic lab=BS}
+C {devices/lab_pin.sym} 5580 440 0 1 {name=l115 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 880 0 0 {name=l116 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 20 880 0 1 {name=l117 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 960 0 0 {name=l118 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 20 960 0 1 {name=l119 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 1040 0 0 {name=l120 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 20 1040 0 1 {name=l121 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 1320 0 0 {name=l122 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} 20 1320 0 1 {name=l123 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 1400 0 0 {name=l124 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} 20 1400 0 1 {name=l125 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 1480 0 0 {name=l126 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} 20 1480 0 1 {name=l127 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 1560 0 0 {name=l128 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} 20 1560 0 1 {name=l129 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 380 880 0 0 {name=l130 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 420 880 0 1 {name=l131 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 380 960 0 0 {name=l132 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 420 960 0 1 {name=l133 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 380 1040 0 0 {name=l134 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 420 1040 0 1 {name=l135 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 380 1160 0 0 {name=l136 sig_type=std_logic lab=nbh}
+C {devices/lab_pin.sym} 420 1160 0 1 {name=l137 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 380 1240 0 0 {name=l138 sig_type=std_logic lab=nbh}
+C {devices/lab_pin.sym} 420 1240 0 1 {name=l139 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 380 1320 0 0 {name=l140 sig_type=std_logic lab=nbh}
+C {devices/lab_pin.sym} 420 1320 0 1 {name=l141 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 380 1400 0 0 {name=l142 sig_type=std_logic lab=nbh}
+C {devices/lab_pin.sym} 420 1400 0 1 {name=l143 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 380 1480 0 0 {name=l144 sig_type=std_logic lab=nbh}
+C {devices/lab_pin.sym} 420 1480 0 1 {name=l145 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 380 1560 0 0 {name=l146 sig_type=std_logic lab=nbh}
+C {devices/lab_pin.sym} 420 1560 0 1 {name=l147 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 910 0 1 {name=l148 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 780 880 0 0 {name=l149 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 820 880 0 1 {name=l150 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1020 1530 0 1 {name=l151 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 980 1560 0 0 {name=l152 sig_type=std_logic lab=nbh}
+C {devices/lab_pin.sym} 1020 1560 0 1 {name=l153 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 910 0 1 {name=l154 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1180 880 0 0 {name=l155 sig_type=std_logic lab=bs1}
+C {devices/lab_pin.sym} 1220 880 0 1 {name=l156 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1220 1530 0 1 {name=l157 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1180 1560 0 0 {name=l158 sig_type=std_logic lab=bs1}
+C {devices/lab_pin.sym} 1220 1560 0 1 {name=l159 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1420 910 0 1 {name=l160 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1380 880 0 0 {name=l161 sig_type=std_logic lab=bsq}
+C {devices/lab_pin.sym} 1420 880 0 1 {name=l162 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1420 1530 0 1 {name=l163 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1380 1560 0 0 {name=l164 sig_type=std_logic lab=bsq}
+C {devices/lab_pin.sym} 1420 1560 0 1 {name=l165 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1620 910 0 1 {name=l166 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1580 880 0 0 {name=l167 sig_type=std_logic lab=dnb}
+C {devices/lab_pin.sym} 1620 880 0 1 {name=l168 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1620 1530 0 1 {name=l169 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1580 1560 0 0 {name=l170 sig_type=std_logic lab=dnb}
+C {devices/lab_pin.sym} 1620 1560 0 1 {name=l171 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 680 390 0 1 {name=l172 sig_type=std_logic lab=pub_n}
+C {devices/lab_pin.sym} 1060 390 0 1 {name=l173 sig_type=std_logic lab=ckxs}
+C {devices/lab_pin.sym} 1520 110 0 1 {name=l174 sig_type=std_logic lab=dnb_p}
+C {devices/lab_pin.sym} 1900 110 0 1 {name=l175 sig_type=std_logic lab=dn_p}
+C {devices/lab_pin.sym} 2280 110 0 1 {name=l176 sig_type=std_logic lab=xp}
+C {devices/lab_pin.sym} 2280 390 0 1 {name=l177 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 3180 390 0 1 {name=l178 sig_type=std_logic lab=bsset_n}
+C {devices/lab_pin.sym} 3780 390 0 1 {name=l179 sig_type=std_logic lab=bs1_n}
+C {devices/lab_pin.sym} 4160 390 0 1 {name=l180 sig_type=std_logic lab=bsq_n}
+C {devices/lab_pin.sym} 5420 110 0 1 {name=l181 sig_type=std_logic lab=PD_p}
+C {devices/lab_pin.sym} 20 910 0 1 {name=l182 sig_type=std_logic lab=pd1}
+C {devices/lab_pin.sym} 20 990 0 1 {name=l183 sig_type=std_logic lab=pd2}
+C {devices/lab_pin.sym} 20 1350 0 1 {name=l184 sig_type=std_logic lab=rs1}
+C {devices/lab_pin.sym} 20 1430 0 1 {name=l185 sig_type=std_logic lab=rs2}
+C {devices/lab_pin.sym} 20 1510 0 1 {name=l186 sig_type=std_logic lab=rs3}
+C {devices/lab_pin.sym} 420 910 0 1 {name=l187 sig_type=std_logic lab=pc1}
+C {devices/lab_pin.sym} 420 990 0 1 {name=l188 sig_type=std_logic lab=pc2}
+C {devices/lab_pin.sym} 420 1190 0 1 {name=l189 sig_type=std_logic lab=nd1}
+C {devices/lab_pin.sym} 420 1270 0 1 {name=l190 sig_type=std_logic lab=nd2}
+C {devices/lab_pin.sym} 420 1350 0 1 {name=l191 sig_type=std_logic lab=nd3}
+C {devices/lab_pin.sym} 420 1430 0 1 {name=l192 sig_type=std_logic lab=nd4}
+C {devices/lab_pin.sym} 420 1510 0 1 {name=l193 sig_type=std_logic lab=nd5}
 N 20 50 20 0 {lab=VDD}
 N 20 470 20 520 {lab=VSS}
 N 20 110 20 300 {lab=phb}
@@ -375,88 +382,92 @@ N 2700 80 2700 300 {lab=ckl}
 N 2700 300 2700 440 {lab=ckl}
 N 2520 300 2610 300 {lab=ckl}
 N 2610 300 2700 300 {lab=ckl}
-N 2960 390 2960 410 {lab=bsset_n}
 N 2960 50 2960 0 {lab=VDD}
 N 2960 470 2960 520 {lab=VSS}
-N 2960 110 2960 300 {lab=bsset}
-N 2960 300 2960 330 {lab=bsset}
-N 3120 50 3120 0 {lab=VDD}
-N 3120 110 3120 300 {lab=bsset}
-N 2960 300 3120 300 {lab=bsset}
-N 2920 80 2920 300 {lab=ckh}
-N 2920 300 2920 360 {lab=ckh}
-N 2740 300 2830 300 {lab=ckh}
-N 2830 300 2920 300 {lab=ckh}
+N 2960 110 2960 300 {lab=puon}
+N 2960 300 2960 410 {lab=puon}
+N 2920 80 2920 300 {lab=pub}
+N 2920 300 2920 440 {lab=pub}
+N 3180 390 3180 410 {lab=bsset_n}
+N 3180 50 3180 0 {lab=VDD}
+N 3180 470 3180 520 {lab=VSS}
+N 3180 110 3180 300 {lab=bsset}
+N 3180 300 3180 330 {lab=bsset}
 N 3340 50 3340 0 {lab=VDD}
-N 3340 470 3340 520 {lab=VSS}
-N 3340 110 3340 300 {lab=bsclr}
-N 3340 300 3340 410 {lab=bsclr}
-N 3300 80 3300 300 {lab=dn}
-N 3300 300 3300 440 {lab=dn}
-N 3560 390 3560 410 {lab=bs1_n}
+N 3340 110 3340 300 {lab=bsset}
+N 3180 300 3340 300 {lab=bsset}
+N 3140 80 3140 300 {lab=ckh}
+N 3140 300 3140 360 {lab=ckh}
 N 3560 50 3560 0 {lab=VDD}
 N 3560 470 3560 520 {lab=VSS}
-N 3560 110 3560 300 {lab=bs1}
-N 3560 300 3560 330 {lab=bs1}
-N 3720 50 3720 0 {lab=VDD}
-N 3720 110 3720 300 {lab=bs1}
-N 3560 300 3720 300 {lab=bs1}
-N 3520 80 3520 300 {lab=bsset}
-N 3520 300 3520 360 {lab=bsset}
-N 3940 390 3940 410 {lab=bsq_n}
+N 3560 110 3560 300 {lab=bsclr}
+N 3560 300 3560 410 {lab=bsclr}
+N 3520 80 3520 300 {lab=dn}
+N 3520 300 3520 440 {lab=dn}
+N 3780 390 3780 410 {lab=bs1_n}
+N 3780 50 3780 0 {lab=VDD}
+N 3780 470 3780 520 {lab=VSS}
+N 3780 110 3780 300 {lab=bs1}
+N 3780 300 3780 330 {lab=bs1}
 N 3940 50 3940 0 {lab=VDD}
-N 3940 470 3940 520 {lab=VSS}
-N 3940 110 3940 300 {lab=bsq}
-N 3940 300 3940 330 {lab=bsq}
-N 4100 50 4100 0 {lab=VDD}
-N 4100 110 4100 300 {lab=bsq}
-N 3940 300 4100 300 {lab=bsq}
-N 3900 80 3900 300 {lab=bs1}
-N 3900 300 3900 360 {lab=bs1}
-N 3720 300 3810 300 {lab=bs1}
-N 3810 300 3900 300 {lab=bs1}
+N 3940 110 3940 300 {lab=bs1}
+N 3780 300 3940 300 {lab=bs1}
+N 3740 80 3740 300 {lab=bsset}
+N 3740 300 3740 360 {lab=bsset}
+N 4160 390 4160 410 {lab=bsq_n}
+N 4160 50 4160 0 {lab=VDD}
+N 4160 470 4160 520 {lab=VSS}
+N 4160 110 4160 300 {lab=bsq}
+N 4160 300 4160 330 {lab=bsq}
 N 4320 50 4320 0 {lab=VDD}
-N 4320 470 4320 520 {lab=VSS}
-N 4320 110 4320 300 {lab=bs1b}
-N 4320 300 4320 410 {lab=bs1b}
-N 4280 80 4280 300 {lab=bs1}
-N 4280 300 4280 440 {lab=bs1}
+N 4320 110 4320 300 {lab=bsq}
+N 4160 300 4320 300 {lab=bsq}
+N 4120 80 4120 300 {lab=bs1}
+N 4120 300 4120 360 {lab=bs1}
+N 3940 300 4030 300 {lab=bs1}
+N 4030 300 4120 300 {lab=bs1}
 N 4540 50 4540 0 {lab=VDD}
 N 4540 470 4540 520 {lab=VSS}
-N 4540 110 4540 300 {lab=bs1d}
-N 4540 300 4540 410 {lab=bs1d}
-N 4500 80 4500 300 {lab=bs1b}
-N 4500 300 4500 440 {lab=bs1b}
-N 4320 300 4410 300 {lab=bs1b}
-N 4410 300 4500 300 {lab=bs1b}
+N 4540 110 4540 300 {lab=bs1b}
+N 4540 300 4540 410 {lab=bs1b}
+N 4500 80 4500 300 {lab=bs1}
+N 4500 300 4500 440 {lab=bs1}
 N 4760 50 4760 0 {lab=VDD}
 N 4760 470 4760 520 {lab=VSS}
-N 4760 110 4760 300 {lab=bs2}
-N 4760 300 4760 410 {lab=bs2}
-N 4720 80 4720 300 {lab=bs1d}
-N 4720 300 4720 440 {lab=bs1d}
-N 4540 300 4630 300 {lab=bs1d}
-N 4630 300 4720 300 {lab=bs1d}
+N 4760 110 4760 300 {lab=bs1d}
+N 4760 300 4760 410 {lab=bs1d}
+N 4720 80 4720 300 {lab=bs1b}
+N 4720 300 4720 440 {lab=bs1b}
+N 4540 300 4630 300 {lab=bs1b}
+N 4630 300 4720 300 {lab=bs1b}
 N 4980 50 4980 0 {lab=VDD}
 N 4980 470 4980 520 {lab=VSS}
-N 4980 110 4980 300 {lab=BS}
-N 4980 300 4980 410 {lab=BS}
-N 4940 80 4940 300 {lab=bs2}
-N 4940 300 4940 440 {lab=bs2}
-N 4760 300 4850 300 {lab=bs2}
-N 4850 300 4940 300 {lab=bs2}
-N 5200 110 5200 130 {lab=PD_p}
+N 4980 110 4980 300 {lab=bs2}
+N 4980 300 4980 410 {lab=bs2}
+N 4940 80 4940 300 {lab=bs1d}
+N 4940 300 4940 440 {lab=bs1d}
+N 4760 300 4850 300 {lab=bs1d}
+N 4850 300 4940 300 {lab=bs1d}
 N 5200 50 5200 0 {lab=VDD}
 N 5200 470 5200 520 {lab=VSS}
-N 5200 190 5200 300 {lab=PD}
-N 5200 300 5200 410 {lab=PD}
-N 5360 470 5360 520 {lab=VSS}
-N 5360 410 5360 300 {lab=PD}
-N 5200 300 5360 300 {lab=PD}
-N 5160 160 5160 300 {lab=phb}
-N 5160 300 5160 440 {lab=phb}
-N 4980 300 5080 300 {lab=BS}
-N 5360 300 5460 300 {lab=PD}
+N 5200 110 5200 300 {lab=BS}
+N 5200 300 5200 410 {lab=BS}
+N 5160 80 5160 300 {lab=bs2}
+N 5160 300 5160 440 {lab=bs2}
+N 4980 300 5070 300 {lab=bs2}
+N 5070 300 5160 300 {lab=bs2}
+N 5420 110 5420 130 {lab=PD_p}
+N 5420 50 5420 0 {lab=VDD}
+N 5420 470 5420 520 {lab=VSS}
+N 5420 190 5420 300 {lab=PD}
+N 5420 300 5420 410 {lab=PD}
+N 5580 470 5580 520 {lab=VSS}
+N 5580 410 5580 300 {lab=PD}
+N 5420 300 5580 300 {lab=PD}
+N 5380 160 5380 300 {lab=phb}
+N 5380 300 5380 440 {lab=phb}
+N 5200 300 5300 300 {lab=BS}
+N 5580 300 5680 300 {lab=PD}
 N 20 910 20 930 {lab=pd1}
 N 20 990 20 1010 {lab=pd2}
 N 20 1350 20 1370 {lab=rs1}
@@ -514,19 +525,19 @@ N 2560 0 2740 0 {lab=VDD}
 N 2740 0 2780 0 {lab=VDD}
 N 2780 0 2960 0 {lab=VDD}
 N 2960 0 3000 0 {lab=VDD}
-N 3000 0 3120 0 {lab=VDD}
-N 3120 0 3160 0 {lab=VDD}
-N 3160 0 3340 0 {lab=VDD}
+N 3000 0 3180 0 {lab=VDD}
+N 3180 0 3220 0 {lab=VDD}
+N 3220 0 3340 0 {lab=VDD}
 N 3340 0 3380 0 {lab=VDD}
 N 3380 0 3560 0 {lab=VDD}
 N 3560 0 3600 0 {lab=VDD}
-N 3600 0 3720 0 {lab=VDD}
-N 3720 0 3760 0 {lab=VDD}
-N 3760 0 3940 0 {lab=VDD}
+N 3600 0 3780 0 {lab=VDD}
+N 3780 0 3820 0 {lab=VDD}
+N 3820 0 3940 0 {lab=VDD}
 N 3940 0 3980 0 {lab=VDD}
-N 3980 0 4100 0 {lab=VDD}
-N 4100 0 4140 0 {lab=VDD}
-N 4140 0 4320 0 {lab=VDD}
+N 3980 0 4160 0 {lab=VDD}
+N 4160 0 4200 0 {lab=VDD}
+N 4200 0 4320 0 {lab=VDD}
 N 4320 0 4360 0 {lab=VDD}
 N 4360 0 4540 0 {lab=VDD}
 N 4540 0 4580 0 {lab=VDD}
@@ -536,7 +547,9 @@ N 4800 0 4980 0 {lab=VDD}
 N 4980 0 5020 0 {lab=VDD}
 N 5020 0 5200 0 {lab=VDD}
 N 5200 0 5240 0 {lab=VDD}
-N 5240 0 5400 0 {lab=VDD}
+N 5240 0 5420 0 {lab=VDD}
+N 5420 0 5460 0 {lab=VDD}
+N 5460 0 5620 0 {lab=VDD}
 N -40 520 0 520 {lab=VSS}
 N 0 520 20 520 {lab=VSS}
 N 20 520 60 520 {lab=VSS}
@@ -567,17 +580,17 @@ N 2560 520 2740 520 {lab=VSS}
 N 2740 520 2780 520 {lab=VSS}
 N 2780 520 2960 520 {lab=VSS}
 N 2960 520 3000 520 {lab=VSS}
-N 3000 520 3160 520 {lab=VSS}
-N 3160 520 3340 520 {lab=VSS}
-N 3340 520 3380 520 {lab=VSS}
+N 3000 520 3180 520 {lab=VSS}
+N 3180 520 3220 520 {lab=VSS}
+N 3220 520 3380 520 {lab=VSS}
 N 3380 520 3560 520 {lab=VSS}
 N 3560 520 3600 520 {lab=VSS}
-N 3600 520 3760 520 {lab=VSS}
-N 3760 520 3940 520 {lab=VSS}
-N 3940 520 3980 520 {lab=VSS}
-N 3980 520 4140 520 {lab=VSS}
-N 4140 520 4320 520 {lab=VSS}
-N 4320 520 4360 520 {lab=VSS}
+N 3600 520 3780 520 {lab=VSS}
+N 3780 520 3820 520 {lab=VSS}
+N 3820 520 3980 520 {lab=VSS}
+N 3980 520 4160 520 {lab=VSS}
+N 4160 520 4200 520 {lab=VSS}
+N 4200 520 4360 520 {lab=VSS}
 N 4360 520 4540 520 {lab=VSS}
 N 4540 520 4580 520 {lab=VSS}
 N 4580 520 4760 520 {lab=VSS}
@@ -586,8 +599,10 @@ N 4800 520 4980 520 {lab=VSS}
 N 4980 520 5020 520 {lab=VSS}
 N 5020 520 5200 520 {lab=VSS}
 N 5200 520 5240 520 {lab=VSS}
-N 5240 520 5360 520 {lab=VSS}
-N 5360 520 5400 520 {lab=VSS}
+N 5240 520 5420 520 {lab=VSS}
+N 5420 520 5460 520 {lab=VSS}
+N 5460 520 5580 520 {lab=VSS}
+N 5580 520 5620 520 {lab=VSS}
 N -40 800 0 800 {lab=VDD}
 N 0 800 20 800 {lab=VDD}
 N 20 800 60 800 {lab=VDD}

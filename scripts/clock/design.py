@@ -148,7 +148,11 @@ def clkdriver2(P=None):
         nxt = 'ckd%d' % (i + 1)
         c.inv(prev, nxt, 0.42, 0.84, P['bsd_l'], P['bsd_l'])
         prev = nxt
-    c.nand2(prev, 'phb', 'bsset', 0.84, 0.84)
+    # Set only while the pull-up is on. A current-limited CK may idle above the
+    # threshold in its low phase, and BS must not step AUX before PD has lifted
+    # it. PH rising ends the pull-up at once, so the clear always wins.
+    c.inv('pub', 'puon', 0.42, 0.84)
+    c.nand2(prev, 'puon', 'bsset', 0.84, 0.84)
     c.inv('dn', 'bsclr', 0.42, 0.84)
     c.nand2('bsset', 'bsq', 'bs1', 0.84, 0.84)
     c.nand2('bs1', 'bsclr', 'bsq', 0.84, 0.84)
