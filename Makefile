@@ -9,12 +9,12 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml signoff/crossings.tom
 
 .PHONY: all netlist schematics test check clean
 
-# CPU seconds per simulated microsecond of the startup bench at tt, from the CI run in the README
-STARTUP_CPU_S_PER_US := 16.6
+# CPU seconds per simulated microsecond of the startup bench at tt, from a timed make (968 s for 35 us)
+STARTUP_CPU_S_PER_US := 27.7
 STARTUP_US := 35
 STARTUP_MINUTES := $(shell awk 'BEGIN { printf "%.0f", $(STARTUP_US) * $(STARTUP_CPU_S_PER_US) / 60 }')
 # CPU minutes of the whole signoff run, from the CI run in the README
-CHECK_CPU_MINUTES := 250
+CHECK_CPU_MINUTES := 473
 
 all: netlist
 	@echo "make: the whole circuit from enable at tt (startup bench, $(STARTUP_US) us simulated)"

@@ -68,8 +68,8 @@ let pa2 = v(xdut.xpump.xcore.xstage2.pa)
 let pb2 = v(xdut.xpump.xcore.xstage2.pb)
 let ga2 = v(xdut.xpump.xcore.xstage2.ga)
 let gb2 = v(xdut.xpump.xcore.xstage2.gb)
-let isub_gate = -i(vsubstrate_gate)
-let isub_pump = -i(vsubstrate_pump)
+let isub_gate = i(vsubstrate_gate)
+let isub_pump = i(vsubstrate_pump)
 wrdata substrate.txt vdd idd v(vout) iload v(en) en2 in1 out1 pa1 pb1 ga1 gb1 pa2 pb2 ga2 gb2 isub_gate isub_pump
 .endc
 

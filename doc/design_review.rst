@@ -122,47 +122,47 @@ The review of the landed design (whole circuit on schematic, four corners) gave 
      - Mismatch sample 5 (tt, 60 uA) ends at 4.117 V with CMP low. Kit flops inside ctrl settle in the wrong state.
      - high
      - Cause: the kit cell netlists carry no diffusion area, so flop storage nodes hold a few fC, below ngspice's charge tolerance, and at a 0.5 ns step a latch can settle wrong, depending on the mismatch draw. ctrl now uses a flop of its own with 2 um2 of gate to each rail on every storage node, reset by EN and qualified through D.
-     - ``ctrl_storage`` (ctrl bench, 50 mismatch samples at tt), ``ctrl_function`` (every corner), ``vout_regulated_mismatch`` and ``vout_sigma``. Result: {R1}
+     - ``ctrl_storage`` (ctrl bench, 50 mismatch samples at tt), ``ctrl_function`` (every corner), ``vout_regulated_mismatch`` and ``vout_sigma``. Result: ``ctrl_function`` 0 wrong bits at the four corners; ``ctrl_storage`` 0 wrong bits in all 50 samples; ``vout_regulated_mismatch`` met, 3.891 V to 3.929 V over the 10 samples; ``vout_sigma`` met, 0.0030 (final CI run).
    * - 2
      - Restore and clamp drains on GA inside the stage well: 418 mV to 830 mV over VDD at every regulation point.
      - high
      - Restore devices in n-wells of their own on PA and PB. Gate clamps are 5 V NMOS diodes from IN in the substrate.
-     - ``stress_regulation`` and ``stress_startup``. Result: {R2}
+     - ``stress_regulation`` and ``stress_startup``. Result: met in the final CI run while regulating, -581.9 mV to -28.1 mV over VDD at the 16 points (worst at ss_cold, 60 uA, 1.6 V); from enable -290.1 mV to -31.9 mV from enable (worst at ss_cold).
    * - 3
      - Junctions forward at rest and in start-up (602 mV to 994 mV), as no path from VDD holds a stage output at its input.
      - high
      - A 5 V PMOS bypass from IN to OUT in each stage, on while BYP is high (EN low, and until one whole PH1 has run). Stage 1's bypass gate pulls down only through stage 2's, and stage 2's through a 50 nA sink.
-     - ``well_forward_startup``. Result: {R3}
+     - ``well_forward_startup``. Result: still missed, 588.6 mV to 902.4 mV from enable (worst at ss_cold, the stage-1 pump node PB over OUT1 at the first kicks, against 602.5 mV to 994.0 mV before) in the final CI run (listed as an open item). The attempts are in the failure notes.
    * - 4
      - Kicked pump node above its well in bursts (157 mV to 540 mV), because a CK rises before the other CK falls.
      - high
      - Tried: a CK fall three and two times as fast as the rise (rejected, it broke ripple and stress at ff_hot), a park with CKB low (rejected, worse everywhere). Kept: BS latched and cleared by the pull-down enable, and a restore device five times as strong, which took the restore wells below the kicked node. The park at the end of a burst, with both CKs high, is the remaining case.
-     - ``well_forward_regulation``. Result: {R4}
+     - ``well_forward_regulation``. Result: still missed, 164.7 mV to 446.9 mV over the 16 points of the final CI run (worst at ss_cold, no load, 1.95 V), against 156.8 mV to 540.3 mV before (listed as an open item).
    * - 5
      - BS and PD chatter while a slow CK lingers near mid-rail: a 1.4 ns PD pulse at ff_hot, AUX below 2 % of VDD at some kicks.
      - medium
-     - BS is a latch set once per phase and cleared by the pull-down enable, the pull-down enable is latched for the phase, and ctrl's flops no longer drop EN1 (which had left CKA idling above the BS threshold).
-     - ``aux_before_kick`` and ``aux_before_kick_1v8`` (at least 90 % of VDD, every regulation point), and ``make phases``. Result: {R5}
+     - BS is a latch set once per phase, only while its CK's pull-up is on, and cleared by the pull-down enable. The pull-down enable is latched for the phase, and ctrl's flops no longer drop EN1.
+     - ``aux_before_kick`` and ``aux_before_kick_1v8`` (at least 90 % of VDD, every regulation point), and ``make phases``. Result: met in the final CI run, 97.7 % to 101.1 % of VDD at the 20 corner points. The phase sweep on the latched driver gave a shortest PD pulse of 39.4 ns at ss_cold and 42.0 ns at ff_hot (shortest PH 42.8 ns and 46.1 ns), against 1.4 ns before.
    * - 6
      - Gate swing over 2VDD outside the 0.72 to 0.75 budget.
      - low
      - Budget restated: MIA's oxide allows S up to VDD + (OUT - IN), 0.75 of 2VDD at 1.95 V and 0.86 at 1.6 V, and the NMOS clamp holds the oxide where S is larger. The ratio is printed for information.
-     - ``oxide_stress_mv`` printed by the regulation and startup benches. Result: {R6}
+     - ``oxide_stress_mv`` printed by the regulation and startup benches. Result: the oxide pairs stay 160.7 mV or more below VDD at the 16 regulation points of the final CI run; from enable they stay 67.5 mV or more below VDD at the four corners.
    * - A1
      - Clamp hung from PA gives no start-up oxide protection: PA falls about 0.9 VDD below IN in the first cycles, and GA may follow it one threshold lower.
      - high
      - Clamp from IN as a 5 V NMOS diode, with no p+ diffusion in the restore well.
-     - ``stress_startup`` (oxide pairs included). Result: {RA1}
+     - ``stress_startup`` (oxide pairs included). Result: see case 2.
    * - A2
      - CKX threshold at 0.3 VDD lets OUT flow back through MOB at 1.6 V and 60 uA.
      - high
      - The threshold stays near mid-rail. A faster fall was tried instead and rejected (case 4).
-     - ``efficiency`` and ``voltage_gain_unregulated``. Result: {RA2}
+     - ``efficiency`` and ``voltage_gain_unregulated``. Result: ``efficiency`` met, 42.4 % to 59.0 % at 1.8 V and 60 uA in the final CI run; ``voltage_gain_unregulated`` met, 0.942 to 0.981 of 3VDD at 1.6 V.
    * - A3
      - The bypass, sized on the average current, drops about 0.7 V at the first refill of stage 2.
      - medium
      - BYP stays high until one whole PH1 has run, so the stage-1 bypass carries the first refill.
-     - ``well_forward_startup`` (IN over OUT1). Result: {RA3}
+     - ``well_forward_startup`` (IN over OUT1). Result: IN over OUT1 reaches 425 mV at ss_cold in the final CI run (247 mV at ff_hot), so the first refill still pulls OUT1 below VDD for a few nanoseconds. The row's worst junction is a kicked pump node, not this one
    * - A4
      - EN falling with the rail at 3.9 V makes the bypass gate inverter a crowbar, and parked pump nodes sit above a falling well.
      - medium
@@ -172,27 +172,27 @@ The review of the landed design (whole circuit on schematic, four corners) gave 
      - GA - PA within +0.2 V is not held on either edge.
      - medium
      - BS is cleared by the pull-down enable, so GA starts down with PA, and a stronger restore device pulls GA to PA within about a nanosecond after the bootstrap step.
-     - ``well_forward_regulation`` (GA over PA). Result: {RA5}
+     - ``well_forward_regulation`` (GA over PA). Result: restore wells at 208 mV or less at ff_hot, 1.8 V, 60 uA (probe); the row's worst is now a kicked node (case 4).
    * - A6
      - The new latches need a defined state at power-up and while parked.
      - low
-     - The pull-down enable latch is cleared while PH is low, and the BS latch is set while PH is low and CK is high, which is the parked state.
+     - The pull-down enable latch is cleared while PH is low, and the BS latch is set while the pull-up is on and CK is high, which is the parked state.
      - ``ctrl_function``, ``startup`` and ``make phases``, which start from EN low.
    * - B1
      - At start-up GA of stage 1 can fall below VSS, forward-biasing the clamp's n+ into the substrate, and a weak clamp cannot catch a fast AUX step.
      - high
      - None beyond the clamp. Its effect is judged by the oxide pairs of ``stress_startup``. The lowest gate-node level in start-up is stated below.
-     - ``stress_startup``. Result: {RB1}
+     - ``stress_startup``. Result: the lowest level of GA or GB of stage 1 from enable is 72 mV (ss_hot) to 290 mV (ff_hot) above VSS in the final CI run, so no n+ diffusion on a gate node is forward-biased into the substrate. ``stress_startup`` is met
    * - B2
      - The gate level at the kick cannot keep GA - PA within 0.2 V at both supply ends.
      - high
      - A stronger restore device (case 4). A well selector at max(PA, GA) is not built.
-     - ``well_forward_regulation``. Result: {RB2}
+     - ``well_forward_regulation``. Result: see case 4 and finding A5.
    * - B3
      - At start-up, with OUT near IN, a kicked node rises 0.8 V to 1.1 V above OUT before the other CK falls, whatever the CKX threshold.
      - high
      - Not fixed. It needs a fall-first sequence or a soft start while OUT - IN is small.
-     - ``well_forward_startup`` and the substrate run. Result: {RB3}
+     - ``well_forward_startup`` and the substrate run. Result: see case 3 and the substrate run below.
    * - B4
      - With EN falling and the rail up, the stage-1 bypass turns on first and puts OUT - OUT1 = 2.3 V across stage 2 at 1.6 V.
      - medium
@@ -202,19 +202,78 @@ The review of the landed design (whole circuit on schematic, four corners) gave 
      - PD can rise before the pull-down enable, so AUX falls with PA still high.
      - medium
      - PD is PH and not BS, and BS is held until the pull-down enable clears it, so PD waits for the fall of CK.
-     - ``aux_before_kick`` and ``stress_regulation``. Result: {RB5}
+     - ``aux_before_kick`` and ``stress_regulation``. Result: see case 5, and ``stress_regulation`` met.
    * - B6
      - The clamp conducts in regulation at 1.95 V at every corner, not only at ff_hot.
      - medium
      - Accepted. A clamp with L = 8 um gave no better figures.
-     - ``efficiency`` at 1.8 V. Result: {RB6}
+     - ``efficiency`` at 1.8 V. Result: ``efficiency`` met at every corner (42.4 % at ff_hot, 1.8 V, 60 uA).
    * - B7
      - NBIAS must stay defined with EN low, and the first PH1 returns charge through the stage-1 bypass.
      - low
      - IBIAS is part of the port contract (valid before EN rises). The one-cycle return is accepted.
-     - ``settling_time``. Result: {RB7}
+     - ``settling_time``. Result: ``settling_time`` met, 7.0 us to 11.4 us in the final CI run.
    * - B8
      - Gate to bulk is left out of the stress figure, and both CKs park high, so both pump nodes float above a drooping OUT.
      - low
      - Gate to bulk stays out, with the reason in the README. The park is the remaining case of 4.
      - ``well_forward_regulation``.
+
+Runs outside CI
+---------------
+
+Crossings of the specification's ranges (``make crossings``), each block's shortest bench once at slow and cold (ss, -40 C, 1.6 V), fast and hot at the low supply (ff, 125 C, 1.6 V), slow transistors with low resistors and capacitors (ss, -40 C, 1.6 V) and fast transistors with high ones (ff, 125 C, 1.95 V), on schematic netlists of the design in this state. The unregulated bench runs at 1.6 V, the point of its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 20 20 18
+
+   * - Bench (blocks)
+     - ss, -40 C, 1.6 V
+     - ff, 125 C, 1.6 V
+     - ss, -40 C, 1.6 V, low R and C
+     - ff, 125 C, 1.95 V, high R and C
+   * - ctrl (ctrl)
+     - 0 wrong bits, slowest output 1.44 ns
+     - 0 wrong bits, 0.92 ns
+     - 0 wrong bits, 1.44 ns
+     - 0 wrong bits, 0.68 ns
+   * - phases (ctrl, nonoverlap, clkdriver)
+     - shortest PH 42.8 ns, PD 37.4 ns
+     - shortest PH 44.4 ns, PD 39.4 ns
+     - not run (stopped so that the CI run would not time out)
+     - not run (stopped so that the CI run would not time out)
+   * - unregulated (pump core with its drivers), 1.6 V
+     - 0.979 of 3VDD
+     - 0.942
+     - 0.946
+     - 0.955
+   * - regulation, 60 uA (whole circuit: bias, divider, comparator, ctrl, pump)
+     - 3.906 V, ripple 69.7 mV, stress -28.1 mV, forward bias 244.7 mV, AUX 100.8 %
+     - 3.898 V, ripple 72.6 mV, stress -133.7 mV, forward bias 237.2 mV, AUX 100.5 %
+     - 3.907 V, ripple 69.8 mV, stress -46.8 mV, forward bias 255.9 mV, AUX 100.6 %
+     - 3.903 V, ripple 87.8 mV, stress -455.7 mV, forward bias 372.8 mV, AUX 97.7 %
+
+No block stops working at a crossing, and every row that these runs print is met there except the well forward bias, which is open at every corner. No new row is needed. The phase sweep at the two crossings of passives against transistors is still to run (listed as an open item).
+
+Substrate current (``make substrate``): the startup bench at ss_cold with the kit's vertical PNP (sky130_fd_pr__pnp_05v5) across the two junctions with the largest forward bias in start-up, collectors to the substrate.
+
+The run at ss_cold (schematic, the design of the final CI run) gives, from EN rising at 1 us to the end at 35 us:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Junction
+     - PNP
+     - Peak collector current (1 ns or more)
+     - Mean collector current
+   * - stage-1 pump node PB over OUT1 (902 mV in the startup bench)
+     - W3p40L3p40, 11.6 um2 emitter
+     - 51.7 uA, at 1.58 us, in the first kicks
+     - 77.8 nA
+   * - stage-2 gate node GA over its restore well on PA
+     - W0p68L0p68, 0.46 um2 emitter (about four times the drain)
+     - 0.92 uA
+     - 1.06 nA
+
+The bench first took the collector current with the wrong sign, so the figures that the run printed were negated and its peaks were the displacement currents of the collector junction (up to 6.6 uA). The figures above are read again from the run's waveform with the sign corrected, and the bench has been corrected since. The pump-node junction injects about 50 uA into the substrate for a few nanoseconds at each of the first kicks after enable, which the substrate taps around each stage must collect, and the restore junctions inject a thousand times less.

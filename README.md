@@ -16,25 +16,28 @@ globoost is a regulated on-chip charge pump for SKY130. From a 1.6 V to 1.95 V s
 
 ## Results
 
-All figures below come from the `signoff run signoff/globoost.toml` of the CI run on a clean clone on 2026-12-25, on schematic netlists (leaf cells from xschem with junction areas and estimated wire loads, levels above as SPICE). No layout exists yet, so no figure is from an extracted netlist. Worst is over the four corners (tt, ss_cold, ss_hot, ff_hot) and the supply and load points that the row names.
+All figures below come from the `signoff run signoff/globoost.toml` of the CI run on a clean clone on 2026-12-25 (commit "Set the BS latch only while the pull-up is on"), on schematic netlists (leaf cells from xschem with junction areas and estimated wire loads, levels above as SPICE). No layout exists yet, so no figure is from an extracted netlist. Worst is over the four corners (tt, ss_cold, ss_hot, ff_hot) and the supply and load points that the row names.
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
-| Regulated output, 0 to 60 uA, 1.6 V to 1.95 V | 3.744 V to 4.056 V | 3.930 V | tt, no load, 1.95 V | 3.898 V to 3.930 V | met |
-| Regulated output under mismatch, 60 uA, 10 samples | 3.744 V to 4.056 V | 4.117 V | tt, sample 5 | 3.764 V to 4.117 V | missed, open |
-| Ripple, 0 to 60 uA | 150 mV | 95.4 mV | ss_cold, 60 uA, 1.95 V | 48.1 mV to 95.4 mV | met |
-| No-load supply current, tt | 40 uA | 17.2 uA | 1.95 V | 16.4 uA to 17.2 uA | met |
-| Efficiency at 60 uA and 1.8 V | 40 % | 44.5 % | ff_hot | 44.5 % to 58.8 % | met |
-| Efficiency at tt (stretch) | 55 % | 58.8 % | tt | | met |
-| Regulated-level sigma over mean (stretch) | 0.01 | 0.022 | tt, 10 samples | | missed |
-| Open-loop output over 3VDD at 1.6 V, no load | 0.90 | 0.951 | ff_hot | 0.951 to 0.996 | met |
-| Settling from enable, 470 pF and 60 uA | 20 us | 15.7 us | ss_cold | 8.9 us to 15.7 us | met |
-| Whole circuit regulates from enable, tt | 3.744 V to 4.056 V | 3.913 V | tt | | met |
-| Whole circuit regulates from enable, every corner | 3.744 V to 4.056 V | 3.905 V | ff_hot | 3.905 V to 3.913 V | met |
-| Pump device stress over VDD, regulating | 0 mV | 829.5 mV | ss_cold, no load, 1.6 V | 418.0 mV to 829.5 mV | missed, open |
-| Pump device stress over VDD, from enable | 0 mV | 813.0 mV | ss_cold | 455.5 mV to 813.0 mV | missed, open |
-| Well forward bias, regulating | 200 mV | 540.3 mV | ss_hot, 60 uA, 1.95 V | 156.8 mV to 540.3 mV | missed, open |
-| Well forward bias, from enable | 200 mV | 994.0 mV | ss_cold | 602.5 mV to 994.0 mV | missed, open |
+| Regulated output, 0 to 60 uA, 1.6 V to 1.95 V | 3.744 V to 4.056 V | 3.898 V | ff_hot, 60 uA, 1.6 V | 3.898 V to 3.930 V | met |
+| Regulated output under mismatch, 60 uA, 10 samples | 3.744 V to 4.056 V | 3.929 V | tt, sample 5 | 3.891 V to 3.929 V | met |
+| Ripple, 0 to 60 uA | 150 mV | 91.9 mV | ff_hot, 60 uA, 1.95 V | 48.5 mV to 91.9 mV | met |
+| No-load supply current, tt | 40 uA | 16.8 uA | 1.95 V | 16.2 uA to 16.8 uA | met |
+| Efficiency at 60 uA and 1.8 V | 40 % | 42.4 % | ff_hot | 42.4 % to 59.0 % | met |
+| Efficiency at tt (stretch) | 55 % | 57.7 % | tt | | met |
+| Regulated-level sigma over mean (stretch) | 0.01 | 0.0030 | tt, 10 samples | | met |
+| Open-loop output over 3VDD at 1.6 V, no load | 0.90 | 0.942 | ff_hot | 0.942 to 0.981 | met |
+| Settling from enable, 470 pF and 60 uA | 20 us | 11.4 us | ss_cold | 7.0 us to 11.4 us | met |
+| Whole circuit regulates from enable, tt | 3.744 V to 4.056 V | 3.912 V | tt | | met |
+| Whole circuit regulates from enable, every corner | 3.744 V to 4.056 V | 3.904 V | ss_hot | 3.904 V to 3.912 V | met |
+| Pump device stress over VDD, regulating (own row) | 0 mV | -28.1 mV | ss_cold, 60 uA, 1.6 V | -581.9 mV to -28.1 mV | met |
+| Pump device stress over VDD, from enable (own row) | 0 mV | -290.1 mV to -31.9 mV from enable (worst at ss_cold) | | | met |
+| Well forward bias, regulating (own row) | 200 mV | 446.9 mV | ss_cold, no load, 1.95 V | 164.7 mV to 446.9 mV | missed, open |
+| Well forward bias, from enable (own row) | 200 mV | 588.6 mV to 902.4 mV from enable (worst at ss_cold, the stage-1 pump node PB over OUT1 at the first kicks, against 602.5 mV to 994.0 mV before) | | | missed, open |
+| AUX at the kick, regulating (own rows) | 90 % of VDD | 97.7 % | ff_hot, 60 uA, 1.95 V | 97.7 % to 101.1 % | met |
+| Control logic, every corner (own row) | 0 wrong bits | 0 | | | met |
+| Control logic under mismatch, 50 samples (own row) | 0 wrong bits | 0 | tt | | met |
 
 ![VOUT from enable at the four corners](doc/startup.png)
 
@@ -42,7 +45,7 @@ The plot shows the startup bench of the same CI run at each corner (schematic), 
 
 The model agreement, logic bench, reset test and flow rows are not measured yet, because the model, the synthesised logic and its flow are not built. Every open item and its reason is in `signoff/pending`, which `make check` prints.
 
-The stress figure counts every terminal pair except gate to bulk. Its worst pair is always the drain junction of a restore device (MRA, MRB) on the gate node, reverse-biased by the gate swing below the stage well. The oxide pairs alone (gate to source, gate to drain, drain to source) stay at least 149 mV below VDD at the 16 supply and load points of the stress row. They reach 37.0 mV above VDD at ss_cold with 1.8 V and 60 uA (an efficiency point, in the cycles where AUX is late) and 22.5 mV above it during start-up at ss_cold, printed as `oxide_stress_mv`.
+The stress figure counts every terminal pair of the pump switches and restore devices except gate to bulk. The oxide pairs alone (gate to source, gate to drain, drain to source) stay 160.7 mV or more below VDD at the 16 supply and load points of the stress row (``oxide_stress_mv``). The forward bias that remains while regulating is mostly a kicked pump node at the end of a burst, when both clocks park high and the node has no conducting output switch. From enable it is the start-up regime, in which OUT is still near IN and each kicked node rises nearly VDD above it. Both are analysed in `doc/architecture.md` and `doc/failures.md`, and the substrate current that they cause is estimated in `doc/design_review.rst`.
 
 ## Using it
 
@@ -50,8 +53,8 @@ You need the SKY130 PDK under `PDK_ROOT`, ngspice, xschem, Python 3 with NumPy a
 
 | Command | What it runs | One core | Eight cores | Non-zero exit |
 |---|---|---|---|---|
-| `make` | netlists the leaf cells, then `signoff sim` of the startup bench at tt: the whole circuit from EN low to a regulated rail, 35 us simulated | {MAKE_1} | the same, one simulation | the exit status of `signoff sim`: a row of the startup bench missed, or the simulation or its post script failed |
-| `make check` | netlists, the pytest tests of the measurement code, then `signoff run signoff/globoost.toml`: every bench at every corner, supply, load and mismatch sample that a row names, and the planted fault | {CHECK_1} | {CHECK_8} | the largest exit status of `signoff run`: 1 for SIGNOFF FAIL (a row missed that is not on the open-items list, a stale open item, a fault not caught, a run that could not complete), 2 for a configuration that can't be read. A pytest failure stops it before any simulation |
+| `make` | netlists the leaf cells, then `signoff sim` of the startup bench at tt: the whole circuit from EN low to a regulated rail, 35 us simulated | about 16 minutes (968 CPU seconds, measured with other simulations running) | the same, one simulation | the exit status of `signoff sim`: a row of the startup bench missed, or the simulation or its post script failed |
+| `make check` | netlists, the pytest tests of the measurement code, then `signoff run signoff/globoost.toml`: every bench at every corner, supply, load and mismatch sample that a row names, and the planted fault | about 473 CPU minutes | 75 minutes in the final CI run, with other simulations sharing the machine for its last 30 minutes | the largest exit status of `signoff run`: 1 for SIGNOFF FAIL (a row missed that is not on the open-items list, a stale open item, a fault not caught, a run that could not complete), 2 for a configuration that can't be read. A pytest failure stops it before any simulation |
 
 Both commands say what they run and how long it takes before they start, print no progress while the simulations run, and print the open items (`signoff/pending`) after the verdict, so that a missed row can be read against its reason. `.ci/run` installs what the checks use and then runs `make check`.
 
@@ -60,8 +63,8 @@ Runs outside CI, recorded in `doc/design_review.rst`:
 | Command | What it runs |
 |---|---|
 | `make phases` | the phase sweep at ss_cold and ff_hot, about 7 minutes a corner |
-| `make crossings` | the ctrl, phases, unregulated and regulation (60 uA) benches at the crossings of the specification's ranges: ss_cold, ff at 125 C and 1.6 V, ss with low resistors and capacitors, ff with high ones; about {CROSS} CPU minutes, run one after another |
-| `make substrate` | start-up at ss_cold with the kit's vertical PNPs at the two worst junctions; about {SUB} minutes |
+| `make crossings` | the ctrl, phases, unregulated and regulation (60 uA) benches at the crossings of the specification's ranges: ss_cold, ff at 125 C and 1.6 V, ss with low resistors and capacitors, ff with high ones; about 110 CPU minutes, run one after another |
+| `make substrate` | start-up at ss_cold with the kit's vertical PNPs at the two worst junctions; about 20 minutes |
 | `make schematics` | types out the leaf schematics again from their scripts |
 
 ## Ports
@@ -114,14 +117,6 @@ CLK and EN reach the IP through kit clock buffers from 2 ns edges, VREF through 
 
 ## CI time
 
-Every locked row runs at every corner it names: 38 transistor-level runs (16 regulation points, 4 efficiency points, 10 mismatch samples, 4 startup, 4 unregulated), and the planted fault adds 4 unregulated runs. Each ngspice run uses one core.
+Every locked row runs at every corner it names, and the project's own rows add the ctrl bench: 38 transistor-level runs of the whole circuit (16 regulation points, 4 efficiency points, 10 mismatch samples, 4 startup, 4 unregulated), 54 runs of the ctrl bench (4 corners and 50 mismatch samples), and the planted fault adds 4 unregulated runs. Each ngspice run uses one core.
 
-| Run | CPU seconds per simulated us |
-|---|---|
-| First whole-circuit run (startup at tt, during design, earlier clock-driver version, loaded machine) | 19.6 |
-| startup at tt, CI | 16.6 |
-| regulation at tt, no load, 60 us, CI | 7.8 |
-| regulation at tt, 60 uA, 25 us, CI | 9.4 |
-| unregulated at tt, 10 us, CI | 4.9 |
-
-The CI run on a clean clone took 30.3 minutes on 8 cores, with 194 CPU minutes in all. On 2 cores the same work needs about 100 minutes. The phase sweep (`make phases`) is not part of CI and takes about 7 minutes a corner.
+The final CI run on a clean clone took 75.4 minutes on 8 cores and 473 CPU minutes in all (user and system time of every process that it started). For its last 30 minutes other simulations shared the machine, so the wall time is an upper bound. Both are well over what the budget allows: 150 CPU minutes, so that CI stays inside 100 minutes on 2 cores once the extracted core is added. On 2 cores this configuration would need about 4 hours. The budget is listed as an open item. The regulation runs at no load (60 us each) and the startup runs (35 us, 17 CPU minutes each at ss_cold, ss_hot and ff_hot) take most of it.

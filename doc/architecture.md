@@ -53,7 +53,7 @@ A stopped clock leaves EN high and BYP low, so the bypass does not cover it. The
 The clock drivers keep their current limit on both edges and the order of the plan: CK and BS of the phase that ends rise after PH falls, and CK of the phase that starts falls only after the other CK has risen past a threshold near mid-rail. Three changes are made.
 
 1. The pull-down enable of CK (PH and the other CK above threshold) is latched for the rest of the phase and cleared by PH falling. A CK that lingers near the threshold cannot stop and restart the fall.
-2. BS is latched once per phase. It is set when its own CK has risen past mid-rail with PH low, and cleared by the pull-down enable, so AUX starts down with the pump node instead of after it. PD is PH and not BS, as before, so PD follows the latch and cannot chatter either.
+2. BS is latched once per phase. It is set when its own CK has risen past mid-rail while the pull-up of that CK is on, and cleared by the pull-down enable, so AUX starts down with the pump node instead of after it. The pull-up starts a delay after PH falls, longer than the AUX rise, so a CK that idles above the threshold in its low phase cannot set BS before AUX is up. PD is PH and not BS, as before, so PD follows the latch and cannot chatter either.
 3. The storage nodes of both latches carry 2 um2 of gate to each rail, so that the simulator's charge tolerance cannot let them settle wrong within one time step.
 
 The kicked node PA meets a conducting output switch only when PB has fallen about one threshold below OUT, so PA overshoots OUT by up to that threshold while the falling CK catches up. A falling PB below OUT with PA still low would let OUT flow back through MOB, so the fall cannot simply start earlier. A fall three times as fast as the rise was tried and broke ripple and stress at ff_hot, where each CK swings only about 1 V in a phase, so the fall keeps its current limit.

@@ -77,9 +77,11 @@ A kicked pump node rises above OUT whenever its output switch is still off, beca
 
 The worst remaining case is the park at the end of a burst: the last PH1 ends, CKA rises and kicks PA, but CKB stays high, so MOA never turns on and PA floats above OUT (254 mV at ff_hot, 1.8 V, 60 uA with the stronger restore device). Letting the PH2 driver also fall while both phases are low, so that a burst parks with CKB low, made it worse: 619 mV at ff_hot, 1.95 V, 60 uA, 642 mV at ss_cold, 1.6 V, 60 uA, 751 mV at tt, 1.8 V, 60 uA, AUX at the kick down to 33 % of VDD, and 129 mV of stress over VDD in start-up. Its cause was not traced, and the change was taken out.
 
-## BS set from the delayed phase
+## BS set while CK idles above the threshold
 
-Setting BS only once the delayed PH low had enabled the pull-up, so that a CK idling above the threshold could not set it early, lost efficiency: 35.2 % at ff_hot, 1.8 V, 60 uA against 42.5 % without it. While the delayed copy of PH was still low, the set input overrode the clear from the pull-down enable, which held BS and AUX up for several nanoseconds after the fall of CK had started. Gating the set with the pull-up itself removed the conflict but still gave 36.1 %. The set is taken from PH again, and the cause it guarded against (CKA idling near 0.8 V) came from the flops in ctrl.
+At ff_hot a current-limited CK may not fall below the BS threshold in its low phase (CKA idled at 0.79 V to 0.85 V with a threshold near 0.84 V at 1.95 V). BS, set by CK above the threshold with PH low, then rose at the instant PH fell, together with the first step of AUX, and AUX was only 1.71 V at the kick. In a CI run on a clean clone of that design state, stopped before its end, the row ``aux_before_kick`` was missed at tt, 1.95 V, no load (87.6 %), with 54.5 mV of stress over VDD on MOA of stage 1 in the same burst. BS is now set only while the pull-up of its CK is on, which starts a delay after PH falls. A probe of the same point then gave 98.6 % and 442 mV below VDD.
+
+A first try gated the set with the delayed PH instead. While the delayed copy of PH was still low after PH rose, the set then overrode the clear from the pull-down enable, which held BS up for several nanoseconds after the fall of CK had started. Both tries were first judged at ff_hot, 1.8 V, 60 uA with the kit flops still in ctrl (35.2 % and 36.1 % efficiency), where the flop failure above had already dropped EN1 in some bursts. With ctrl fixed, the gate on the pull-up costs nothing measurable: 42.4 % against 42.5 %.
 
 ## Latch nodes below the charge tolerance
 
