@@ -32,9 +32,9 @@ All figures below come from the `signoff run signoff/globoost.toml` of the CI ru
 | Whole circuit regulates from enable, tt | 3.744 V to 4.056 V | 3.912 V | tt | | met |
 | Whole circuit regulates from enable, every corner | 3.744 V to 4.056 V | 3.904 V | ss_hot | 3.904 V to 3.912 V | met |
 | Pump device stress over VDD, regulating (own row) | 0 mV | -28.1 mV | ss_cold, 60 uA, 1.6 V | -581.9 mV to -28.1 mV | met |
-| Pump device stress over VDD, from enable (own row) | 0 mV | -290.1 mV to -31.9 mV from enable (worst at ss_cold) | | | met |
+| Pump device stress over VDD, from enable (own row) | 0 mV | -31.9 mV | ss_cold | -290.1 mV to -31.9 mV | met |
 | Well forward bias, regulating (own row) | 200 mV | 446.9 mV | ss_cold, no load, 1.95 V | 164.7 mV to 446.9 mV | missed, open |
-| Well forward bias, from enable (own row) | 200 mV | 588.6 mV to 902.4 mV from enable (worst at ss_cold, the stage-1 pump node PB over OUT1 at the first kicks, against 602.5 mV to 994.0 mV before) | | | missed, open |
+| Well forward bias, from enable (own row) | 200 mV | 902.4 mV | ss_cold | 588.6 mV to 902.4 mV | missed, open |
 | AUX at the kick, regulating (own rows) | 90 % of VDD | 97.7 % | ff_hot, 60 uA, 1.95 V | 97.7 % to 101.1 % | met |
 | Control logic, every corner (own row) | 0 wrong bits | 0 | | | met |
 | Control logic under mismatch, 50 samples (own row) | 0 wrong bits | 0 | tt | | met |
