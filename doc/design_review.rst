@@ -241,8 +241,8 @@ Crossings of the specification's ranges (``make crossings``), each block's short
    * - phases (ctrl, nonoverlap, clkdriver)
      - shortest PH 42.8 ns, PD 37.4 ns
      - shortest PH 44.4 ns, PD 39.4 ns
-     - not run (stopped so that the CI run would not time out)
-     - not run (stopped so that the CI run would not time out)
+     - shortest PH 42.8 ns, PD 37.3 ns
+     - shortest PH 46.1 ns, PD 41.8 ns
    * - unregulated (pump core with its drivers), 1.6 V
      - 0.979 of 3VDD
      - 0.942
@@ -254,7 +254,7 @@ Crossings of the specification's ranges (``make crossings``), each block's short
      - 3.907 V, ripple 69.8 mV, stress -46.8 mV, forward bias 255.9 mV, AUX 100.6 %
      - 3.903 V, ripple 87.8 mV, stress -455.7 mV, forward bias 372.8 mV, AUX 97.7 %
 
-No block stops working at a crossing, and every row that these runs print is met there except the well forward bias, which is open at every corner. No new row is needed. The phase sweep at the two crossings of passives against transistors is still to run (listed as an open item).
+No block stops working at a crossing, and every row that these runs print is met there except the well forward bias, which is open at every corner. No new row is needed. The phase sweeps at the two crossings of passives against transistors ran after the CI run, on the same design.
 
 Substrate current (``make substrate``): the startup bench at ss_cold with the kit's vertical PNP (sky130_fd_pr__pnp_05v5) across the two junctions with the largest forward bias in start-up, collectors to the substrate.
 
