@@ -69,7 +69,8 @@ phases: netlist
 # Each block's shortest bench at the crossings of the specification's ranges:
 # ctrl (ctrl), ctrl with nonoverlap and clkdriver (phases), the pump core with
 # its drivers (unregulated), and the sense blocks in the whole circuit at 60 uA
-# (regulation). About 110 CPU minutes, one core a run.
+# (regulation). About 110 CPU minutes, one core a run, estimated from the runs
+# recorded in the design review.
 CROSSING_CORNERS := ss_cold:1.6 ff_hot_low:1.6 ss_cold_rc_low:1.6 ff_hot_rc_high:1.95
 .PHONY: crossings substrate
 crossings: netlist
@@ -81,6 +82,6 @@ crossings: netlist
 		$(SIGNOFF) sim signoff/crossings.toml regulation --corner $$corner --at iload=60u --at vdd=$$vdd --samples 0 || status=1; \
 	done; exit $$status
 
-# start-up at ss_cold with vertical PNPs at the two worst junctions, about 12 CPU minutes
+# start-up at ss_cold with vertical PNPs at the two worst junctions, about 18 CPU minutes
 substrate: netlist
 	$(SIGNOFF) sim signoff/crossings.toml substrate --corner ss_cold

@@ -89,7 +89,7 @@ def clkdriver2(P=None):
     """Local strong-inversion bias: NBIAS sets 0.5 uA through a PMOS diode stack (PB);
     a copy of it feeds an NMOS diode stack (NBH). Small output mirrors on PB and NBH,
     with series switches; NBIAS sees only the gate of the 0.5 uA copy."""
-    Q = dict(ref_n=4, un_w=1.0, un_l=0.5, mn=172, dn_wn=1.5, dn_wp=6.0, bsd_n=0, bsd_l=1.0, kn=6, up_w=1.0, up_l=0.5, mp=345, kp=3,
+    Q = dict(ref_n=4, un_w=1.0, un_l=0.5, mn=172, dn_wn=1.5, dn_wp=6.0, kn=6, up_w=1.0, up_l=0.5, mp=345, kp=3,
              nsw_w=10, nsw_m=2, nsw_l=0.15, bsn_l=0.15, bs_wn=6.0, bs_wp=15.0, bs2_wn=3.0, bs2_wp=7.5, dl_wn=0.42, psw_w=10, psw_m=6, psw_l=0.18, dl_l=2.6, dl_n=2, dl_wp=1.2,
              nbcap=24, pbcap=32, capn_w=5, capn_l=5)
     Q.update(P or {}); P = Q
@@ -142,12 +142,7 @@ def clkdriver2(P=None):
     # a slow CK cannot make BS chatter
     c.inv('CK', 'ckl', 0.84, 0.84)
     c.inv('ckl', 'ckh', 0.42, 0.84)
-    # hold the bootstrap step back until the pump node is near its top
     prev = 'ckh'
-    for i in range(2 * P['bsd_n']):
-        nxt = 'ckd%d' % (i + 1)
-        c.inv(prev, nxt, 0.42, 0.84, P['bsd_l'], P['bsd_l'])
-        prev = nxt
     # Set only while the pull-up is on. A current-limited CK may idle above the
     # threshold in its low phase, and BS must not step AUX before PD has lifted
     # it. PH rising ends the pull-up at once, so the clear always wins.

@@ -62,9 +62,9 @@ Runs outside CI, recorded in `doc/design_review.rst`:
 
 | Command | What it runs |
 |---|---|
-| `make phases` | the phase sweep at ss_cold and ff_hot, about 7 minutes a corner |
+| `make phases` | the phase sweep at ss_cold and ff_hot, about 12 CPU minutes a corner |
 | `make crossings` | the ctrl, phases, unregulated and regulation (60 uA) benches at the crossings of the specification's ranges: ss_cold, ff at 125 C and 1.6 V, ss with low resistors and capacitors, ff with high ones; about 110 CPU minutes, run one after another |
-| `make substrate` | start-up at ss_cold with the kit's vertical PNPs at the two worst junctions; about 20 minutes |
+| `make substrate` | start-up at ss_cold with the kit's vertical PNPs at the two worst junctions; about 18 CPU minutes |
 | `make schematics` | types out the leaf schematics again from their scripts |
 
 ## Ports
