@@ -9,12 +9,13 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml signoff/crossings.tom
 
 .PHONY: all netlist schematics test check clean
 
-# CPU seconds per simulated microsecond of the startup bench at tt, from a timed make (968 s for 35 us)
-STARTUP_CPU_S_PER_US := 27.7
-STARTUP_US := 35
+# CPU seconds per simulated microsecond of the startup bench at tt, from a timed
+# signoff sim with four other simulations running (208 s for 25 us)
+STARTUP_CPU_S_PER_US := 8.3
+STARTUP_US := 25
 STARTUP_MINUTES := $(shell awk 'BEGIN { printf "%.0f", $(STARTUP_US) * $(STARTUP_CPU_S_PER_US) / 60 }')
-# CPU minutes of the whole signoff run, from the CI run in the README
-CHECK_CPU_MINUTES := 473
+# CPU minutes of the whole signoff run, estimated from single timed runs of each bench
+CHECK_CPU_MINUTES := 95
 
 all: netlist
 	@echo "make: the whole circuit from enable at tt (startup bench, $(STARTUP_US) us simulated)"
@@ -69,8 +70,8 @@ phases: netlist
 # Each block's shortest bench at the crossings of the specification's ranges:
 # ctrl (ctrl), ctrl with nonoverlap and clkdriver (phases), the pump core with
 # its drivers (unregulated), and the sense blocks in the whole circuit at 60 uA
-# (regulation). About 110 CPU minutes, one core a run, estimated from the runs
-# recorded in the design review.
+# (regulation). About 60 CPU minutes, one core a run, estimated from the runs
+# recorded in the design review with the shorter regulation run.
 CROSSING_CORNERS := ss_cold:1.6 ff_hot_low:1.6 ss_cold_rc_low:1.6 ff_hot_rc_high:1.95
 .PHONY: crossings substrate
 crossings: netlist

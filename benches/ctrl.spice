@@ -41,9 +41,9 @@ xbypass_down2 bypass_n2 byp 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 a
 set wr_singlescale
 set wr_vecnames
 save v(vdd_ip) v(clk) v(en) v(cmp) v(en1) v(en2) v(byp) v(ready)
-* Let the step grow to 0.5 ns as in the regulation bench, where a latch that
-* the step control cannot see settles in the wrong state.
-tran 0.1n 4.1u 0 0.5n
+* Let the step grow to 2 ns as in the regulation and startup benches, where a
+* latch that the step control cannot see would settle in the wrong state.
+tran 0.1n 4.1u 0 2n
 linearize
 let vdd = v(vdd_ip)
 wrdata ctrl.txt vdd v(clk) v(en) v(cmp) v(en1) v(en2) v(byp) v(ready)

@@ -42,7 +42,9 @@ save v(vdd_ip) i(vmeter) v(vout) i(vload) v(en) v(xdut.en2)
 + v(xdut.xpump.xcore.xstage1.ga) v(xdut.xpump.xcore.xstage1.gb)
 + v(xdut.xpump.xcore.xstage2.pa) v(xdut.xpump.xcore.xstage2.pb)
 + v(xdut.xpump.xcore.xstage2.ga) v(xdut.xpump.xcore.xstage2.gb)
-tran 0.5n 35u
+* 25 us: settling within 12 us at every corner, and the final level read over
+* the last 10 us; results every 0.5 ns, steps of at most 2 ns
+tran 0.5n 25u 0 2n
 linearize
 let vdd = v(vdd_ip)
 let idd = i(vmeter)

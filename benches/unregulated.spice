@@ -27,7 +27,7 @@ cload vout 0 47p
 set wr_singlescale
 set wr_vecnames
 save v(vdd_ip) v(vout)
-tran 0.5n 10u
+tran 0.5n 10u 0 2n
 linearize
 let vdd = v(vdd_ip)
 wrdata unregulated.txt vdd v(vout)

@@ -49,13 +49,21 @@ def ripple(time, value, start, stop):
     return np.max(value[inside]) - np.min(value[inside])
 
 
-def efficiency(time, vout, iload, vdd, idd, start, stop):
-    """Output power over supply power, both averaged over the window."""
-    power_out = average(time, vout * iload, start, stop)
-    power_in = average(time, vdd * idd, start, stop)
+def rate(time, integral, start, stop):
+    """Average of a quantity over the window, from its running integral."""
+    if stop <= start:
+        raise MeasurementError(f"empty window {start:g} s to {stop:g} s")
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError("the window reaches outside the run")
+    return (np.interp(stop, time, integral) - np.interp(start, time, integral)) / (stop - start)
+
+
+def efficiency(time, energy_out, energy_in, start, stop):
+    """Load energy over supply energy in the window, from their running integrals."""
+    power_in = rate(time, energy_in, start, stop)
     if power_in <= 0:
         raise MeasurementError(f"supply power {power_in:g} W is not positive")
-    return power_out / power_in
+    return rate(time, energy_out, start, stop) / power_in
 
 
 def sliding_average(time, value, width):

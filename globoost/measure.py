@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from .figures import (MeasurementError, average, burst_window, efficiency, level_at_rising,
-                      rising_edges, ripple, settling_time, sustained_peak, swing)
+                      rate, rising_edges, ripple, settling_time, sustained_peak, swing)
 from .logic import expected_bits, slowest_output, wrong_bits
 from .stress import OXIDE_PAIRS, all_devices, all_junctions, peak_forward_bias, peak_stress
 from .waveforms import WaveformError, read_table, signal
@@ -48,7 +48,11 @@ def supply_level(signals):
 
 
 def regulation(signals):
-    """Regulated output, ripple, supply current and efficiency over whole bursts."""
+    """Regulated output, ripple, supply current and efficiency over whole bursts.
+
+    Supply current and efficiency come from the charge and energy that the
+    bench integrates in the simulator, so that they do not depend on the step.
+    """
     time = signal(signals, "time")
     vout = signal(signals, "vout")
     vdd = supply_level(signals)
@@ -58,10 +62,9 @@ def regulation(signals):
     figures = {
         "vout_avg": average(time, vout, start, stop),
         "ripple_mv": ripple(time, vout, start, stop) * 1e3,
-        "idd_ua": average(time, signal(signals, "idd"), start, stop) * 1e6,
-        "efficiency_pct": 100 * efficiency(time, vout, signal(signals, "iload"),
-                                           signal(signals, "vdd"), signal(signals, "idd"),
-                                           start, stop),
+        "idd_ua": rate(time, signal(signals, "supply_charge"), start, stop) * 1e6,
+        "efficiency_pct": 100 * efficiency(time, signal(signals, "load_energy"),
+                                           signal(signals, "supply_energy"), start, stop),
     }
     figures.update(device_figures(signals, vdd, start, stop))
     figures.update(drive_figures(signals, vdd, start, stop))

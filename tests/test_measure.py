@@ -34,7 +34,15 @@ def burst_signals(period=4e-6, bursts=6, step=2e-9, vdd=1.8, iload=50e-6, idd=25
     return {
         "time": time, "vout": vout, "en2": enable, "vdd": np.full_like(time, vdd),
         "idd": np.full_like(time, idd), "iload": np.full_like(time, iload),
+        "supply_charge": idd * time, "supply_energy": vdd * idd * time,
+        "load_energy": running_integral(time, vout * iload),
     }
+
+
+def running_integral(time, value):
+    """Trapezoidal running integral, as the bench's integrating capacitors give it."""
+    steps = np.diff(time) * (value[1:] + value[:-1]) / 2
+    return np.concatenate(([0.0], np.cumsum(steps)))
 
 
 def pump_nets(time, vdd=1.8):
@@ -99,19 +107,29 @@ def _stage_columns(signals):
     return columns
 
 
-# efficiency
+# supply current and efficiency from running integrals
+def test_rate_of_known_integral():
+    time = np.linspace(0, 2e-6, 201)
+    charge = 250e-6 * time + 1e-12 * np.sin(2 * np.pi * time / 1e-6)
+    assert figures.rate(time, charge, 0.5e-6, 1.5e-6) == pytest.approx(250e-6, rel=1e-6)
+
+
+def test_rate_outside_run_fails():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(figures.MeasurementError, match="outside"):
+        figures.rate(time, time, 0.5e-6, 2e-6)
+
+
 def test_efficiency_of_known_powers():
     time = np.linspace(0, 1e-6, 101)
-    ones = np.ones_like(time)
-    value = figures.efficiency(time, 4.0 * ones, 50e-6 * ones, 1.8 * ones, 250e-6 * ones, 0, 1e-6)
+    value = figures.efficiency(time, 4.0 * 50e-6 * time, 1.8 * 250e-6 * time, 0, 1e-6)
     assert value == pytest.approx(200e-6 / 450e-6, rel=1e-6)
 
 
 def test_efficiency_rejects_reversed_supply_current():
     time = np.linspace(0, 1e-6, 101)
-    ones = np.ones_like(time)
     with pytest.raises(figures.MeasurementError, match="not positive"):
-        figures.efficiency(time, 4.0 * ones, 50e-6 * ones, 1.8 * ones, -250e-6 * ones, 0, 1e-6)
+        figures.efficiency(time, 4.0 * 50e-6 * time, -1.8 * 250e-6 * time, 0, 1e-6)
 
 
 # settling
