@@ -83,6 +83,14 @@ crossings: netlist
 		$(SIGNOFF) sim signoff/crossings.toml regulation --corner $$corner --at iload=60u --at vdd=$$vdd --samples 0 || status=1; \
 	done; exit $$status
 
+# the clock stopped and EN dropped for 20 us at 60 uA, at tt and ss_cold; about
+# 5 CPU minutes a run
+.PHONY: interruptions
+interruptions: netlist
+	@status=0; for corner in tt ss_cold; do for stop_clock in 1 0; do \
+		$(SIGNOFF) sim signoff/globoost.toml clockstop --corner $$corner --at stop_clock=$$stop_clock --samples 0 || status=1; \
+	done; done; exit $$status
+
 # start-up at ss_cold with vertical PNPs at the two worst junctions, about 18 CPU minutes
 substrate: netlist
 	$(SIGNOFF) sim signoff/crossings.toml substrate --corner ss_cold

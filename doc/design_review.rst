@@ -219,10 +219,55 @@ The review of the landed design (whole circuit on schematic, four corners) gave 
      - Gate to bulk stays out, with the reason in the README. The park is the remaining case of 4.
      - ``well_forward_regulation``.
 
+Review of the clock-stop plan
+-----------------------------
+
+The first draft of the plan's section on a falling rail proposed a clock watch that raises BYP when the clock stops. It was reviewed by a reviewer who had only the specification and that plan, and who ran probes of the kit's devices but not the project's circuit. The clock-stop bench (``make interruptions``) was then run on the landed design, with the clock held low and with EN low for 20 us at 60 uA. Both cases fail as C1 predicts, so the watch was not built and C2 to C6 apply only to a later design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A 20 us stop at 60 uA: VOUT falls below OUT1 about 4 us into it, but MBU holds BG2 until the rail is within 0.5 V to 1.0 V of VDD (pfet_g5v0d10v5 at 50 nA: 0.48 V at ff, 125 C, 1.01 V at ss, -40 C), 10 us to 13 us into it. Stage 2's input junctions carry the load in between.
+     - high
+     - None yet. Releasing BG2 at once would lift OUT1 to VOUT and over-stress stage 1; parking both CKs low needs a park input on the drivers. Listed as open items (stopped clock and EN fall).
+     - Clock-stop bench, outside CI. Result at tt: 639 mV of OUT1 over VOUT with the clock held low, 585 mV with EN low (see runs below).
+   * - C2
+     - The clock stops high and resumes. The first edge is a falling edge, so RUN would be released just after the edge at which the BYP flop samples.
+     - medium
+     - For a later design: release RUN through a flop on the rising edge, or gate EN with RUN so that the EN synchroniser retimes it.
+     - Not built.
+   * - C3
+     - ff, 125 C: a minimum-length precharge PMOS leaks 22 nA (lvt: 389 nA) into a timing node against a 30 nA to 90 nA sink, so the watch fires late or never.
+     - medium
+     - The plan names pfet_01v8 with L = 0.5 um (23 pA).
+     - Not built.
+   * - C4
+     - While the rail falls, PA falls with it and MRA stops restoring GA once PA - IN is below a threshold. GA then discharges through MRA's drain junction into the PA well, 0.54 V forward at 10 nA and tt.
+     - medium
+     - None yet. It adds to the forward bias that the clock-stop bench prints.
+     - Clock-stop bench, outside CI (well forward bias, 757 mV and 840 mV at tt, set by the pump nodes).
+   * - C5
+     - A watch fed from the gated clock would fire in every skip at light load.
+     - low
+     - The watch takes the IP's CLK input, which is never gated.
+     - Not built.
+   * - C6
+     - The plan's figures: 60 uA into 470 pF is 0.128 V/us, the watch time is 0.62 us to 2.28 us, and in a bench-clock stop one CK stays low.
+     - low
+     - Corrected in the plan.
+     - Clock-stop bench at tt: the last rising edge before the stop found the rail above target (EN2 low), so both CKs parked high there. A stop with EN2 high, which leaves one CK low, is not run.
+
 Runs outside CI
 ---------------
 
-Crossings of the specification's ranges (``make crossings``), each block's shortest bench once at slow and cold (ss, -40 C, 1.6 V), fast and hot at the low supply (ff, 125 C, 1.6 V), slow transistors with low resistors and capacitors (ss, -40 C, 1.6 V) and fast transistors with high ones (ff, 125 C, 1.95 V), on schematic netlists of the design in this state. The unregulated bench runs at 1.6 V, the point of its row.
+Crossings of the specification's ranges (``make crossings``), each block's shortest bench once at slow and cold (ss, -40 C, 1.6 V), fast and hot at the low supply (ff, 125 C, 1.6 V), slow transistors with low resistors and capacitors (ss, -40 C, 1.6 V) and fast transistors with high ones (ff, 125 C, 1.95 V), on schematic netlists of the design in this state. The unregulated bench runs at 1.6 V, the point of its row. These runs and the substrate run below were made with the earlier benches (steps of at most 0.5 ns, a 25 us regulation run, supply current from the sampled waveform) and were not repeated after the benches changed.
 
 .. list-table::
    :header-rows: 1
@@ -277,3 +322,46 @@ The run at ss_cold (schematic, the design of the final CI run) gives, from EN ri
      - 1.06 nA
 
 The bench first took the collector current with the wrong sign, so the figures that the run printed were negated and its peaks were the displacement currents of the collector junction (up to 6.6 uA). The figures above are read again from the run's waveform with the sign corrected, and the bench has been corrected since. The pump-node junction injects about 50 uA into the substrate for a few nanoseconds at each of the first kicks after enable, which the substrate taps around each stage must collect, and the restore junctions inject a thousand times less.
+
+Falling rail (``make interruptions``): the clock-stop bench at tt and ss_cold, 60 uA, with the clock held low or EN held low for 20 us from 4.08 us, on schematic netlists of the design of the final CI run. Figures are taken over the stop, except the level after the pump has run again for 12 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, case
+     - Stage output below its input
+     - Pump p+ over its well
+     - Stress over VDD
+     - VOUT when the stop ends
+     - Recovery to 2 %
+     - Final level
+   * - tt, clock low
+     - 639.5 mV
+     - 757.1 mV
+     - -166.9 mV
+     - 1.845 V
+     - 6.66 us
+     - 3.913 V
+   * - tt, EN low
+     - 584.8 mV
+     - 839.8 mV
+     - -167.0 mV
+     - 1.766 V
+     - 7.44 us
+     - 3.910 V
+   * - ss_cold, clock low
+     - 852.5 mV
+     - 901.4 mV
+     - -42.6 mV
+     - 1.667 V
+     - 8.80 us
+     - 3.911 V
+   * - ss_cold, EN low
+     - 494.8 mV
+     - 957.2 mV
+     - 25.4 mV (MIA of stage 1, bulk to source)
+     - 1.554 V
+     - 10.14 us
+     - 3.913 V
+
+The pump recovers from every case. The stage order, the stress at ss_cold with EN low and the forward bias fail, as the review's case C1 predicts, and both cases are open items.

@@ -13,6 +13,7 @@ from .waveforms import WaveformError, read_table, signal
 
 SETTLE_SKIP = 2e-6
 FINAL_SPAN = 10e-6
+RECOVERED_SPAN = 3e-6
 STEADY_SLOPE = 1e-3 / 1e-6
 
 
@@ -81,9 +82,9 @@ def drive_figures(signals, vdd, start, stop):
     return {"ga_swing_ratio": ratio, "aux_at_kick_pct": 100 * min(np.min(level) for level in levels) / vdd}
 
 
-def final_level(time, vout, enable, vdd):
+def final_level(time, vout, enable, vdd, span=FINAL_SPAN):
     """Output over whole bursts at the end of the run, or its mean if the pump never parks."""
-    span_start = time[-1] - FINAL_SPAN
+    span_start = time[-1] - span
     try:
         start, stop = burst_window(time, enable, vdd / 2, span_start)
     except MeasurementError:
@@ -111,6 +112,38 @@ def startup(signals):
         "vout_avg": final,
     }
     figures.update(device_figures(signals, vdd))
+    return figures
+
+
+def clockstop(signals):
+    """Junctions and stage order while the clock is stopped, and the level after it resumes."""
+    time = signal(signals, "time")
+    vout = signal(signals, "vout")
+    vdd = supply_level(signals)
+    edges = rising_edges(time, signal(signals, "clk"), vdd / 2)
+    gaps = np.diff(edges)
+    enable = signal(signals, "en")
+    falls, rises = rising_edges(time, -enable, -vdd / 2), rising_edges(time, enable, vdd / 2)
+    if len(gaps) and np.max(gaps) >= 1e-6:
+        last = int(np.argmax(gaps))
+        stop, resume = edges[last], edges[last + 1]
+        print(f"clock stopped from {stop * 1e6:.3f} us to {resume * 1e6:.3f} us", file=sys.stderr)
+    elif len(falls) == 1 and len(rises) == 2 and rises[0] < falls[0] < rises[1]:
+        stop, resume = falls[0], rises[1]
+        print(f"EN low from {stop * 1e6:.3f} us to {resume * 1e6:.3f} us", file=sys.stderr)
+    else:
+        raise MeasurementError("neither the clock nor EN stops for 1 us or more")
+
+    nets = stage_nets(signals)
+    inside = (time >= stop) & (time <= resume)
+    reverse = max(sustained_peak(time[inside], nets[f"in{stage}"][inside] - nets[f"out{stage}"][inside], 1e-9)
+                  for stage in (1, 2))
+    final = final_level(time, vout, signal(signals, "en2"), vdd, RECOVERED_SPAN)
+    figures = {"stage_reverse_mv": reverse * 1e3,
+               "vout_at_resume": float(np.interp(resume, time, vout)),
+               "recovery_us": settling_time(time, vout, resume, final) * 1e6,
+               "vout_end": final}
+    figures.update(device_figures(signals, vdd, stop, resume))
     return figures
 
 
@@ -194,7 +227,7 @@ def ctrl(signals):
     return {"wrong_bits": len(wrong), "bits_checked": checked, "slowest_output_ns": slowest * 1e9}
 
 
-BENCHES = {"regulation": regulation, "startup": startup, "unregulated": unregulated, "substrate": substrate,
+BENCHES = {"regulation": regulation, "startup": startup, "clockstop": clockstop, "unregulated": unregulated, "substrate": substrate,
            "ctrl": ctrl}
 
 

@@ -107,6 +107,40 @@ def _stage_columns(signals):
     return columns
 
 
+# clock stop and EN fall
+def interruption_signals(stop_clock=True, dip=0.0):
+    """A regulated rail whose clock or EN stops from 4 us to 24 us, with OUT1 above VOUT by dip."""
+    time = np.arange(0, 36e-6, 1e-9)
+    stopped = (time >= 4.0e-6) & (time < 24.0e-6)
+    clock = np.where(np.mod(time, 100e-9) < 50e-9, 1.8, 0.0)
+    enable = np.where(time >= 0.2e-6, 1.8, 0.0)
+    if stop_clock:
+        clock = np.where(stopped, 0.0, clock)
+    else:
+        enable = np.where(stopped, 0.0, enable)
+    signals = {"time": time, "vdd": np.full_like(time, 1.8), "clk": clock, "en": enable,
+               "vout": np.full_like(time, 3.9), "en2": np.where(np.mod(time, 1e-6) < 0.3e-6, 1.8, 0.0)}
+    signals.update(pump_nets(time))
+    signals = {name: np.array(value, dtype=float) for name, value in signals.items()}
+    signals["out1"] = np.where(stopped & (time > 10e-6), signals["vout"] + dip, signals["out1"])
+    return signals
+
+
+@pytest.mark.parametrize("stop_clock", [True, False])
+def test_interruption_finds_the_stop(stop_clock):
+    print(f"stage order over a stop, clock stopped: {stop_clock}")
+    found = measure.clockstop(interruption_signals(stop_clock, dip=0.5))
+    assert found["stage_reverse_mv"] == pytest.approx(500, abs=1)
+    assert found["vout_end"] == pytest.approx(3.9, abs=1e-6)
+
+
+def test_interruption_without_stop_fails():
+    signals = interruption_signals()
+    signals["clk"] = np.where(np.mod(signals["time"], 100e-9) < 50e-9, 1.8, 0.0)
+    with pytest.raises(figures.MeasurementError, match="stops"):
+        measure.clockstop(signals)
+
+
 # supply current and efficiency from running integrals
 def test_rate_of_known_integral():
     time = np.linspace(0, 2e-6, 201)

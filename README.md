@@ -63,8 +63,9 @@ Runs outside CI, recorded in `doc/design_review.rst`:
 | Command | What it runs |
 |---|---|
 | `make phases` | the phase sweep at ss_cold and ff_hot, about 12 CPU minutes a corner |
-| `make crossings` | the ctrl, phases, unregulated and regulation (60 uA) benches at the crossings of the specification's ranges: ss_cold, ff at 125 C and 1.6 V, ss with low resistors and capacitors, ff with high ones; about 110 CPU minutes, run one after another |
+| `make crossings` | the ctrl, phases, unregulated and regulation (60 uA) benches at the crossings of the specification's ranges: ss_cold, ff at 125 C and 1.6 V, ss with low resistors and capacitors, ff with high ones; about 60 CPU minutes (estimated), run one after another |
 | `make substrate` | start-up at ss_cold with the kit's vertical PNPs at the two worst junctions; about 18 CPU minutes |
+| `make interruptions` | the clock-stop bench at tt and ss_cold, with the clock held low and with EN held low for 20 us at 60 uA; about 5 CPU minutes a run |
 | `make schematics` | types out the leaf schematics again from their scripts |
 
 ## Ports
@@ -106,14 +107,15 @@ The design choices that differ from the plan, and the failures met while designi
 
 | Bench | Circuit | Start and length | Prints |
 |---|---|---|---|
-| regulation | globoost, iload and vdd as parameters | VOUT at 3.9 V by .ic, 60 us at no load and 25 us at 60 uA | vout_avg, ripple_mv, idd_ua, efficiency_pct, stress_mv, well_forward_mv, ga_swing_ratio, aux_at_kick_pct |
-| startup | globoost, 60 uA | EN rises at 1 us with VOUT at rest, 35 us | settling_us, vout_avg, stress_mv, well_forward_mv |
+| regulation | globoost, iload and vdd as parameters | VOUT at 3.9 V by .ic, 60 us at no load and 12 us at 60 uA | vout_avg, ripple_mv, idd_ua, efficiency_pct, stress_mv, well_forward_mv, ga_swing_ratio, aux_at_kick_pct |
+| startup | globoost, 60 uA | EN rises at 1 us with VOUT at rest, 25 us | settling_us, vout_avg, stress_mv, well_forward_mv |
 | unregulated | pump with both enables high, no load, 47 pF | from rest, 10 us | voltage_gain |
 | phases | ctrl and pump, CMP fall swept over one cycle | 10 runs of 1.4 us | shortest_ph_ns, shortest_pd_ns |
-| ctrl | ctrl alone, CLK and EN through kit buffers, a CMP pattern of bursts and skips, EN low and high again, its outputs loaded as in the IP | 4.1 us at steps up to 0.5 ns | wrong_bits, bits_checked, slowest_output_ns |
+| ctrl | ctrl alone, CLK and EN through kit buffers, a CMP pattern of bursts and skips, EN low and high again, its outputs loaded as in the IP | 4.1 us | wrong_bits, bits_checked, slowest_output_ns |
 | substrate (outside CI) | the startup bench with the kit's vertical PNPs at the restore drain of stage 2 and the stage-1 pump node | EN rises at 1 us, 35 us | substrate_gate_peak_ua, substrate_gate_mean_na, substrate_pump_peak_ua, substrate_pump_mean_na |
+| clockstop (outside CI) | globoost at 60 uA, the clock held low (stop_clock = 1) or EN held low (stop_clock = 0) from 4 us to 24 us | VOUT at 3.9 V by .ic, 36 us | stage_reverse_mv, stress_mv, well_forward_mv over the stop, vout_at_resume, recovery_us, vout_end |
 
-CLK and EN reach the IP through kit clock buffers from 2 ns edges, VREF through 10 kOhm, IBIAS as 2 uA with 100 MOhm across it and VDD through 0.5 Ohm. The load is 470 pF and a sink that draws iload above 0.5 V and proportionally less below. The Python package `globoost` measures the waveforms that each bench writes. Averages, ripple and supply current are taken between the first and the last burst start after the first 2 us, so they span whole regulation cycles. Settling uses the output averaged over a sliding 1 us window. `stress_mv` is the largest excess over VDD of any terminal pair of a pump switch or restore device, from levels held for 1 ns or more. The gate clamps and the bypass devices are 5 V devices and are left out. Gate to bulk is left out, because a gate far below its well is reached only with the channel inverted, and the oxide then sees the source potential. `well_forward_mv` is the largest level, held for 1 ns, of any p+ net above its well: IN, PA and PB over the stage well, GA over the restore well on PA and GB over the one on PB. The ctrl bench checks every stored bit of EN1, EN2, BYP and READY against the logic function at each clock edge and EN fall.
+CLK and EN reach the IP through kit clock buffers from 2 ns edges, VREF through 10 kOhm, IBIAS as 2 uA with 100 MOhm across it and VDD through 0.5 Ohm. The load is 470 pF and a sink that draws iload above 0.5 V and proportionally less below. The Python package `globoost` measures the waveforms that each bench writes. Averages and ripple are taken between the first and the last burst start after the first 2 us, so they span whole regulation cycles. The supply current and the efficiency come from the supply charge, supply energy and load energy that the regulation bench integrates on capacitors inside the simulation, over the same window, so they do not depend on the time step. The regulation, startup, unregulated, ctrl and clockstop benches keep results on a 0.5 ns grid (0.1 ns for ctrl) and let the simulator's step grow to at most 2 ns. The phases and substrate benches, outside CI, keep their earlier steps (0.1 ns and 0.5 ns). Every run uses the KLU solver (`[spice] options` in the configuration). Settling uses the output averaged over a sliding 1 us window. `stress_mv` is the largest excess over VDD of any terminal pair of a pump switch or restore device, from levels held for 1 ns or more. The gate clamps and the bypass devices are 5 V devices and are left out. Gate to bulk is left out, because a gate far below its well is reached only with the channel inverted, and the oxide then sees the source potential. `well_forward_mv` is the largest level, held for 1 ns, of any p+ net above its well: IN, PA and PB over the stage well, GA over the restore well on PA and GB over the one on PB. The ctrl bench checks every stored bit of EN1, EN2, BYP and READY against the logic function at each clock edge and EN fall.
 
 ## CI time
 

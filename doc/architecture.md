@@ -46,7 +46,20 @@ BYP is high while EN is low. It stays high after the synchronised enable until a
 
 The sink makes the bypass slow to turn on and weak against MBU. A short EN low with the rail at 3.9 V therefore draws no crowbar current, and the bypass takes over only after the load has pulled the rail down to about VDD + 1 V. The three bypass devices see OUT across them and are 5 V devices, judged against their own rating and not against VDD.
 
-A stopped clock leaves EN high and BYP low, so the bypass does not cover it. The rail then discharges through the load, and the junctions conduct once VOUT falls below OUT1. This case is listed, not built.
+The bypass is too late for a rail that falls under load while nothing pumps (next section).
+
+## Falling rail: clock stop and EN low
+
+With the clock stopped, or EN low, and the rail charged, the load drains the rail while nothing pumps. Both CKs park high, so every pump node is kicked and OUT1 rises by about 0.5 V. VOUT falls below OUT1 about 4 us later, at 60 uA, and from then on the input-switch junctions of stage 2 carry the load current until the bypass of stage 2 engages. That happens only where MBU lets go of BG2, at VDD plus 0.5 V to 1.0 V over the corners, 10 us to 13 us after the start. With EN low, BYP is already high. With a stopped clock, BYP stays low and no bypass ever engages, so once VOUT is below VDD both stages' junctions carry the load from VDD.
+
+| Case, tt, 60 uA, 20 us (clock-stop bench) | OUT below its input | Pump p+ over its well |
+|---|---|---|
+| Clock held low | 639 mV | 757 mV |
+| EN low | 585 mV | 840 mV |
+
+A clock watch was planned to raise BYP when the clock stops. It has two timing nodes, each precharged in one half of the clock period by a pfet_01v8 of L = 0.5 um and discharged by a 50 nA sink from NBIAS, and RUN is the AND of the two. The watch fires 0.6 us to 2.3 us after the last edge and has a margin of ten against a running 10 MHz clock. Its review (the design review's clock-stop table, C1) showed that the bypass engages too late for the watch to help, and the EN-low run above, where BYP is already high, fails in the same way. The watch is therefore not built.
+
+A fix must let a stage output follow its input down without lifting OUT1 more than VDD above IN. Releasing BG2 as soon as BYP rises (the fix proposed in the review) would charge OUT1 up to VOUT through MBP2, which at ss_cold, 1.6 V puts up to 3.9 V - 1.6 V = 2.3 V across stage 1. This is reasoned from the device thresholds and was not simulated. Parking both CKs low while BYP is high would take the kicked pump nodes out of the picture, but it needs a park input on the clock drivers that the non-overlap logic cannot give. Both cases stay open.
 
 ## Edge sequence
 
@@ -75,10 +88,11 @@ In start-up, with OUT still near IN, each kicked node rises nearly VDD above OUT
 | AUX at the kick | at least 90 % of VDD when BS starts to rise, every regulation point | aux_before_kick, a row of the project's own |
 | Bypass drop | under 0.2 V with the first refill and 60 uA at ss_cold, 1.6 V | well_forward_startup |
 | Bypass leakage when off | stated at ff_hot, 1.95 V | the regulation bench |
+| Stage order with the rail falling | no stage output more than 0.2 V below its input, peaks of 1 ns or more, a 20 us clock stop or EN low at 60 uA | not met, clock-stop bench outside CI (make interruptions) |
 | Overlap-low loss | efficiency rows met at every point | efficiency, efficiency_typical |
 
 The gate swing budget of the plan (0.72 to 0.78 of 2VDD) is restated. Its upper end came from MIA's gate oxide at 1.95 V, and the oxide limit depends on the supply: S may reach VDD + (OUT - IN), which is 0.75 of 2VDD at 1.95 V but 0.86 at 1.6 V, and the clamp now holds the oxide where S is larger. The ratio is printed for information only.
 
 ## Verification
 
-The regulation and startup benches judge the new wells with the same figures as before, with the restore junctions taken against PA and PB. The stress tables of the measurement code leave out the 5 V devices (clamps and bypass). The startup bench already holds EN low for its first microsecond, so the bypass at rest is covered. Runs outside CI cover the crossings of the specification's ranges and a start-up with the kit's vertical PNP at the junction with the largest remaining forward bias.
+The regulation and startup benches judge the new wells with the same figures as before, with the restore junctions taken against PA and PB. The stress tables of the measurement code leave out the 5 V devices (clamps and bypass). The startup bench already holds EN low for its first microsecond, so the bypass at rest is covered. The clock-stop bench regulates at 60 uA, holds the clock low or EN low for 20 us, and lets the pump run again until the rail has recovered. It prints the stage order, the stress and the well forward bias over the stop, and the level after recovery. It runs outside CI, because no row holds it until the falling-rail case is fixed. Runs outside CI cover the crossings of the specification's ranges and a start-up with the kit's vertical PNP at the junction with the largest remaining forward bias.

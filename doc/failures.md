@@ -94,3 +94,15 @@ EN2, armed and READY were reset by the synchronised enable, which rises just aft
 ## Ctrl-only bench missed the failure
 
 At a 0.1 ns step the first ctrl-only bench never showed the flop failure. It now lets the step reach 0.5 ns, as the regulation bench does, and the kit-flop ctrl fails 6 of 10 mismatch samples there. Its checker ends each window 1 ns before the next edge, because at a 0.5 ns step an output starts to move in the step in which the clock crosses mid-rail, which had given 8 to 20 false wrong bits a sample.
+
+## Supply current read low from the sampled waveform
+
+The regulation bench averaged the supply current from its samples on the 0.5 ns result grid. The current spikes at every clock edge are shorter than the grid, so the average missed part of their charge. In the regulation bench at tt, 1.6 V, no load, between bursts (3 us to 10 us), the samples gave 8.65 uA and the charge that the simulator integrates gave 10.56 uA, with the same 0.5 ns step. In one run at tt, 1.8 V, 60 uA, the samples gave 57.7 % efficiency and the integrated energies 57.2 %. The no-load supply current and the efficiency of earlier runs were therefore optimistic. The bench now integrates the supply charge, the supply energy and the load energy on capacitors inside the simulation, and the figures are their rates over whole burst periods. The integrated charge between bursts agreed within 0.1 % between steps of 0.5 ns and 2 ns.
+
+## Step limit too long for the driver latches
+
+To shorten the CI run, the step limit was raised from 0.5 ns to between 2 ns and 20 ns in 5 us of the regulation bench at tt, 1.8 V, 60 uA, against a reference at 0.1 ns. Up to 10 ns the figures stay within 1 % of the reference. At 20 ns, AUX was at 18 % of VDD at one kick and the well forward bias read 617 mV, because the latches of the clock driver settled wrong in a single step. The benches use 2 ns.
+
+## Bypass too late for a falling rail
+
+With the rail charged and 60 uA of load, EN held low for 20 us puts OUT1 585 mV above VOUT, and a clock held low for 20 us puts it 639 mV above (clock-stop bench, tt). Both CKs park high, OUT1 rises by about 0.5 V, and the load pulls VOUT below OUT1 about 4 us later. The bypass of stage 2 engages only once VOUT is within one threshold of a 5 V PMOS above VDD, about 10 us later, and with a stopped clock BYP never rises at all. A clock watch that raises BYP was planned and reviewed, and it was not built because of this. Releasing BG2 as soon as BYP rises would lift OUT1 to VOUT and over-stress stage 1. The case stays open.
