@@ -105,4 +105,10 @@ To shorten the CI run, the step limit was raised from 0.5 ns to between 2 ns and
 
 ## Bypass too late for a falling rail
 
-With the rail charged and 60 uA of load, EN held low for 20 us puts OUT1 585 mV above VOUT, and a clock held low for 20 us puts it 639 mV above (clock-stop bench, tt). Both CKs park high, OUT1 rises by about 0.5 V, and the load pulls VOUT below OUT1 about 4 us later. The bypass of stage 2 engages only once VOUT is within one threshold of a 5 V PMOS above VDD, about 10 us later, and with a stopped clock BYP never rises at all. A clock watch that raises BYP was planned and reviewed, and it was not built because of this. Releasing BG2 as soon as BYP rises would lift OUT1 to VOUT and over-stress stage 1. The case stays open.
+With the rail charged and 60 uA of load, EN held low for 20 us put OUT1 585 mV above VOUT, and a clock held low for 20 us put it 639 mV above (clock-stop bench, tt, earlier design). Both CKs park high, OUT1 rises by about 0.5 V, and the load pulled VOUT below OUT1 about 4 us later. The bypass of stage 2 engaged only once VOUT was within one threshold of a 5 V PMOS above VDD, about 10 us later, and with a stopped clock BYP never rose at all. A clock watch alone was planned, reviewed and set aside because of this. Releasing BG2 as soon as BYP rises would lift OUT1 to VOUT and over-stress stage 1.
+
+The bypass gate is now set by a comparator of OUT against IN while BYP is high, with an override that holds it off while BYP is low, and the clock watch makes a stopped clock act as EN low.
+
+## Comparator currents drained OUT1
+
+The first version of the comparator bypass gave each stage a 1 uA BG sink and a 0.5 uA reference. Stage 1's sink drew its current from OUT1 through MBU1, and stage 2's reference drew from OUT1 as well. OUT1 floats while nothing pumps, so at ss_cold, 1.6 V it fell from 3.15 V to 2.09 V within a microsecond of EN falling, and the parked stage-2 pump node then sat 440 mV beyond VDD above it (clock-stop bench, EN low, 60 uA). Stage 1's BG now sinks through BG2, as in the earlier design, and each reference takes 50 nA with MBU 20 times as wide as MBR. The same case then gave -59.6 mV. A review then showed that with a light load VOUT stays up while OUT1 still sinks, so a discharge path pulls VOUT down while stage 2's bypass is off.
