@@ -3,7 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LEAF_CELLS := nonoverlap clkdriver levelshift pumpstage divider comparator bias clockwatch
+LEAF_CELLS := nonoverlap clkdriver levelshift pumpstage divider comparator bias
 NETLISTS := $(LEAF_CELLS:%=build/netlist/%.spice) build/netlist/ctrl.spice
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
 
@@ -14,8 +14,8 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml signoff/crossings.tom
 STARTUP_CPU_S_PER_US := 8.3
 STARTUP_US := 25
 STARTUP_MINUTES := $(shell awk 'BEGIN { printf "%.0f", $(STARTUP_US) * $(STARTUP_CPU_S_PER_US) / 60 }')
-# CPU minutes of the whole signoff run, estimated from single timed runs of each bench
-CHECK_CPU_MINUTES := 140
+# CPU minutes of the whole signoff run on 2 cores, from the CI run in the README
+CHECK_CPU_MINUTES := 100
 
 all: netlist
 	@echo "make: the whole circuit from enable at tt (startup bench, $(STARTUP_US) us simulated)"
@@ -82,6 +82,14 @@ crossings: netlist
 		done; \
 		$(SIGNOFF) sim signoff/crossings.toml regulation --corner $$corner --at iload=60u --at vdd=$$vdd --samples 0 || status=1; \
 	done; exit $$status
+
+# the clock stopped and EN dropped for 20 us at 60 uA, at tt and ss_cold; about
+# 5 CPU minutes a run
+.PHONY: interruptions
+interruptions: netlist
+	@status=0; for corner in tt ss_cold; do for stop_clock in 1 0; do \
+		$(SIGNOFF) sim signoff/globoost.toml clockstop --corner $$corner --at stop_clock=$$stop_clock --samples 0 || status=1; \
+	done; done; exit $$status
 
 # start-up at ss_cold with vertical PNPs at the two worst junctions, about 18 CPU minutes
 substrate: netlist

@@ -50,7 +50,7 @@ bload load 0 i = {iload} * min(max(v(load) / 0.5, 0), 1)
 set wr_singlescale
 set wr_vecnames
 save v(vdd_ip) i(vmeter) v(vout) i(vload) v(en) v(xdut.en2)
-+ v(clk) v(xdut.byp) v(xdut.run) v(xdut.xpump.xcore.bg1) v(xdut.xpump.xcore.bg2)
++ v(clk) v(xdut.byp) v(xdut.xpump.xcore.bg1) v(xdut.xpump.xcore.bg2)
 + v(xdut.xpump.xcore.out1)
 + v(xdut.xpump.xcore.xstage1.pa) v(xdut.xpump.xcore.xstage1.pb)
 + v(xdut.xpump.xcore.xstage1.ga) v(xdut.xpump.xcore.xstage1.gb)
@@ -84,10 +84,9 @@ let ckb = v(xdut.xpump.ckb)
 let pda = v(xdut.xpump.pda)
 let pdb = v(xdut.xpump.pdb)
 let byp = v(xdut.byp)
-let run = v(xdut.run)
 let bg1 = v(xdut.xpump.xcore.bg1)
 let bg2 = v(xdut.xpump.xcore.bg2)
-wrdata clockstop.txt vdd idd v(vout) iload v(clk) byp run bg1 bg2 v(en) en2 in1 out1 pa1 pb1 ga1 gb1 pa2 pb2 ga2 gb2 auxa auxb bsa bsb cka ckb pda pdb
+wrdata clockstop.txt vdd idd v(vout) iload v(clk) byp bg1 bg2 v(en) en2 in1 out1 pa1 pb1 ga1 gb1 pa2 pb2 ga2 gb2 auxa auxb bsa bsb cka ckb pda pdb
 .endc
 
 .end

@@ -222,7 +222,7 @@ The review of the landed design (whole circuit on schematic, four corners) gave 
 Review of the clock-stop plan
 -----------------------------
 
-The first draft of the plan's section on a falling rail proposed a clock watch that raises BYP when the clock stops. It was reviewed by a reviewer who had only the specification and that plan, and who ran probes of the kit's devices but not the project's circuit. The clock-stop bench was then run on the landed design, with the clock held low and with EN low for 20 us at 60 uA. Both cases fail as C1 predicts, so the watch was not built and C2 to C6 apply only to a later design.
+The first draft of the plan's section on a falling rail proposed a clock watch that raises BYP when the clock stops. It was reviewed by a reviewer who had only the specification and that plan, and who ran probes of the kit's devices but not the project's circuit. The clock-stop bench (``make interruptions``) was then run on the landed design, with the clock held low and with EN low for 20 us at 60 uA. Both cases fail as C1 predicts, so the watch was not built and C2 to C6 apply only to a later design.
 
 .. list-table::
    :header-rows: 1
@@ -323,7 +323,7 @@ The run at ss_cold (schematic, the design of the final CI run) gives, from EN ri
 
 The bench first took the collector current with the wrong sign, so the figures that the run printed were negated and its peaks were the displacement currents of the collector junction (up to 6.6 uA). The figures above are read again from the run's waveform with the sign corrected, and the bench has been corrected since. The pump-node junction injects about 50 uA into the substrate for a few nanoseconds at each of the first kicks after enable, which the substrate taps around each stage must collect, and the restore junctions inject a thousand times less.
 
-Falling rail, before the comparator bypass: the clock-stop bench (``signoff sim signoff/globoost.toml clockstop``) at tt and ss_cold, 60 uA, with the clock held low or EN held low for 20 us from 4.08 us, on schematic netlists of the design with the earlier bypass (commit "Add the clock-stop bench"). Figures are taken over the stop, except the level after the pump has run again for 12 us.
+Falling rail (``make interruptions``): the clock-stop bench at tt and ss_cold, 60 uA, with the clock held low or EN held low for 20 us from 4.08 us, on schematic netlists of the design of the final CI run. Figures are taken over the stop, except the level after the pump has run again for 12 us.
 
 .. list-table::
    :header-rows: 1
@@ -364,4 +364,4 @@ Falling rail, before the comparator bypass: the clock-stop bench (``signoff sim 
      - 10.14 us
      - 3.913 V
 
-The pump recovers from every case. The stage order, the stress at ss_cold with EN low and the forward bias fail, as the review's case C1 predicts. These runs led to the comparator bypass, whose figures are in the CI rows.
+The pump recovers from every case. The stage order, the stress at ss_cold with EN low and the forward bias fail, as the review's case C1 predicts, and both cases are open items.

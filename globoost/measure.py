@@ -82,9 +82,9 @@ def drive_figures(signals, vdd, start, stop):
     return {"ga_swing_ratio": ratio, "aux_at_kick_pct": 100 * min(np.min(level) for level in levels) / vdd}
 
 
-def final_level(time, vout, enable, vdd):
+def final_level(time, vout, enable, vdd, span=FINAL_SPAN):
     """Output over whole bursts at the end of the run, or its mean if the pump never parks."""
-    span_start = time[-1] - FINAL_SPAN
+    span_start = time[-1] - span
     try:
         start, stop = burst_window(time, enable, vdd / 2, span_start)
     except MeasurementError:
@@ -124,16 +124,10 @@ def clockstop(signals):
     gaps = np.diff(edges)
     enable = signal(signals, "en")
     falls, rises = rising_edges(time, -enable, -vdd / 2), rising_edges(time, enable, vdd / 2)
-    watch = {}
     if len(gaps) and np.max(gaps) >= 1e-6:
         last = int(np.argmax(gaps))
         stop, resume = edges[last], edges[last + 1]
         print(f"clock stopped from {stop * 1e6:.3f} us to {resume * 1e6:.3f} us", file=sys.stderr)
-        run = signal(signals, "run")
-        stops = rising_edges(time, -run, -vdd / 2)
-        if len(stops) != 1 or not stop < stops[0] < resume:
-            raise MeasurementError(f"RUN falls {len(stops)} times, not once within the stop")
-        watch = {"watch_us": (stops[0] - stop) * 1e6}
     elif len(falls) == 1 and len(rises) == 2 and rises[0] < falls[0] < rises[1]:
         stop, resume = falls[0], rises[1]
         print(f"EN low from {stop * 1e6:.3f} us to {resume * 1e6:.3f} us", file=sys.stderr)
@@ -144,13 +138,11 @@ def clockstop(signals):
     inside = (time >= stop) & (time <= resume)
     reverse = max(sustained_peak(time[inside], nets[f"in{stage}"][inside] - nets[f"out{stage}"][inside], 1e-9)
                   for stage in (1, 2))
-    # A light load leaves no whole burst period in the last 3 us, so take the plain mean
-    final = average(time, vout, time[-1] - RECOVERED_SPAN, time[-1])
+    final = final_level(time, vout, signal(signals, "en2"), vdd, RECOVERED_SPAN)
     figures = {"stage_reverse_mv": reverse * 1e3,
                "vout_at_resume": float(np.interp(resume, time, vout)),
                "recovery_us": settling_time(time, vout, resume, final) * 1e6,
                "vout_end": final}
-    figures.update(watch)
     figures.update(device_figures(signals, vdd, stop, resume))
     return figures
 

@@ -9,7 +9,7 @@ SIZES = {
     "boot_units": 13, "boot_side": 10,
     "input_w": 40, "input_nf": 8, "output_w": 40, "output_nf": 8,
     "restore_w": 2, "restore_l": 0.5, "restore_gate": "IN", "clamp_w": 0.42, "clamp_l": 2,
-    "bypass_w": 50, "bypass_nf": 10, "bypass_up_w": 20, "bypass_up_l": 1, "reference_w": 1, "bypass_down_w": 2, "override_w": 1,
+    "bypass_w": 50, "bypass_nf": 10, "bypass_up_w": 0.42, "bypass_up_l": 1, "bypass_down_w": 2,
     "n1_w": 6, "p1_w": 4, "p2_w": 20, "p2_nf": 4,
 }
 
@@ -64,23 +64,12 @@ def pumpstage_devices(size):
     bypass = {
         "MBP": mos("pfet_g5v0d10v5", "MBP", {"S": "IN", "G": "BG", "D": "OUT", "B": "OUT"}, size["bypass_w"], 0.5, size["bypass_nf"],
                    "W=50: 430 Ohm at ss_cold with 1.6 V of gate drive, under 0.2 V at the first refill of the next stage; 5 V device, its gate swings to OUT"),
-        "MBR": mos("pfet_g5v0d10v5", "MBR", {"S": "IN", "G": "REF", "D": "REF", "B": "IN"}, size["reference_w"], size["bypass_up_l"], 1,
-                   "reference diode at 50 nA, at its source-to-well voltage, as MBU is"),
-        "MRC": mos("nfet_g5v0d10v5", "MRC", {"D": "REF", "G": "BYP", "S": "RSINK", "B": "VSS"}, size["bypass_down_w"], 0.5, 1,
-                   "cascode of the reference sink, off while BYP is low"),
-        "MBU": mos("pfet_g5v0d10v5", "MBU", {"S": "OUT", "G": "REF", "D": "BG", "B": "OUT"}, size["bypass_up_w"], size["bypass_up_l"], 1,
-                   "W=20: 20 times MBR, so at 50 nA in MBR it outruns the 1 uA BG sink only while OUT is above IN"),
+        "MBU": mos("pfet_g5v0d10v5", "MBU", {"S": "OUT", "G": "BYP", "D": "BG", "B": "OUT"}, size["bypass_up_w"], size["bypass_up_l"], 1,
+                   "weak: loses to MBN when BYP rises with OUT still high"),
         "MBN": mos("nfet_g5v0d10v5", "MBN", {"D": "BG", "G": "BYP", "S": "BGI", "B": "VSS"}, size["bypass_down_w"], 0.5, 1,
-                   "cascode of the BG sink"),
-        "MBO": mos("pfet_g5v0d10v5", "MBO", {"S": "OUT", "G": "BYPH", "D": "BG", "B": "OUT"}, size["override_w"], 0.5, 1,
-                   "holds BG at OUT while BYP is low"),
-        "MLP1": mos("pfet_g5v0d10v5", "MLP1", {"S": "OUT", "G": "BYPH", "D": "BYPHN", "B": "OUT"}, 0.42, 1),
-        "MLP2": mos("pfet_g5v0d10v5", "MLP2", {"S": "OUT", "G": "BYPHN", "D": "BYPH", "B": "OUT"}, 0.42, 1),
-        "MLN1": mos("nfet_g5v0d10v5", "MLN1", {"D": "BYPHN", "G": "BYP", "S": "VSS", "B": "VSS"}, 1, 0.5, 1,
-                    "level shifter: pull-downs at W=1 win against the L=1 pull-ups down to OUT = 1.6 V"),
-        "MLN2": mos("nfet_g5v0d10v5", "MLN2", {"D": "BYPH", "G": "BYPN", "S": "VSS", "B": "VSS"}, 1, 0.5),
+                   "pulls BG down into BGI: the next stage's bypass gate in stage 1, a 50 nA sink in the last stage, so stage 1 bypasses only once the last stage does"),
     }
-    return sides, bypass, {"OUT": ("CW9", "80f"), "BG": ("CW10", "10f"), "REF": ("CW11", "5f"), "BYPH": ("CW12", "5f"), "BYPHN": ("CW13", "5f")}
+    return sides, bypass, {"OUT": ("CW9", "80f"), "BG": ("CW10", "10f")}
 
 
 def levelshift(size, folder):
@@ -130,7 +119,7 @@ def pumpstage(size, folder):
     sides, bypass, loads = pumpstage_devices(size)
     sheet = Sheet("Pump stage", "scripts/pumpcore_cells.py")
     sheet.declare([("IN", "in"), ("OUT", "out"), ("CKA", "in"), ("CKB", "in"), ("AUXA", "in"), ("AUXB", "in"),
-                   ("BYP", "in"), ("BYPN", "in"), ("BGI", "inout"), ("RSINK", "inout"), ("BG", "inout"), ("VSS", "inout")])
+                   ("BYP", "in"), ("BGI", "inout"), ("BG", "inout"), ("VSS", "inout")])
 
     for row, side in enumerate("AB"):
         device, top = sides[side], 700 * row
@@ -177,57 +166,24 @@ def pumpstage(size, folder):
     sheet.wire_load(loads["OUT"][0], 1700, 210, "OUT", loads["OUT"][1])
     sheet.wire("OUT", (1700, 200), (1700, 200))
 
-    # bypass from IN to OUT, gated by a comparator of OUT against IN while BYP is high
+    # bypass from IN to OUT while BYP is high
     top = 1400
-    mbp = sheet.device(bypass["MBP"], 1000, top, note_at=(-200, top + 620))
+    mbp = sheet.device(bypass["MBP"], 1000, top, note_at=(-200, top + 420))
     mbu = sheet.device(bypass["MBU"], 400, top)
-    mbo = sheet.device(bypass["MBO"], 600, top)
     mbn = sheet.device(bypass["MBN"], 400, top + 160)
     sheet.wire("BG", mbu["D"], (420, top + 80), mbn["D"])
-    sheet.wire("BG", mbo["D"], (620, top + 80), (420, top + 80))
     load = sheet.wire_load(loads["BG"][0], 700, top + 90, "BG", loads["BG"][1])
-    sheet.wire("BG", (620, top + 80), load, (980, top + 80), (980, top), mbp["G"])
+    sheet.wire("BG", (420, top + 80), load, (980, top + 80), (980, top), mbp["G"])
     sheet.wire("BGI", mbn["S"], (420, top + 300), (200, top + 300))
     sheet.port("BGI", 200, top + 300)
     sheet.wire("BG", (980, top + 80), (1300, top + 80))
     sheet.port("BG", 1300, top + 80)
+    sheet.wire("BYP", mbu["G"], (380, top + 160), mbn["G"])
     sheet.wire("IN", mbp["S"], (1020, top - 100), (-200, top - 100))
     sheet.label("IN", -200, top - 100, right=False)
     sheet.wire("OUT", mbp["D"], (1020, top + 100), (1600, top + 100))
     sheet.label("OUT", 1600, top + 100)
-    sheet.label("REF", *mbu["G"], right=False)
-    sheet.label("BYPH", *mbo["G"], right=False)
-    sheet.label("BYP", *mbn["G"], right=False)
-
-    # reference diode from IN, sunk while BYP is high
-    mbr = sheet.device(bypass["MBR"], 0, top)
-    mrc = sheet.device(bypass["MRC"], 0, top + 160)
-    sheet.wire("REF", mbr["D"], (20, top + 80), mrc["D"])
-    sheet.wire("REF", mbr["G"], (-20, top + 80), (20, top + 80))
-    sheet.wire("RSINK", mrc["S"], (20, top + 300), (-200, top + 300))
-    sheet.port("RSINK", -200, top + 300)
-    sheet.label("BYP", *mrc["G"], right=False)
-    load = sheet.wire_load(loads["REF"][0], 100, top + 90, "REF", loads["REF"][1])
-    sheet.wire("REF", (20, top + 80), load)
-
-    # level shifter on OUT: BYPH is OUT while BYP is high, 0 V while it is low
-    left = 1800
-    mlp1 = sheet.device(bypass["MLP1"], left, top)
-    mlp2 = sheet.device(bypass["MLP2"], left + 300, top)
-    mln1 = sheet.device(bypass["MLN1"], left, top + 160)
-    mln2 = sheet.device(bypass["MLN2"], left + 300, top + 160)
-    sheet.wire("BYPHN", mlp1["D"], (left + 20, top + 80), mln1["D"])
-    sheet.wire("BYPH", mlp2["D"], (left + 320, top + 80), mln2["D"])
-    sheet.label("BYPHN", *mlp2["G"], right=False)
-    sheet.label("BYPH", *mlp1["G"], right=False)
-    sheet.label("BYP", *mln1["G"], right=False)
-    sheet.label("BYPN", *mln2["G"], right=False)
-    for name, x in (("BYPHN", left + 100), ("BYPH", left + 400)):
-        load = sheet.wire_load(loads[name][0], x, top + 90, name, loads[name][1])
-        sheet.wire(name, (x - 80, top + 80), load)
-    sheet.port("BYP", left - 200, top + 400)
-    sheet.port("BYPN", left - 200, top + 440)
-    sheet.text("MIA, MIB, MOA, MOB, MBP, MBU, MBO and the level shifter's PMOS sit in the stage n-well on OUT; MBR in a well on IN; MRA in a well on PA, MRB in a well on PB; the clamps and the other 5 V NMOS are in the substrate", -200, top + 700)
+    sheet.text("MIA, MIB, MOA, MOB and MBP sit in the stage n-well on OUT; MRA in a well on PA, MRB in a well on PB; the clamps MCA and MCB are 5 V NMOS in the substrate", -200, top + 500)
     sheet.write(Path(folder, "pumpstage.sch"))
 
 

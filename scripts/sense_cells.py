@@ -1,4 +1,4 @@
-"""Type out the sense and watch leaf schematics (divider, comparator, bias, clockwatch) in xschem format."""
+"""Type out the three leaf schematics (divider, comparator, bias) in xschem format."""
 import sys
 from pathlib import Path
 
@@ -48,25 +48,6 @@ COMPARATOR = {device["name"]: device for device in [
 ]}
 COMPARATOR_LOADS = [("DRAINP", "5f"), ("DRAINN", "5f"), ("TAIL", "5f"), ("SECOND", "3f"), ("MIRROR", "3f"),
                     ("PBIAS", "3f"), ("OUT", "3f"), ("TAIL2", "2f")]
-
-# clock watch: two timing nodes, each precharged in one clock half and drained by a sink
-WATCH = {device["name"]: device for device in [
-    mos(NFET, "M1", {"D": "CLKN", "G": "CLK", "S": "VSS", "B": "VSS"}, 0.42, 0.15),
-    mos(PFET, "M2", {"S": "VDD", "G": "CLK", "D": "CLKN", "B": "VDD"}, 0.84, 0.15),
-    mos(PFET, "M3", {"S": "VDD", "G": "CLKN", "D": "WAITHIGH", "B": "VDD"}, 0.42, 0.5),
-    mos(NFET, "M4", {"D": "WAITHIGH", "G": "NBIAS", "S": "VSS", "B": "VSS"}, 0.42, 8),
-    mos(NFET, "M5", {"D": "VSS", "G": "WAITHIGH", "S": "VSS", "B": "VSS"}, 4, 2),
-    mos(PFET, "M6", {"S": "VDD", "G": "CLK", "D": "WAITLOW", "B": "VDD"}, 0.42, 0.5),
-    mos(NFET, "M7", {"D": "WAITLOW", "G": "NBIAS", "S": "VSS", "B": "VSS"}, 0.42, 8),
-    mos(NFET, "M8", {"D": "VSS", "G": "WAITLOW", "S": "VSS", "B": "VSS"}, 4, 2),
-    mos(PFET, "M9", {"S": "VDD", "G": "WAITHIGH", "D": "STOP", "B": "VDD"}, 0.42, 0.5),
-    mos(NFET, "M10", {"D": "STOP", "G": "WAITHIGH", "S": "STOPX", "B": "VSS"}, 0.42, 0.5),
-    mos(NFET, "M11", {"D": "STOPX", "G": "WAITLOW", "S": "VSS", "B": "VSS"}, 0.42, 0.5),
-    mos(PFET, "M12", {"S": "VDD", "G": "WAITLOW", "D": "STOP", "B": "VDD"}, 0.42, 0.5),
-    mos(NFET, "M13", {"D": "RUN", "G": "STOP", "S": "VSS", "B": "VSS"}, 0.42, 0.15),
-    mos(PFET, "M14", {"S": "VDD", "G": "STOP", "D": "RUN", "B": "VDD"}, 0.84, 0.15),
-]}
-WATCH_LOADS = [("CLKN", "2f"), ("WAITHIGH", "2f"), ("WAITLOW", "2f"), ("STOP", "2f"), ("RUN", "3f")]
 
 
 def divider(path):
@@ -167,43 +148,8 @@ def comparator(path):
     sheet.write(path)
 
 
-def clockwatch(path):
-    sheet = Sheet("Clock watch", SCRIPT)
-    sheet.declare([("CLK", "in"), ("NBIAS", "in"), ("RUN", "out"), ("VDD", "inout"), ("VSS", "inout")])
-    device = WATCH
-
-    def pick(*names):
-        return [device[name] for name in names]
-
-    band = sheet.band(0, 600)
-    sheet.text("clock inverter", 0, -80)
-    band.column(0, pick("M2"), pick("M1"), "CLKN", formulas=True)
-    sheet.text("timing nodes", 300, -80)
-    sheet.text("Each node is precharged in one clock half and drained by a 50 nA sink from NBIAS.", 300, 700, 0.2)
-    sheet.text("M3 and M6 are L = 0.5 um, so that their leakage at ff, 125 C stays far below the sink.", 300, 730, 0.2)
-    sheet.text("M5 and M8 hold about 70 fF, so a node reaches the NAND threshold 0.6 us to 2.3 us after the last edge.", 300, 760, 0.2)
-    _, high = band.column(300, pick("M3"), pick("M4"), "WAITHIGH", formulas=True)
-    band.column(460, (), pick("M5"), formulas=True)
-    _, low = band.column(700, pick("M6"), pick("M7"), "WAITLOW", formulas=True)
-    band.column(860, (), pick("M8"), formulas=True)
-    sheet.label("WAITHIGH", *high)
-    sheet.label("WAITLOW", *low)
-    sheet.text("NAND and output inverter", 1100, -80)
-    band.column(1100, pick("M9"), pick("M10", "M11"), "STOP", formulas=True)
-    band.column(1260, pick("M12"), (), "STOP", formulas=True)
-    _, run = band.column(1500, pick("M14"), pick("M13"), "RUN", formulas=True)
-    sheet.wire("RUN", run, (1650, run[1]))
-    sheet.port("RUN", 1650, run[1])
-
-    sheet.text("wire loads", 0, 850)
-    for index, (net, value) in enumerate(WATCH_LOADS):
-        sheet.wire_load(f"C{index + 1}", 100 * index, 960, net, value)
-    sheet.write(path)
-
-
 if __name__ == "__main__":
     folder = Path(sys.argv[1])
     divider(folder / "divider.sch")
     comparator(folder / "comparator.sch")
     bias(folder / "bias.sch")
-    clockwatch(folder / "clockwatch.sch")

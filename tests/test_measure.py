@@ -114,13 +114,11 @@ def interruption_signals(stop_clock=True, dip=0.0):
     stopped = (time >= 4.0e-6) & (time < 24.0e-6)
     clock = np.where(np.mod(time, 100e-9) < 50e-9, 1.8, 0.0)
     enable = np.where(time >= 0.2e-6, 1.8, 0.0)
-    run = np.full_like(time, 1.8)
     if stop_clock:
         clock = np.where(stopped, 0.0, clock)
-        run = np.where((time >= 5.0e-6) & (time < 24.0e-6), 0.0, run)
     else:
         enable = np.where(stopped, 0.0, enable)
-    signals = {"time": time, "vdd": np.full_like(time, 1.8), "clk": clock, "en": enable, "run": run,
+    signals = {"time": time, "vdd": np.full_like(time, 1.8), "clk": clock, "en": enable,
                "vout": np.full_like(time, 3.9), "en2": np.where(np.mod(time, 1e-6) < 0.3e-6, 1.8, 0.0)}
     signals.update(pump_nets(time))
     signals = {name: np.array(value, dtype=float) for name, value in signals.items()}
@@ -134,17 +132,6 @@ def test_interruption_finds_the_stop(stop_clock):
     found = measure.clockstop(interruption_signals(stop_clock, dip=0.5))
     assert found["stage_reverse_mv"] == pytest.approx(500, abs=1)
     assert found["vout_end"] == pytest.approx(3.9, abs=1e-6)
-    if stop_clock:
-        assert found["watch_us"] == pytest.approx(5.0 - 3.9, abs=0.01)
-    else:
-        assert "watch_us" not in found
-
-
-def test_interruption_without_watch_fails():
-    signals = interruption_signals()
-    signals["run"] = np.full_like(signals["time"], 1.8)
-    with pytest.raises(figures.MeasurementError, match="RUN falls 0 times"):
-        measure.clockstop(signals)
 
 
 def test_interruption_without_stop_fails():

@@ -10,12 +10,10 @@ C {devices/ipin.sym} -200 250 0 0 {name=p3 lab=CKA}
 C {devices/ipin.sym} -200 950 0 0 {name=p4 lab=CKB}
 C {devices/ipin.sym} -200 100 0 0 {name=p5 lab=AUXA}
 C {devices/ipin.sym} -200 800 0 0 {name=p6 lab=AUXB}
-C {devices/ipin.sym} 1600 1800 0 0 {name=p7 lab=BYP}
-C {devices/ipin.sym} 1600 1840 0 0 {name=p8 lab=BYPN}
-C {devices/iopin.sym} 200 1700 0 0 {name=p9 lab=BGI}
-C {devices/iopin.sym} -200 1700 0 0 {name=p10 lab=RSINK}
-C {devices/iopin.sym} 1300 1480 0 0 {name=p11 lab=BG}
-C {devices/iopin.sym} -400 -140 0 0 {name=p12 lab=VSS}
+C {devices/ipin.sym} -400 -140 0 0 {name=p7 lab=BYP}
+C {devices/iopin.sym} 200 1700 0 0 {name=p8 lab=BGI}
+C {devices/iopin.sym} 1300 1480 0 0 {name=p9 lab=BG}
+C {devices/iopin.sym} -400 -100 0 0 {name=p10 lab=VSS}
 T {Pump stage} 0 -260 0 0 0.6 0.6 {}
 T {typed out by scripts/pumpcore_cells.py} 0 -210 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 30 0 0 {name=CAA[1:0] model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
@@ -53,80 +51,43 @@ C {devices/parax_cap.sym} -100 810 0 0 {name=CW8 gnd=VSS value=0.0015p m=1}
 C {devices/lab_pin.sym} -200 600 0 0 {name=l1 sig_type=std_logic lab=IN}
 C {devices/parax_cap.sym} 1700 210 0 0 {name=CW9 gnd=VSS value=80f m=1}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 1400 0 0 {name=MBP W=50 L=0.5 nf=10 mult=1 ad=7.25 pd=52.9 as=8.7 ps=63.48 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-T {MBP: W=50: 430 Ohm at ss_cold with 1.6 V of gate drive, under 0.2 V at the first refill of the next stage; 5 V device, its gate swings to OUT} -200 2020 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 1400 0 0 {name=MBU W=20 L=1 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-T {W=20: 20 times MBR, so at 50 nA in MBR it outruns the 1 uA BG sink only while OUT is above IN} 460 1420 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1400 0 0 {name=MBO W=1 L=0.5 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-T {holds BG at OUT while BYP is low} 660 1420 0 0 0.15 0.15 {}
+T {MBP: W=50: 430 Ohm at ss_cold with 1.6 V of gate drive, under 0.2 V at the first refill of the next stage; 5 V device, its gate swings to OUT} -200 1820 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 1400 0 0 {name=MBU W=0.42 L=1 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {weak: loses to MBN when BYP rises with OUT still high} 460 1420 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1560 0 0 {name=MBN W=2 L=0.5 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-T {cascode of the BG sink} 460 1580 0 0 0.15 0.15 {}
+T {pulls BG down into BGI: the next stage's bypass gate in stage 1, a 50 nA sink in the last stage, so stage 1 bypasses only once the last stage does} 460 1580 0 0 0.15 0.15 {}
 C {devices/parax_cap.sym} 700 1490 0 0 {name=CW10 gnd=VSS value=10f m=1}
 C {devices/lab_pin.sym} -200 1300 0 0 {name=l2 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 1600 1500 0 1 {name=l3 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 380 1400 0 0 {name=l4 sig_type=std_logic lab=REF}
-C {devices/lab_pin.sym} 580 1400 0 0 {name=l5 sig_type=std_logic lab=BYPH}
-C {devices/lab_pin.sym} 380 1560 0 0 {name=l6 sig_type=std_logic lab=BYP}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1400 0 0 {name=MBR W=1 L=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-T {reference diode at 50 nA, at its source-to-well voltage, as MBU is} 60 1420 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1560 0 0 {name=MRC W=2 L=0.5 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-T {cascode of the reference sink, off while BYP is low} 60 1580 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} -20 1560 0 0 {name=l7 sig_type=std_logic lab=BYP}
-C {devices/parax_cap.sym} 100 1490 0 0 {name=CW11 gnd=VSS value=5f m=1}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 1400 0 0 {name=MLP1 W=0.42 L=1 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 1400 0 0 {name=MLP2 W=0.42 L=1 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 1560 0 0 {name=MLN1 W=1 L=0.5 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-T {level shifter: pull-downs at W=1 win against the L=1 pull-ups down to OUT = 1.6 V} 1860 1580 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 1560 0 0 {name=MLN2 W=1 L=0.5 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 2080 1400 0 0 {name=l8 sig_type=std_logic lab=BYPHN}
-C {devices/lab_pin.sym} 1780 1400 0 0 {name=l9 sig_type=std_logic lab=BYPH}
-C {devices/lab_pin.sym} 1780 1560 0 0 {name=l10 sig_type=std_logic lab=BYP}
-C {devices/lab_pin.sym} 2080 1560 0 0 {name=l11 sig_type=std_logic lab=BYPN}
-C {devices/parax_cap.sym} 1900 1490 0 0 {name=CW13 gnd=VSS value=5f m=1}
-C {devices/parax_cap.sym} 2200 1490 0 0 {name=CW12 gnd=VSS value=5f m=1}
-T {MIA, MIB, MOA, MOB, MBP, MBU, MBO and the level shifter's PMOS sit in the stage n-well on OUT; MBR in a well on IN; MRA in a well on PA, MRB in a well on PB; the clamps and the other 5 V NMOS are in the substrate} -200 2100 0 0 0.25 0.25 {}
-C {devices/lab_pin.sym} 220 -30 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 420 -60 0 1 {name=l13 sig_type=std_logic lab=PA}
-C {devices/lab_pin.sym} 380 -30 0 0 {name=l14 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 420 -30 0 1 {name=l15 sig_type=std_logic lab=PA}
-C {devices/lab_pin.sym} 720 0 0 1 {name=l16 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1280 130 0 0 {name=l17 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 1320 130 0 1 {name=l18 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} -100 100 0 1 {name=l19 sig_type=std_logic lab=AUXA}
-C {devices/lab_pin.sym} 220 670 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 420 640 0 1 {name=l21 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 380 670 0 0 {name=l22 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 420 670 0 1 {name=l23 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 720 700 0 1 {name=l24 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1280 830 0 0 {name=l25 sig_type=std_logic lab=PA}
-C {devices/lab_pin.sym} 1320 830 0 1 {name=l26 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} -100 800 0 1 {name=l27 sig_type=std_logic lab=AUXB}
-C {devices/lab_pin.sym} 1700 200 0 1 {name=l28 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1020 1400 0 1 {name=l29 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 420 1370 0 1 {name=l30 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 420 1400 0 1 {name=l31 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 620 1370 0 1 {name=l32 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 620 1400 0 1 {name=l33 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 420 1560 0 1 {name=l34 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 1370 0 1 {name=l35 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 20 1400 0 1 {name=l36 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 20 1560 0 1 {name=l37 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1820 1370 0 1 {name=l38 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1820 1400 0 1 {name=l39 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 2120 1370 0 1 {name=l40 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 2120 1400 0 1 {name=l41 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1820 1590 0 1 {name=l42 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1820 1560 0 1 {name=l43 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2120 1590 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2120 1560 0 1 {name=l45 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 0 0 0 1 {name=l46 sig_type=std_logic lab=GA}
-C {devices/lab_pin.sym} 180 -30 0 1 {name=l47 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 720 30 0 1 {name=l48 sig_type=std_logic lab=PA}
-C {devices/lab_pin.sym} 0 700 0 1 {name=l49 sig_type=std_logic lab=GB}
-C {devices/lab_pin.sym} 180 670 0 1 {name=l50 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 720 730 0 1 {name=l51 sig_type=std_logic lab=PB}
-C {devices/lab_pin.sym} 20 1430 0 1 {name=l52 sig_type=std_logic lab=REF}
-C {devices/lab_pin.sym} 1820 1430 0 1 {name=l53 sig_type=std_logic lab=BYPHN}
-C {devices/lab_pin.sym} 2120 1430 0 1 {name=l54 sig_type=std_logic lab=BYPH}
+T {MIA, MIB, MOA, MOB and MBP sit in the stage n-well on OUT; MRA in a well on PA, MRB in a well on PB; the clamps MCA and MCB are 5 V NMOS in the substrate} -200 1900 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 220 -30 0 1 {name=l4 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 -60 0 1 {name=l5 sig_type=std_logic lab=PA}
+C {devices/lab_pin.sym} 380 -30 0 0 {name=l6 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l7 sig_type=std_logic lab=PA}
+C {devices/lab_pin.sym} 720 0 0 1 {name=l8 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1280 130 0 0 {name=l9 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 1320 130 0 1 {name=l10 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} -100 100 0 1 {name=l11 sig_type=std_logic lab=AUXA}
+C {devices/lab_pin.sym} 220 670 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 640 0 1 {name=l13 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 380 670 0 0 {name=l14 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 420 670 0 1 {name=l15 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 720 700 0 1 {name=l16 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1280 830 0 0 {name=l17 sig_type=std_logic lab=PA}
+C {devices/lab_pin.sym} 1320 830 0 1 {name=l18 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} -100 800 0 1 {name=l19 sig_type=std_logic lab=AUXB}
+C {devices/lab_pin.sym} 1700 200 0 1 {name=l20 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 1020 1400 0 1 {name=l21 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 420 1370 0 1 {name=l22 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 420 1400 0 1 {name=l23 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 420 1560 0 1 {name=l24 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 0 0 0 1 {name=l25 sig_type=std_logic lab=GA}
+C {devices/lab_pin.sym} 180 -30 0 1 {name=l26 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 720 30 0 1 {name=l27 sig_type=std_logic lab=PA}
+C {devices/lab_pin.sym} 0 700 0 1 {name=l28 sig_type=std_logic lab=GB}
+C {devices/lab_pin.sym} 180 670 0 1 {name=l29 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 720 730 0 1 {name=l30 sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 380 1400 0 1 {name=l31 sig_type=std_logic lab=BYP}
 N 0 0 100 0 {lab=GA}
 N 100 0 180 0 {lab=GA}
 N 180 0 220 0 {lab=GA}
@@ -175,28 +136,14 @@ N 1600 200 1600 900 {lab=OUT}
 N 1600 200 1800 200 {lab=OUT}
 N 420 1430 420 1480 {lab=BG}
 N 420 1480 420 1530 {lab=BG}
-N 620 1430 620 1480 {lab=BG}
-N 620 1480 420 1480 {lab=BG}
-N 620 1480 700 1480 {lab=BG}
+N 420 1480 700 1480 {lab=BG}
 N 700 1480 980 1480 {lab=BG}
 N 980 1480 980 1400 {lab=BG}
 N 420 1590 420 1700 {lab=BGI}
 N 420 1700 200 1700 {lab=BGI}
 N 980 1480 1300 1480 {lab=BG}
+N 380 1400 380 1560 {lab=BYP}
 N 1020 1370 1020 1300 {lab=IN}
 N 1020 1300 -200 1300 {lab=IN}
 N 1020 1430 1020 1500 {lab=OUT}
 N 1020 1500 1600 1500 {lab=OUT}
-N 20 1430 20 1480 {lab=REF}
-N 20 1480 20 1530 {lab=REF}
-N -20 1400 -20 1480 {lab=REF}
-N -20 1480 20 1480 {lab=REF}
-N 20 1590 20 1700 {lab=RSINK}
-N 20 1700 -200 1700 {lab=RSINK}
-N 20 1480 100 1480 {lab=REF}
-N 1820 1430 1820 1480 {lab=BYPHN}
-N 1820 1480 1820 1530 {lab=BYPHN}
-N 2120 1430 2120 1480 {lab=BYPH}
-N 2120 1480 2120 1530 {lab=BYPH}
-N 1820 1480 1900 1480 {lab=BYPHN}
-N 2120 1480 2200 1480 {lab=BYPH}

@@ -65,6 +65,7 @@ Runs outside CI, recorded in `doc/design_review.rst`:
 | `make phases` | the phase sweep at ss_cold and ff_hot, about 12 CPU minutes a corner |
 | `make crossings` | the ctrl, phases, unregulated and regulation (60 uA) benches at the crossings of the specification's ranges: ss_cold, ff at 125 C and 1.6 V, ss with low resistors and capacitors, ff with high ones; about 60 CPU minutes (estimated), run one after another |
 | `make substrate` | start-up at ss_cold with the kit's vertical PNPs at the two worst junctions; about 18 CPU minutes |
+| `make interruptions` | the clock-stop bench at tt and ss_cold, with the clock held low and with EN held low for 20 us at 60 uA; about 5 CPU minutes a run |
 | `make schematics` | types out the leaf schematics again from their scripts |
 
 ## Ports

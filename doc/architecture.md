@@ -26,7 +26,7 @@ Each stage keeps its four switches in the stage well, tied to OUT. The restore d
 | MRA, MRB | PA and GA, PB and GB | IN | PA, PB | restore GA to PA while PA is high, pfet_01v8_lvt, W = 2 um, L = 0.5 um |
 | MCA, MCB | IN and GA, IN and GB | IN | VSS | gate clamp, nfet_g5v0d10v5 diode from IN |
 | MBP | IN and OUT | BG | OUT | bypass, pfet_g5v0d10v5 |
-| MBU, MBO, MBN, MBR, MRC | see Bypass | REF, BYPH, BYP | OUT or IN, VSS | bypass gate comparator and override, 5 V devices |
+| MBU, MBN | OUT and BG, BG and BGI | BYP | OUT, VSS | bypass gate inverter, 5 V devices |
 
 The clamp conducts once IN - GA exceeds its threshold, 0.8 V to 1.4 V at 0.3 uA over the corners with body effect (W = 0.42 um, L = 2 um). It holds MIA's gate oxide within VDD at start-up, when OUT is still near IN and the full gate swing would put S across it. Its n+ diffusions stay above VSS, because the clamp itself holds GA above IN minus a threshold. In regulation it conducts only where S - (OUT - IN) exceeds its threshold, mostly at ff_hot, and the charge it passes is a few microamperes.
 
@@ -34,51 +34,34 @@ With the restore well at PA, each p+ on GA sees GA - PA. Its budget is -VDD to +
 
 ## Bypass
 
-Each stage has a bypass from its input to its output, so that a stage output does not sit below its input while the pump is not lifting it. MBP is a pfet_g5v0d10v5 in the stage well, from IN to OUT, with its gate on BG. While BYP is high, BG is set by a comparator of OUT against IN, so MBP turns on only once OUT has fallen to IN and then carries the load from the stage below. While BYP is low, an override holds BG at OUT.
+Each stage has a bypass from its input to its output, so that a stage output does not sit below its input while the pump is not lifting it. MBP is a pfet_g5v0d10v5 in the stage well. Its gate BG is driven by MBU (pfet_g5v0d10v5, source OUT) and MBN (nfet_g5v0d10v5), both gated by BYP from the control logic. MBN of the last stage pulls down into a 50 nA sink from NBIAS in the pump core. MBN of stage 1 pulls down into the bypass gate of stage 2, so stage 1 is bypassed only once stage 2 is. Otherwise, with EN low and the rail still at 3.9 V, OUT1 would fall to VDD first and put OUT - OUT1 across stage 2.
 
-| Device | Between | Gate | Role |
+| BYP | OUT | BG | MBP |
 |---|---|---|---|
-| MBP | IN and OUT | BG | bypass, pfet_g5v0d10v5, W = 50 um, L = 0.5 um |
-| MBR | IN and REF | REF | reference diode, pfet_g5v0d10v5, W = 1 um, L = 1 um, at 50 nA |
-| MRC | REF and RSINK | BYP | cascode of the reference sink, nfet_g5v0d10v5, so the reference draws current only while BYP is high |
-| MBU | OUT and BG | REF | comparator half, W = 20 um, L = 1 um: it outruns the BG sink while OUT is above IN |
-| MBN | BG and BGI | BYP | cascode of the BG sink, nfet_g5v0d10v5 |
-| MBO | OUT and BG | BYPH | override, on while BYP is low |
-| MLP1, MLP2, MLN1, MLN2 | level shifter from BYP and BYPN to BYPH | | BYPH is OUT while BYP is high and 0 V while it is low, cross-coupled pfet_g5v0d10v5 on OUT and nfet_g5v0d10v5 pull-downs |
-
-The pump core sinks 50 nA from each reference and 1 uA from BG2, mirrored from NBIAS by nfet_01v8 under the 5 V cascodes. MBU is 20 times as wide as MBR, so it carries 1 uA at the reference's gate voltage, and it lets go of BG as OUT reaches IN. BG then falls by about 1.2 V in a few hundred nanoseconds, against 0.13 V a microsecond of rail fall at 60 uA. Stage 1's BG sinks through BG2, as in the earlier design, so stage 1 draws nothing from OUT1 until stage 2 has engaged. This matters because OUT1 floats while nothing pumps, and a first version with a 1 uA sink of its own and 0.5 uA references pulled OUT1 down to 2.09 V at ss_cold, 1.6 V within a microsecond of EN falling, 440 mV beyond VDD below the parked stage-2 pump node (clock-stop bench).
-
-| BYP | OUT against IN | BG | MBP |
-|---|---|---|---|
-| low | any | OUT through MBO | off |
-| high | above IN | OUT through MBU, which outruns the 1 uA sink | off |
-| high | at or below IN | falls through the sink | on |
+| high | below VDD + 1 V | falls through the 50 nA sink | on, 1.6 V or more of gate drive |
+| high | above VDD + 1 V | held at OUT by MBU, which wins against 50 nA | off |
+| low | any | OUT through MBU | off, gate at drain |
 
 BYP is high while EN is low. It stays high after the synchronised enable until a falling clock edge finds EN1 high, so it covers the first PH2 and the first PH1 of the first burst. In the first PH2 stage 2 refills from OUT1 while stage 1 has delivered nothing, and the bypass of stage 1 must still hold OUT1 at VDD. The flop that clears BYP is reset by EN low.
 
-While BYP is high and VOUT is above OUT1, the BG2 sink draws 1 uA from VOUT through MBU, and each reference draws 50 nA from its stage's IN. All stop while BYP is low. The bypass devices, the comparator and the level shifter see OUT across them and are 5 V devices, judged against their own rating and not against VDD.
+The sink makes the bypass slow to turn on and weak against MBU. A short EN low with the rail at 3.9 V therefore draws no crowbar current, and the bypass takes over only after the load has pulled the rail down to about VDD + 1 V. The three bypass devices see OUT across them and are 5 V devices, judged against their own rating and not against VDD.
+
+The bypass is too late for a rail that falls under load while nothing pumps (next section).
 
 ## Falling rail: clock stop and EN low
 
-With the clock stopped, or EN low, and the rail charged, the load drains the rail while nothing pumps. Both CKs park high, so every pump node is kicked and OUT1 rises by about 0.5 V. In the earlier design VOUT then fell below OUT1 about 4 us later at 60 uA, and the bypass of stage 2 engaged only once MBU (gated by BYP) let go of BG2, at VDD plus 0.5 V to 1.0 V, 10 us to 13 us after the start. The input-switch junctions of stage 2 carried the load in between. With a stopped clock, BYP stayed low and no bypass engaged at all.
+With the clock stopped, or EN low, and the rail charged, the load drains the rail while nothing pumps. Both CKs park high, so every pump node is kicked and OUT1 rises by about 0.5 V. VOUT falls below OUT1 about 4 us later, at 60 uA, and from then on the input-switch junctions of stage 2 carry the load current until the bypass of stage 2 engages. That happens only where MBU lets go of BG2, at VDD plus 0.5 V to 1.0 V over the corners, 10 us to 13 us after the start. With EN low, BYP is already high. With a stopped clock, BYP stays low and no bypass ever engages, so once VOUT is below VDD both stages' junctions carry the load from VDD.
 
-| Case, tt, 60 uA, 20 us (clock-stop bench, earlier design) | OUT below its input | Pump p+ over its well |
+| Case, tt, 60 uA, 20 us (clock-stop bench) | OUT below its input | Pump p+ over its well |
 |---|---|---|
 | Clock held low | 639 mV | 757 mV |
 | EN low | 585 mV | 840 mV |
 
-With the comparator, stage 2's bypass engages as VOUT reaches OUT1, so VOUT and OUT1 fall together from there, and stage 1's engages as they reach VDD. OUT1 floats until then and sinks under stage 2's 50 nA reference. With a light load VOUT would stay up while OUT1 sinks, until VOUT - OUT1 exceeded VDD across stage 2. A discharge path therefore pulls VOUT down at about 40 uA while BYP is high and BG2 is still high: a 1.8 V NMOS mirror from NBIAS (W = 80 um, L = 2 um) under two nfet_g5v0d10v5 cascodes, gated by BYP and by BG2. It lets go as soon as stage 2 has engaged, so from then on the rail falls only under its load. With no load, EN low therefore brings the rail down to about OUT1 within a few microseconds, and it then decays slowly.
+A clock watch was planned to raise BYP when the clock stops. It has two timing nodes, each precharged in one half of the clock period by a pfet_01v8 of L = 0.5 um and discharged by a 50 nA sink from NBIAS, and RUN is the AND of the two. The watch fires 0.6 us to 2.3 us after the last edge and has a margin of ten against a running 10 MHz clock. Its review (the design review's clock-stop table, C1) showed that the bypass engages too late for the watch to help, and the EN-low run above, where BYP is already high, fails in the same way. The watch is therefore not built.
 
-A clock watch makes a stopped clock look like EN low. It has two timing nodes, each precharged in one half of the clock period by a pfet_01v8 of L = 0.5 um (23 pA off at ff, 125 C) and discharged by a 50 nA sink from NBIAS, with about 70 fF of gate on each node. RUN is the AND of the two, so a clock stuck at either level lets RUN fall, 0.6 us to 2.3 us after the last edge. At 10 MHz a node falls by at most 77 mV in a half period, a margin of ten to the NAND threshold. ctrl sees EN AND RUN in place of EN, so a stop resets the logic, raises BYP and clears READY, and a resumed clock goes through the EN synchroniser as at start-up. The watch takes the IP's CLK input, which is never gated by the regulation loop.
+A fix must let a stage output follow its input down without lifting OUT1 more than VDD above IN. Releasing BG2 as soon as BYP rises (the fix proposed in the review) would charge OUT1 up to VOUT through MBP2, which at ss_cold, 1.6 V puts up to 3.9 V - 1.6 V = 2.3 V across stage 1. This is reasoned from the device thresholds and was not simulated. Parking both CKs low while BYP is high would take the kicked pump nodes out of the picture, but it needs a park input on the clock drivers that the non-overlap logic cannot give. Both cases stay open.
 
-| Port | Direction | Function |
-|---|---|---|
-| CLK | in | the IP's clock input |
-| NBIAS | in | bias of the sinks |
-| RUN | out | high while the clock runs |
-| VDD, VSS | supply | |
-
-The pump nodes parked high still float above the falling rail, and their junctions to the stage well conduct. This is the same junction as at the end of a burst, and neither change touches it.
+A bypass gated by a comparator was then designed, reviewed (the design review's comparator table) and run through the whole CI configuration on a separate commit. While BYP is high, each stage's BG is set by a comparator of OUT against IN (a 5 V reference diode from IN at 50 nA and a 20 times wider MBU from OUT against a 1 uA BG sink), an override holds BG at OUT while BYP is low, VOUT is discharged at 40 uA until stage 2 has engaged, and a clock watch makes a stopped clock act as EN low. It kept every stage output within 35 mV of its input at every corner, for a 20 us clock stop at 60 uA and for EN low with no load, and the watch fired 1.15 us to 1.31 us after the last edge. It is not part of this design, because it moved the stage-1 stress at ss_cold, 1.6 V, no load from -16.6 mV to +7.8 mV beyond VDD, a row that this design meets, and because the parked pump nodes still over-stress a stage while the rail falls (65 mV at ss_hot with the clock stopped, 76 mV at ss_cold with EN low). The failure notes give the figures.
 
 ## Edge sequence
 
@@ -107,15 +90,11 @@ In start-up, with OUT still near IN, each kicked node rises nearly VDD above OUT
 | AUX at the kick | at least 90 % of VDD when BS starts to rise, every regulation point | aux_before_kick, a row of the project's own |
 | Bypass drop | under 0.2 V with the first refill and 60 uA at ss_cold, 1.6 V | well_forward_startup |
 | Bypass leakage when off | stated at ff_hot, 1.95 V | the regulation bench |
-| Bypass current while BYP is high | 1 uA from VOUT and 50 nA from each stage input, and 40 uA from VOUT until stage 2 has engaged, none while BYP is low | the regulation bench's supply current |
-| Stage order with the rail falling | no stage output more than 0.2 V below its input, peaks of 1 ns or more, a 20 us clock stop at 60 uA and EN low with no load | stage_order_clock_stop, stage_order_en_low (clock-stop bench) |
-| Stress with the rail falling | every pair but gate to bulk within VDD over the same stops | stress_clock_stop, stress_en_low |
-| Recovery after the stop | the rail back within 2 % 12 us after the clock or EN returns, and regulating | recovery_clock_stop, recovery_en_low, function_clock_stop, function_en_low |
-| Clock watch | RUN high at 10 MHz at every corner, low within 3 us of a stop | every regulation row (a false stop raises BYP and clears EN2), and the clock-stop bench |
+| Stage order with the rail falling | no stage output more than 0.2 V below its input, peaks of 1 ns or more, a 20 us clock stop or EN low at 60 uA | not met, clock-stop bench outside CI (make interruptions) |
 | Overlap-low loss | efficiency rows met at every point | efficiency, efficiency_typical |
 
 The gate swing budget of the plan (0.72 to 0.78 of 2VDD) is restated. Its upper end came from MIA's gate oxide at 1.95 V, and the oxide limit depends on the supply: S may reach VDD + (OUT - IN), which is 0.75 of 2VDD at 1.95 V but 0.86 at 1.6 V, and the clamp now holds the oxide where S is larger. The ratio is printed for information only.
 
 ## Verification
 
-The regulation and startup benches judge the new wells with the same figures as before, with the restore junctions taken against PA and PB. The stress tables of the measurement code leave out the 5 V devices (clamps and bypass). The startup bench already holds EN low for its first microsecond, so the bypass at rest is covered. The clock-stop bench regulates, holds the clock low (at 60 uA) or EN low (with no load) for 20 us, and lets the pump run again for 12 us. It prints the stage order, the stress and the well forward bias over the stop, the watch delay, the recovery time and the level after recovery, at every corner for both cases. Runs outside CI cover the crossings of the specification's ranges and a start-up with the kit's vertical PNP at the junction with the largest remaining forward bias.
+The regulation and startup benches judge the new wells with the same figures as before, with the restore junctions taken against PA and PB. The stress tables of the measurement code leave out the 5 V devices (clamps and bypass). The startup bench already holds EN low for its first microsecond, so the bypass at rest is covered. The clock-stop bench regulates at 60 uA, holds the clock low or EN low for 20 us, and lets the pump run again until the rail has recovered. It prints the stage order, the stress and the well forward bias over the stop, and the level after recovery. It runs outside CI, because no row holds it until the falling-rail case is fixed. Runs outside CI cover the crossings of the specification's ranges and a start-up with the kit's vertical PNP at the junction with the largest remaining forward bias.

@@ -105,10 +105,18 @@ To shorten the CI run, the step limit was raised from 0.5 ns to between 2 ns and
 
 ## Bypass too late for a falling rail
 
-With the rail charged and 60 uA of load, EN held low for 20 us put OUT1 585 mV above VOUT, and a clock held low for 20 us put it 639 mV above (clock-stop bench, tt, earlier design). Both CKs park high, OUT1 rises by about 0.5 V, and the load pulled VOUT below OUT1 about 4 us later. The bypass of stage 2 engaged only once VOUT was within one threshold of a 5 V PMOS above VDD, about 10 us later, and with a stopped clock BYP never rose at all. A clock watch alone was planned, reviewed and set aside because of this. Releasing BG2 as soon as BYP rises would lift OUT1 to VOUT and over-stress stage 1.
+With the rail charged and 60 uA of load, EN held low for 20 us puts OUT1 585 mV above VOUT, and a clock held low for 20 us puts it 639 mV above (clock-stop bench, tt). Both CKs park high, OUT1 rises by about 0.5 V, and the load pulls VOUT below OUT1 about 4 us later. The bypass of stage 2 engages only once VOUT is within one threshold of a 5 V PMOS above VDD, about 10 us later, and with a stopped clock BYP never rises at all. A clock watch that raises BYP was planned and reviewed, and it was not built because of this. Releasing BG2 as soon as BYP rises would lift OUT1 to VOUT and over-stress stage 1. The case stays open.
 
-The bypass gate is now set by a comparator of OUT against IN while BYP is high, with an override that holds it off while BYP is low, and the clock watch makes a stopped clock act as EN low.
+## Comparator bypass not landed
 
-## Comparator currents drained OUT1
+A bypass gated by a comparator of OUT against IN fixes the late bypass above. While BYP is high, a 5 V reference diode from IN sets the gate of MBU, which outruns the BG sink only while OUT is above IN, and an override holds BG at OUT while BYP is low. A clock watch makes a stopped clock act as EN low. Four versions were run in the clock-stop bench.
 
-The first version of the comparator bypass gave each stage a 1 uA BG sink and a 0.5 uA reference. Stage 1's sink drew its current from OUT1 through MBU1, and stage 2's reference drew from OUT1 as well. OUT1 floats while nothing pumps, so at ss_cold, 1.6 V it fell from 3.15 V to 2.09 V within a microsecond of EN falling, and the parked stage-2 pump node then sat 440 mV beyond VDD above it (clock-stop bench, EN low, 60 uA). Stage 1's BG now sinks through BG2, as in the earlier design, and each reference takes 50 nA with MBU 20 times as wide as MBR. The same case then gave -59.6 mV. A review then showed that with a light load VOUT stays up while OUT1 still sinks, so a discharge path pulls VOUT down while stage 2's bypass is off.
+| Version | Stage output below its input | Stress beyond VDD over the stop |
+|---|---|---|
+| 1 uA BG sink and 0.5 uA reference in each stage | 3.4 mV to 17.8 mV, every corner | 440 mV at ss_cold, EN low, 60 uA: the currents drew OUT1, which floats, down to 2.09 V within a microsecond, under the parked stage-2 node at 4.1 V |
+| stage 1's sink through BG2, 50 nA references, MBU 20 times MBR | 10.0 mV to 21.6 mV | -59.6 mV at ss_cold, EN low, 60 uA, but 54.4 mV at ss_hot with the clock stopped; with no load, OUT1 still sinks while VOUT stays up (found in review) |
+| the same with VOUT discharged at 40 uA until stage 2 engages | 35.0 mV at most (CI run of the branch commit) | 64.8 mV at ss_hot with the clock stopped (OUT1 lifted past 2VDD by the kicked stage-1 nodes at 125 C), 76.1 mV at ss_cold with EN low and no load (MIA2 drain to source under the kicked stage-2 node) |
+| 20 nA references and MBU of 100 um | not reached | the operating point failed at ss_cold and ss_hot |
+
+The third version went through the whole CI configuration with eight clock-stop runs added. Every row of the specification held, but the project's own stress row for regulation failed at ss_cold, 1.6 V, no load with 7.8 mV, against -16.6 mV on this design. The same point gave -7.6 mV without the discharge path and 6.5 mV without the clock watch, so the row sits within about 25 mV of its limit there, and devices that carry no current while pumping move it by changing the burst timing. Stage 1 lifts OUT1 to nearly 2VDD at light load at ss_cold, where the kick is nearly ideal, so this row has little margin in any version. The comparator bypass is kept on a separate branch and is not in this design. The parked pump nodes, which cause the remaining stress over a stop, need a park with both CKs low, which the clock drivers cannot give yet.
+
