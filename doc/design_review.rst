@@ -264,6 +264,38 @@ The first draft of the plan's section on a falling rail proposed a clock watch t
      - Corrected in the plan.
      - Clock-stop bench at tt: the last rising edge before the stop found the rail above target (EN2 low), so both CKs parked high there. A stop with EN2 high, which leaves one CK low, is not run.
 
+Review of the comparator bypass
+-------------------------------
+
+The plan was then revised to gate each stage's bypass by a comparator of OUT against IN while BYP is high, with an override while BYP is low, and to feed a clock watch into EN. A second reviewer, who had only the specification and that revision, worked its cases with reduced circuits of the kit's devices (both bypasses and comparators, OUT1 as a fixed capacitor, no pump switches). The revision was then built and run through the whole CI configuration on a separate commit, and it is not in the present design (see the failure notes). Its results are given because they show what a fix must still solve.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - EN low or a clock stop with less than about 30 uA of load. The comparators' own currents drain OUT1, which floats, while VOUT stays up, so VOUT - OUT1 exceeds VDD across stage 2 (reduced circuit: 13.3 us at ss, -40 C, 1.6 V, no load, peak 2.25 V).
+     - high
+     - Stage 1's sink moved onto BG2, references cut to 50 nA, and VOUT discharged at 40 uA until stage 2 engages.
+     - Clock-stop bench with EN low and no load, in the CI run of the revision: stage order 6.0 mV at most, but 76.1 mV beyond VDD at ss_cold from the parked stage-2 node over the sinking OUT1.
+   * - D2
+     - Start-up after BYP falls: with VOUT still near VDD, OUT1 averages VDD, and the override holds stage 1's bypass off, so a dip of OUT1 forward-biases IN over its well (hand calculation, not run).
+     - medium
+     - None. The same holds for the present bypass, and it is part of the forward bias from enable that is listed as open.
+     - ``well_forward_startup``.
+   * - E1
+     - Found in the first run of the revision: a 1 uA BG sink in stage 1 and a 0.5 uA reference in stage 2 pulled OUT1 to 2.09 V within a microsecond of EN falling at ss_cold, 440 mV beyond VDD under the parked stage-2 node.
+     - high
+     - As for D1.
+     - Clock-stop bench, EN low, 60 uA: -59.6 mV after the change.
+
+The reviewer confirmed, on its reduced circuits, that MBP is fully on at rest with BYP high (BG at 34 mV to 58 mV), that the comparator trips with OUT 39 mV to 97 mV above IN over 40 mismatch samples, that BG falls by 1.2 V in 281 ns to 360 ns, that MBP leaks 0.41 nA at ff, 125 C, 1.95 V with BYP low, and that EN low at 60 uA holds the stage order. In the CI run of the revision, every row of the specification held, the stage order held within 35 mV at every corner in both stop cases, and the clock watch fired 1.15 us to 1.31 us after the last edge. The stress over the stop (64.8 mV at ss_hot with the clock stopped, 76.1 mV at ss_cold with EN low), the forward bias of the parked pump nodes, and the regulation stress at ss_cold, 1.6 V, no load (7.8 mV) failed.
+
 Runs outside CI
 ---------------
 

@@ -16,28 +16,30 @@ globoost is a regulated on-chip charge pump for SKY130. From a 1.6 V to 1.95 V s
 
 ## Results
 
-All figures below come from the `signoff run signoff/globoost.toml` of the CI run on a clean clone on 2026-12-25 (commit "Set the BS latch only while the pull-up is on"), on schematic netlists (leaf cells from xschem with junction areas and estimated wire loads, levels above as SPICE). No layout exists yet, so no figure is from an extracted netlist. Worst is over the four corners (tt, ss_cold, ss_hot, ff_hot) and the supply and load points that the row names.
+All figures below come from the `signoff run signoff/globoost.toml` of the final CI run on a clean clone on 2026-12-25 (commit "Take the comparator bypass and clock watch back out"), on schematic netlists (leaf cells from xschem with junction areas and estimated wire loads, levels above as SPICE). No layout exists yet, so no figure is from an extracted netlist. Worst is over the four corners (tt, ss_cold, ss_hot, ff_hot) and the supply and load points that the row names. The benches now read supply current and efficiency from integrated charge and energy, which makes them about 2 uA and 0.5 % less favourable than in earlier runs.
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
 | Regulated output, 0 to 60 uA, 1.6 V to 1.95 V | 3.744 V to 4.056 V | 3.898 V | ff_hot, 60 uA, 1.6 V | 3.898 V to 3.930 V | met |
-| Regulated output under mismatch, 60 uA, 10 samples | 3.744 V to 4.056 V | 3.929 V | tt, sample 5 | 3.891 V to 3.929 V | met |
-| Ripple, 0 to 60 uA | 150 mV | 91.9 mV | ff_hot, 60 uA, 1.95 V | 48.5 mV to 91.9 mV | met |
-| No-load supply current, tt | 40 uA | 16.8 uA | 1.95 V | 16.2 uA to 16.8 uA | met |
-| Efficiency at 60 uA and 1.8 V | 40 % | 42.4 % | ff_hot | 42.4 % to 59.0 % | met |
-| Efficiency at tt (stretch) | 55 % | 57.7 % | tt | | met |
-| Regulated-level sigma over mean (stretch) | 0.01 | 0.0030 | tt, 10 samples | | met |
-| Open-loop output over 3VDD at 1.6 V, no load | 0.90 | 0.942 | ff_hot | 0.942 to 0.981 | met |
-| Settling from enable, 470 pF and 60 uA | 20 us | 11.4 us | ss_cold | 7.0 us to 11.4 us | met |
+| Regulated output under mismatch, 60 uA, 10 samples | 3.744 V to 4.056 V | 3.890 V | tt, sample 9 | 3.890 V to 3.928 V | met |
+| Ripple, 0 to 60 uA | 150 mV | 92.3 mV | ff_hot, 60 uA, 1.95 V | 48.6 mV to 92.3 mV | met |
+| No-load supply current, tt | 40 uA | 19.5 uA | 1.95 V | 18.2 uA to 19.5 uA | met |
+| Efficiency at 60 uA and 1.8 V | 40 % | 42.5 % | ff_hot | 42.5 % to 58.1 % | met |
+| Efficiency at tt (stretch) | 55 % | 57.2 % | tt | | met |
+| Regulated-level sigma over mean (stretch) | 0.01 | 0.0029 | tt, 10 samples | | met |
+| Open-loop output over 3VDD at 1.6 V, no load | 0.90 | 0.942 | ff_hot | 0.942 to 0.980 | met |
+| Settling from enable, 470 pF and 60 uA | 20 us | 11.3 us | ss_cold | 7.0 us to 11.3 us | met |
 | Whole circuit regulates from enable, tt | 3.744 V to 4.056 V | 3.912 V | tt | | met |
-| Whole circuit regulates from enable, every corner | 3.744 V to 4.056 V | 3.904 V | ss_hot | 3.904 V to 3.912 V | met |
-| Pump device stress over VDD, regulating (own row) | 0 mV | -28.1 mV | ss_cold, 60 uA, 1.6 V | -581.9 mV to -28.1 mV | met |
-| Pump device stress over VDD, from enable (own row) | 0 mV | -31.9 mV | ss_cold | -290.1 mV to -31.9 mV | met |
-| Well forward bias, regulating (own row) | 200 mV | 446.9 mV | ss_cold, no load, 1.95 V | 164.7 mV to 446.9 mV | missed, open |
-| Well forward bias, from enable (own row) | 200 mV | 902.4 mV | ss_cold | 588.6 mV to 902.4 mV | missed, open |
-| AUX at the kick, regulating (own rows) | 90 % of VDD | 97.7 % | ff_hot, 60 uA, 1.95 V | 97.7 % to 101.1 % | met |
+| Whole circuit regulates from enable, every corner | 3.744 V to 4.056 V | 3.905 V | ff_hot | 3.905 V to 3.912 V | met |
+| Pump device stress over VDD, regulating (own row) | 0 mV | -6.0 mV | ss_cold, 60 uA, 1.6 V | -570.5 mV to -6.0 mV | met |
+| Pump device stress over VDD, from enable (own row) | 0 mV | -12.4 mV | ss_cold | -294.3 mV to -12.4 mV | met |
+| Well forward bias, regulating (own row) | 200 mV | 468.3 mV | ss_cold, 60 uA, 1.95 V | 164.2 mV to 468.3 mV | missed, open |
+| Well forward bias, from enable (own row) | 200 mV | 901.5 mV | ss_cold | 590.2 mV to 901.5 mV | missed, open |
+| AUX at the kick, regulating (own rows) | 90 % of VDD | 97.4 % | ff_hot, no load, 1.95 V | 97.4 % to 101.7 % | met |
 | Control logic, every corner (own row) | 0 wrong bits | 0 | | | met |
 | Control logic under mismatch, 50 samples (own row) | 0 wrong bits | 0 | tt | | met |
+
+The planted fault (auxiliary clocks of both stages swapped) is caught by the open-loop gain row.
 
 ![VOUT from enable at the four corners](doc/startup.png)
 
@@ -45,7 +47,7 @@ The plot shows the startup bench of the same CI run at each corner (schematic), 
 
 The model agreement, logic bench, reset test and flow rows are not measured yet, because the model, the synthesised logic and its flow are not built. Every open item and its reason is in `signoff/pending`, which `make check` prints.
 
-The stress figure counts every terminal pair of the pump switches and restore devices except gate to bulk. The oxide pairs alone (gate to source, gate to drain, drain to source) stay 160.7 mV or more below VDD at the 16 supply and load points of the stress row (``oxide_stress_mv``). The forward bias that remains while regulating is mostly a kicked pump node at the end of a burst, when both clocks park high and the node has no conducting output switch. From enable it is the start-up regime, in which OUT is still near IN and each kicked node rises nearly VDD above it. Both are analysed in `doc/architecture.md` and `doc/failures.md`, and the substrate current that they cause is estimated in `doc/design_review.rst`.
+The stress figure counts every terminal pair of the pump switches and restore devices except gate to bulk. The oxide pairs alone (gate to source, gate to drain, drain to source) stay 160.6 mV or more below VDD at the 16 supply and load points of the stress row (``oxide_stress_mv``). The forward bias that remains while regulating is mostly a kicked pump node at the end of a burst, when both clocks park high and the node has no conducting output switch. From enable it is the start-up regime, in which OUT is still near IN and each kicked node rises nearly VDD above it. Both are analysed in `doc/architecture.md` and `doc/failures.md`, and the substrate current that they cause is estimated in `doc/design_review.rst`.
 
 ## Using it
 
@@ -53,8 +55,8 @@ You need the SKY130 PDK under `PDK_ROOT`, ngspice, xschem, Python 3 with NumPy a
 
 | Command | What it runs | One core | Eight cores | Non-zero exit |
 |---|---|---|---|---|
-| `make` | netlists the leaf cells, then `signoff sim` of the startup bench at tt: the whole circuit from EN low to a regulated rail, 35 us simulated | about 16 minutes (968 CPU seconds, measured with other simulations running) | the same, one simulation | the exit status of `signoff sim`: a row of the startup bench missed, or the simulation or its post script failed |
-| `make check` | netlists, the pytest tests of the measurement code, then `signoff run signoff/globoost.toml`: every bench at every corner, supply, load and mismatch sample that a row names, and the planted fault | about 473 CPU minutes | 75 minutes in the final CI run, with other simulations sharing the machine for its last 30 minutes | the largest exit status of `signoff run`: 1 for SIGNOFF FAIL (a row missed that is not on the open-items list, a stale open item, a fault not caught, a run that could not complete), 2 for a configuration that can't be read. A pytest failure stops it before any simulation |
+| `make` | netlists the leaf cells, then `signoff sim` of the startup bench at tt: the whole circuit from EN low to a regulated rail, 25 us simulated | about 3.5 minutes (208 s, measured with four other simulations running) | the same, one simulation | the exit status of `signoff sim`: a row of the startup bench missed, or the simulation or its post script failed |
+| `make check` | netlists, the pytest tests of the measurement code, then `signoff run signoff/globoost.toml`: every bench at every corner, supply, load and mismatch sample that a row names, and the planted fault | about 100 CPU minutes on 2 cores (99.6 in the 2-core run of the CI configuration, 50.3 minutes) | 20.2 minutes and 144.8 CPU minutes in the final CI run | the largest exit status of `signoff run`: 1 for SIGNOFF FAIL (a row missed that is not on the open-items list, a stale open item, a fault not caught, a run that could not complete), 2 for a configuration that can't be read. A pytest failure stops it before any simulation |
 
 Both commands say what they run and how long it takes before they start, print no progress while the simulations run, and print the open items (`signoff/pending`) after the verdict, so that a missed row can be read against its reason. `.ci/run` installs what the checks use and then runs `make check`.
 
@@ -119,6 +121,8 @@ CLK and EN reach the IP through kit clock buffers from 2 ns edges, VREF through 
 
 ## CI time
 
-Every locked row runs at every corner it names, and the project's own rows add the ctrl bench: 38 transistor-level runs of the whole circuit (16 regulation points, 4 efficiency points, 10 mismatch samples, 4 startup, 4 unregulated), 54 runs of the ctrl bench (4 corners and 50 mismatch samples), and the planted fault adds 4 unregulated runs. Each ngspice run uses one core.
+Every locked row runs at every corner it names, and the project's own rows add the ctrl bench: 38 transistor-level runs of the whole circuit (16 regulation points, 4 efficiency points, 10 mismatch samples, 4 startup, 4 unregulated), 54 runs of the ctrl bench (4 corners and 50 mismatch samples), and the planted fault adds 4 unregulated runs. Each ngspice run uses one core. The clock-stop bench is not in CI.
 
-The final CI run on a clean clone took 75.4 minutes on 8 cores and 473 CPU minutes in all (user and system time of every process that it started). For its last 30 minutes other simulations shared the machine, so the wall time is an upper bound. Both are well over what the budget allows: 150 CPU minutes, so that CI stays inside 100 minutes on 2 cores once the extracted core is added. On 2 cores this configuration would need about 4 hours. The budget is listed as an open item. The regulation runs at no load (60 us each) and the startup runs (35 us, 17 CPU minutes each at ss_cold, ss_hot and ff_hot) take most of it.
+The final CI run on a clean clone (`.ci/run` with an empty HOME) took 20.2 minutes on 8 cores and 144.8 CPU minutes (user and system time of every process that it started). The same configuration, run on a clean clone of the commit "Cut the CI run" with `.ci/run` held to 2 cores by its CPU affinity, took 50.3 minutes and 99.6 CPU minutes; its circuits, CI benches and figures are those of the final run, which adds only the clock-stop bench (outside CI) and three tests of the measurement code. Eight simulations at once run slower each than two, which is why the 8-core run needs more CPU time. The budget is 150 CPU minutes, so that CI stays inside 100 minutes on 2 cores once the extracted core is added. The no-load regulation runs (60 us each, about 5 CPU minutes) take the largest share.
+
+The run was cut from 473 CPU minutes by three changes: the KLU solver (about 1.7 times faster with the same results), a step limit of 2 ns in place of 0.5 ns (figures within 1 % of a 0.1 ns reference in a 5 us run at tt, 1.8 V, 60 uA), and shorter runs where the figure allows it (12 us in place of 25 us for the regulation points at 60 uA, 25 us in place of 35 us for start-up). Over the shorter window at 60 uA, read from the waveforms of the earlier 25 us runs, the averages moved by at most 2 mV and 1 % of efficiency, and the peak figures (ripple, stress, forward bias) read up to 30 mV lower, because fewer bursts are seen.
