@@ -296,6 +296,63 @@ The plan was then revised to gate each stage's bypass by a comparator of OUT aga
 
 The reviewer confirmed, on its reduced circuits, that MBP is fully on at rest with BYP high (BG at 34 mV to 58 mV), that the comparator trips with OUT 39 mV to 97 mV above IN over 40 mismatch samples, that BG falls by 1.2 V in 281 ns to 360 ns, that MBP leaks 0.41 nA at ff, 125 C, 1.95 V with BYP low, and that EN low at 60 uA holds the stage order. In the CI run of the revision, every row of the specification held, the stage order held within 35 mV at every corner in both stop cases, and the clock watch fired 1.15 us to 1.31 us after the last edge. The stress over the stop (64.8 mV at ss_hot with the clock stopped, 76.1 mV at ss_cold with EN low), the forward bias of the parked pump nodes, and the regulation stress at ss_cold, 1.6 V, no load (7.8 mV) failed.
 
+Review of the park in PH2
+-------------------------
+
+The plan's section on a falling rail was revised a third time: the comparator bypass and the clock watch as before, without the VOUT discharge path, and the pump parked in PH2 (CKA high, CKB low) while EN is low, in place of the park with both CKs high. A third reviewer, who had only the specification and that revision, worked its cases with reduced circuits of the kit's devices (pump switches of assumed sizes, the rails forced from sources). F1 to F3 are the reviewer's findings. F4 to F8 were found in the runs of the revision, which was built on a separate commit and is not in the present design (see the failure notes). Runs are single ``signoff sim`` runs on schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - EN low or a clock stop at 60 uA long enough for OUT1 to fall: PB2, held at OUT1 only through MIB2 whose gate is frozen at its PH2 level, and PA2, held through MOA2 whose gate is PB2, are left 0.3 V to 0.66 V above the falling rail (reduced circuit, tt and ss at -40 C). The 20 us stop of the bench ended before this shows.
+     - medium
+     - MFA and MFB (pfet_g5v0d10v5, W = 1 um, gate BG) join both pump nodes to OUT once the stage is bypassed, and the clock-stop bench stops for 30 us.
+     - Clock-stop bench, ss_cold, clock stopped, 60 uA: the nodes follow OUT after each bypass engages, and the forward bias left is that of the window before (350 mV).
+   * - F2
+     - A clock that stops between bursts leaves both kicked nodes floating above a drooping VOUT for the watch delay, 0.6 us to 2.3 us at the plan's figures, adding up to 0.29 V of forward bias at 60 uA.
+     - medium
+     - The watch's timing gates were cut from 8 um2 to 3 um2.
+     - Clock-stop bench: the watch fires 0.53 us to 0.60 us after the last edge at the four corners.
+   * - F3
+     - The watch's stated delay and margin do not follow from a 50 nA sink and 70 fF.
+     - low
+     - The plan gives the delays that the runs measured.
+     - Clock-stop bench.
+   * - F4
+     - A reference switched off while BYP is low drifts above its stage input, so when BYP rises MBU of stage 2 loses to the sink until REF has settled at 50 nA, and MBP2 turns on with VOUT 1.2 V above OUT1 (ss_cold, clock stopped, 60 uA, 158 mV of stress).
+     - high
+     - REF held at 0 V while BYP is low and the reference fed through a switch, so the comparator starts on the safe side. A reference that runs always instead drained OUT1 between bursts (287 mV of stress in regulation at ss_cold, 1.6 V, no load).
+     - Clock-stop bench and regulation bench at ss_cold: -121 mV and -60 mV after the fix.
+   * - F5
+     - A bench that starts in the park from an operating point leaves floating pump and level-shifter nodes where the solver puts them, so the first edge kicked a stage-1 node from 2.68 V to 4.2 V and latched stage 2's bypass, and an un-bootstrapped AUXA weakened the first PH1 (905 mV and 131 mV of stress, both from the bench).
+     - medium
+     - The benches set every pump node, the level-shifter nodes and the park latch to their parked levels.
+     - Regulation bench at ff_hot, 1.95 V, no load: -479 mV after the fix.
+   * - F6
+     - A start-up from the park kicks both PB nodes while OUT1 is at VDD, and the start-up sequence then lets OUT1 dip below VDD. MIA of stage 2 reached 84 mV to 119 mV beyond VDD at ss_cold and 65 mV at ss_hot, on a row that this design meets.
+     - high
+     - Park only a pump that EN left with the rail charged. Not landed, because the cases below follow from it.
+     - Startup bench: -28.1 mV to -285.9 mV at the four corners with the park limited so.
+   * - F7
+     - The watch ends a held PH1 and the park starts a PH2 at the same instant, with no non-overlap gap, and OUT1 overshoots 2VDD (ss_cold, clock stopped in PH1, 62.6 mV of stress).
+     - medium
+     - None found within this attempt.
+     - Clock-stop bench, ss_cold, 60 uA.
+   * - F8
+     - Releasing the park once stage 1 is bypassed kicks both PB nodes into the falling rail faster than MBP2 passes the charge on (stage order 246 mV at tt, 208 mV at ff_hot), and without a latch the park released and resumed with each kick (313 mV at ss_cold).
+     - high
+     - None found within this attempt. The park is not part of this design, and the falling rail stays open after three recorded attempts.
+     - Clock-stop bench at the four corners, 60 uA.
+
+The reviewer also confirmed the plan's rates (0.109 V/us of rail fall at 60 uA on 550 pF, 0.31 mV/us of OUT1 under 50 nA on 160 pF), that the parked state keeps every terminal pair within VDD, that OUT1 does not sink away from VOUT in a long park, and that entering the park from a burst gap or in the middle of a PH2 is a normal phase change. It did not check the race between the reset of EN1 and the rise of PARK, which F7 later showed.
+
 Runs outside CI
 ---------------
 

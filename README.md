@@ -85,6 +85,8 @@ Runs outside CI, recorded in `doc/design_review.rst`:
 
 Hold EN low until VDD and CLK are valid, and until VREF and IBIAS have settled. READY is set by the first comparator sample that finds the rail at target after enable, so a reference that is still at 0 V when EN rises would set READY on a dead rail.
 
+Do not stop CLK or drop EN while the rail is charged and loaded. Nothing pumps then. With EN low the stage bypasses engage only once the rail has fallen to VDD plus 0.5 V to 1.0 V, and with a stopped clock they never do, so a stage output sits up to 0.85 V below its input and the load current flows from VDD through the p+ junctions of the pump stages (clock-stop bench, `make interruptions`). With no load the rail stays up and decays slowly. This is an open item after three recorded attempts (`signoff/pending`, doc/failures.md).
+
 ## Design
 
 | Block | Source | Contents |

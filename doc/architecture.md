@@ -63,6 +63,8 @@ A fix must let a stage output follow its input down without lifting OUT1 more th
 
 A bypass gated by a comparator was then designed, reviewed (the design review's comparator table) and run through the whole CI configuration on a separate commit. While BYP is high, each stage's BG is set by a comparator of OUT against IN (a 5 V reference diode from IN at 50 nA and a 20 times wider MBU from OUT against a 1 uA BG sink), an override holds BG at OUT while BYP is low, VOUT is discharged at 40 uA until stage 2 has engaged, and a clock watch makes a stopped clock act as EN low. It kept every stage output within 35 mV of its input at every corner, for a 20 us clock stop at 60 uA and for EN low with no load, and the watch fired 1.15 us to 1.31 us after the last edge. It is not part of this design, because it moved the stage-1 stress at ss_cold, 1.6 V, no load from -16.6 mV to +7.8 mV beyond VDD, a row that this design meets, and because the parked pump nodes still over-stress a stage while the rail falls (65 mV at ss_hot with the clock stopped, 76 mV at ss_cold with EN low). The failure notes give the figures.
 
+A third plan parked the pump in PH2 (CKA high, CKB low) while EN was low, behind the comparator bypass, so that each stage keeps its kicked node joined to OUT and OUT1 carries the stage capacitors. It was reviewed (the design review's park table) and run in five versions on a separate commit. Its first versions held every stage output within 42 mV of its input with the clock stopped at 60 uA, but a park that holds until EN returns makes every restart a start-up from the park, which put MIA of stage 2 up to 119 mV beyond VDD at ss_cold, and a park released earlier kicks the pump nodes into the falling rail (stage order 246 mV at tt). Both come back to the start-up sequence, in which OUT1 dips below VDD after BYP falls, the same dip that keeps the forward bias from enable open. The falling rail stays open after three recorded attempts, and a fix has to start with that start-up dip.
+
 ## Edge sequence
 
 The clock drivers keep their current limit on both edges and the order of the plan: CK and BS of the phase that ends rise after PH falls, and CK of the phase that starts falls only after the other CK has risen past a threshold near mid-rail. Three changes are made.

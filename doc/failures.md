@@ -120,3 +120,19 @@ A bypass gated by a comparator of OUT against IN fixes the late bypass above. Wh
 
 The third version went through the whole CI configuration with eight clock-stop runs added. Every row of the specification held, but the project's own stress row for regulation failed at ss_cold, 1.6 V, no load with 7.8 mV, against -16.6 mV on this design. The same point gave -7.6 mV without the discharge path and 6.5 mV without the clock watch, so the row sits within about 25 mV of its limit there, and devices that carry no current while pumping move it by changing the burst timing. Stage 1 lifts OUT1 to nearly 2VDD at light load at ss_cold, where the kick is nearly ideal, so this row has little margin in any version. The comparator bypass is kept on a separate branch and is not in this design. The parked pump nodes, which cause the remaining stress over a stop, need a park with both CKs low, which the clock drivers cannot give yet.
 
+
+## Park in PH2 not landed
+
+The third attempt at the falling rail parks the pump in PH2 (CKA high, CKB low) while EN is low, on top of the comparator bypass and the clock watch of the second attempt. In that state each stage has its kicked node joined to OUT through MOA and its other node refilled from IN, so no pump node floats above a well, and OUT1 carries about 160 pF instead of 1 pF. The VOUT discharge path of the second attempt was left out. Small 5 V PMOS devices from PA and PB to OUT, gated by BG, let the pump nodes follow a bypassed stage output down, and the clock watch was made three times faster. It was built on a separate commit in five versions and run with the clock-stop bench lengthened to a 30 us stop, so that the rail falls all the way to VDD at 60 uA. Figures are from single runs of each bench on schematic netlists (signoff sim), stage order as the largest amount by which a stage output sits below its input.
+
+| Version | Falling rail | Other rows |
+|---|---|---|
+| Park held until EN returns, reference always on | stage order 17.7 mV to 39.8 mV at the four corners with the clock stopped at 60 uA, watch 0.53 us to 0.60 us | stress at ss_cold, 1.6 V, no load 287 mV beyond VDD in regulation: the always-on 50 nA reference of stage 2 drains OUT1, which floats between bursts |
+| Reference fed only while BYP is high and held at 0 V otherwise | ss_cold, clock stopped at 60 uA: stage order 40.6 mV, stress -121 mV, forward bias 350 mV; EN low, no load: stress -147 mV, forward bias 144 mV | regulation at ss_cold, 1.6 V, no load back to -60 mV; start-up stress at ss_cold 119 mV beyond VDD |
+| The same, PARK following EN without the synchroniser | ss_cold, clock stopped at 60 uA: stage order 42.2 mV, but 62.6 mV of stress as the watch ends a held PH1 and the park starts a PH2 with no gap | start-up stress 84 mV at ss_cold and 65 mV at ss_hot (-12.4 mV and -66.9 mV in this design) |
+| Park only while stage 1 is not bypassed | EN low with no load met at the four corners (stress -71 mV to -572 mV, forward bias 99 mV to 197 mV); with the clock stopped at 60 uA the park released and resumed as each last kick lifted OUT1 above VDD again, stage order 313 mV at ss_cold | start-up stress met at the four corners, -40.6 mV to -285.9 mV |
+| Park latched, released once stage 1 is bypassed | the release kicks both PB nodes into the rail faster than MBP2 passes the charge on, stage order 246 mV at tt and 208 mV at ff_hot, and at ss_cold and ss_hot the rail is not back within 2 % by the end of the run | start-up stress -28.1 mV at ss_cold, regulation stress at ss_cold, 1.6 V, no load -33.1 mV |
+
+Two findings hold for any park. A start-up from the park is a start-up in which CKB first rises and kicks both PB nodes while OUT1 is still at VDD, and on this design's start-up sequence it puts MIA of stage 2 up to 119 mV beyond VDD at ss_cold (an OUT1 dip below VDD pulls GA2 down through its clamp, and OUT1 then springs back). A park that holds until EN returns therefore breaks the start-up stress row in every restart from a fallen rail, and a park that releases early brings the kick into the falling rail instead. The start-up dip of OUT1 below VDD is the same one that keeps the forward bias from enable open. Until the start-up sequence avoids it, the falling rail stays open, and the attempt is kept on a separate branch.
+
+The first runs also showed three faults that a later attempt must avoid. A reference that is switched off drifts above its stage input (REF2 at OUT1 + 0.04 V), and when BYP rises MBU of stage 2 loses to the sink until REF has settled at 50 nA, so MBP2 turned on with VOUT 1.2 V above OUT1 (ss_cold, clock stopped, 60 uA, 158 mV of stress). Holding REF at 0 V while BYP is low, with the reference fed through a switch, makes the comparator start on the safe side. A bench that starts in the park from an operating point must set every pump node and the bootstrapped level-shifter node, because the operating point leaves floating nodes where the solver puts them: a stage-1 pump node at 2.68 V instead of VDD was kicked to 4.2 V at the first edge and latched stage 2's bypass on, and an un-bootstrapped AUXA made the first PH1 too weak (905 mV and 131 mV of stress in those runs, both from the bench).
