@@ -339,7 +339,7 @@ The plan's section on a falling rail was revised a third time: the comparator by
      - A start-up from the park kicks both PB nodes while OUT1 is at VDD, and the start-up sequence then lets OUT1 dip below VDD. MIA of stage 2 reached 84 mV to 119 mV beyond VDD at ss_cold and 65 mV at ss_hot, on a row that this design meets.
      - high
      - Park only a pump that EN left with the rail charged. Not landed, because the cases below follow from it.
-     - Startup bench: -28.1 mV to -285.9 mV at the four corners with the park limited so.
+     - Startup bench with the park limited so: -40.6 mV to -285.9 mV at the four corners, and -28.1 mV at ss_cold once the limit was latched.
    * - F7
      - The watch ends a held PH1 and the park starts a PH2 at the same instant, with no non-overlap gap, and OUT1 overshoots 2VDD (ss_cold, clock stopped in PH1, 62.6 mV of stress).
      - medium
