@@ -131,8 +131,8 @@ The third attempt at the falling rail parks the pump in PH2 (CKA high, CKB low) 
 | Reference fed only while BYP is high and held at 0 V otherwise | ss_cold, clock stopped at 60 uA: stage order 40.6 mV, stress -121 mV, forward bias 350 mV; EN low, no load: stress -147 mV, forward bias 144 mV | regulation at ss_cold, 1.6 V, no load back to -60 mV; start-up stress at ss_cold 119 mV beyond VDD |
 | The same, PARK following EN without the synchroniser | ss_cold, clock stopped at 60 uA: stage order 42.2 mV, but 62.6 mV of stress as the watch ends a held PH1 and the park starts a PH2 with no gap | start-up stress 84 mV at ss_cold and 65 mV at ss_hot (-12.4 mV and -66.9 mV in this design) |
 | Park only while stage 1 is not bypassed | EN low with no load met at the four corners (stress -71 mV to -572 mV, forward bias 99 mV to 197 mV); with the clock stopped at 60 uA the park released and resumed as each last kick lifted OUT1 above VDD again, stage order 313 mV at ss_cold | start-up stress met at the four corners, -40.6 mV to -285.9 mV |
-| Park latched, released once stage 1 is bypassed | the release kicks both PB nodes into the rail faster than MBP2 passes the charge on, stage order 246 mV at tt and 208 mV at ff_hot, and at ss_cold and ss_hot the rail is not back within 2 % by the end of the run | start-up stress -28.1 mV at ss_cold, regulation stress at ss_cold, 1.6 V, no load -33.1 mV |
+| Park latched, released once stage 1 is bypassed | the release kicks both PB nodes into the rail faster than MBP2 passes the charge on, stage order 246 mV at tt and 208 mV at ff_hot, and at ss_cold and ss_hot the measurement found the rail not yet settled within 2 % at the end of the run, so those runs gave no figures | start-up stress -28.1 mV at ss_cold, regulation stress at ss_cold, 1.6 V, no load -33.1 mV |
 
-Two findings hold for any park. A start-up from the park is a start-up in which CKB first rises and kicks both PB nodes while OUT1 is still at VDD, and on this design's start-up sequence it puts MIA of stage 2 up to 119 mV beyond VDD at ss_cold (an OUT1 dip below VDD pulls GA2 down through its clamp, and OUT1 then springs back). A park that holds until EN returns therefore breaks the start-up stress row in every restart from a fallen rail, and a park that releases early brings the kick into the falling rail instead. The start-up dip of OUT1 below VDD is the same one that keeps the forward bias from enable open. Until the start-up sequence avoids it, the falling rail stays open, and the attempt is kept on a separate branch.
+Two findings came out of these runs. A start-up from the park is a start-up in which CKB first rises and kicks both PB nodes while OUT1 is still at VDD, and on this design's start-up sequence it put MIA of stage 2 up to 119 mV beyond VDD at ss_cold (an OUT1 dip below VDD pulls GA2 down through its clamp, and OUT1 then springs back). A park that holds until EN returns would therefore meet the same start-up in a restart from a fallen rail (reasoned from the start-up runs, not run as a restart), and a park that releases early brings the kick into the falling rail instead. The start-up dip of OUT1 below VDD is the same one that keeps the forward bias from enable open. Until the start-up sequence avoids it, the falling rail stays open, and the attempt is kept on a separate branch.
 
 The first runs also showed three faults that a later attempt must avoid. A reference that is switched off drifts above its stage input (REF2 at OUT1 + 0.04 V), and when BYP rises MBU of stage 2 loses to the sink until REF has settled at 50 nA, so MBP2 turned on with VOUT 1.2 V above OUT1 (ss_cold, clock stopped, 60 uA, 158 mV of stress). Holding REF at 0 V while BYP is low, with the reference fed through a switch, makes the comparator start on the safe side. A bench that starts in the park from an operating point must set every pump node and the bootstrapped level-shifter node, because the operating point leaves floating nodes where the solver puts them: a stage-1 pump node at 2.68 V instead of VDD was kicked to 4.2 V at the first edge and latched stage 2's bypass on, and an un-bootstrapped AUXA made the first PH1 too weak (905 mV and 131 mV of stress in those runs, both from the bench).
