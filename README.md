@@ -85,7 +85,7 @@ Runs outside CI, recorded in `doc/design_review.rst`:
 
 Hold EN low until VDD and CLK are valid, and until VREF and IBIAS have settled. READY is set by the first comparator sample that finds the rail at target after enable, so a reference that is still at 0 V when EN rises would set READY on a dead rail.
 
-Do not stop CLK or drop EN while the rail is charged and loaded. Nothing pumps then. With EN low the stage bypasses engage only once the rail has fallen to VDD plus 0.5 V to 1.0 V, and with a stopped clock they never do, so a stage output sits up to 0.85 V below its input and the load current flows from VDD through the p+ junctions of the pump stages (clock-stop bench, `make interruptions`). With no load the rail stays up and decays slowly. This is an open item after three recorded attempts (`signoff/pending`, doc/failures.md).
+Do not stop CLK or drop EN while the rail is charged and loaded. Nothing pumps then. With EN low the stage bypasses engage only once the rail has fallen to VDD plus 0.5 V to 1.0 V, and with a stopped clock they never do, so a stage output sits up to 0.85 V below its input and the load current flows from VDD through the p+ junctions of the pump stages (852.5 mV at ss_cold with the clock held low for 20 us at 60 uA, in the clock-stop runs of `make interruptions` recorded in `doc/design_review.rst`). EN low with no load was not run on this design. This is an open item after three recorded attempts (`signoff/pending`, doc/failures.md).
 
 ## Design
 
@@ -125,6 +125,6 @@ CLK and EN reach the IP through kit clock buffers from 2 ns edges, VREF through 
 
 Every locked row runs at every corner it names, and the project's own rows add the ctrl bench: 38 transistor-level runs of the whole circuit (16 regulation points, 4 efficiency points, 10 mismatch samples, 4 startup, 4 unregulated), 54 runs of the ctrl bench (4 corners and 50 mismatch samples), and the planted fault adds 4 unregulated runs. Each ngspice run uses one core. The clock-stop bench is not in CI.
 
-The final CI run on a clean clone (`.ci/run` with an empty HOME) took 20.2 minutes on 8 cores and 144.8 CPU minutes (user and system time of every process that it started). The same configuration, run on a clean clone of the commit "Cut the CI run" with `.ci/run` held to 2 cores by its CPU affinity and other simulations on the remaining cores, took 50.3 minutes and 99.6 CPU minutes; its circuits, CI benches and figures are those of the final run, which adds only the clock-stop bench (outside CI) and three tests of the measurement code. A second run on the commit that records these figures gave the same figures in 19.8 minutes and 140.6 CPU minutes, and a third, on the commit that records the third falling-rail attempt (documents and open items only), in 20.4 minutes and 141.2 CPU minutes. Eight simulations at once run slower each than two, which is why the 8-core runs need more CPU time. The budget is 150 CPU minutes, so that CI stays inside 100 minutes on 2 cores once the extracted core is added. The no-load regulation runs (60 us each, about 5 CPU minutes) take the largest share.
+The final CI run on a clean clone (`.ci/run` with an empty HOME) took 20.2 minutes on 8 cores and 144.8 CPU minutes (user and system time of every process that it started). The same configuration, run on a clean clone of the commit "Cut the CI run" with `.ci/run` held to 2 cores by its CPU affinity and other simulations on the remaining cores, took 50.3 minutes and 99.6 CPU minutes; its circuits, CI benches and figures are those of the final run, which adds only the clock-stop bench (outside CI) and three tests of the measurement code. A second run on the commit that records these figures gave the same figures in 19.8 minutes and 140.6 CPU minutes, and three more on the commits that record the third falling-rail attempt (documents and open items only) in 20.4, 21.4 and 17.7 minutes and 141.2, 151.1 and 127.4 CPU minutes. The spread between runs of the same configuration is therefore about 24 CPU minutes, and one of these runs went 1.1 CPU minutes over the budget below. Eight simulations at once run slower each than two, which is why the 8-core runs need more CPU time. The budget is 150 CPU minutes, so that CI stays inside 100 minutes on 2 cores once the extracted core is added. The no-load regulation runs (60 us each, about 5 CPU minutes) take the largest share.
 
 The run was cut from 473 CPU minutes by three changes: the KLU solver (about 1.7 times faster with the same results), a step limit of 2 ns in place of 0.5 ns (figures within 1 % of a 0.1 ns reference in a 5 us run at tt, 1.8 V, 60 uA), and shorter runs where the figure allows it (12 us in place of 25 us for the regulation points at 60 uA, 25 us in place of 35 us for start-up). Over the shorter window at 60 uA, read from the waveforms of the earlier 25 us runs, the averages moved by at most 2 mV and 1 % of efficiency, and the peak figures (ripple, stress, forward bias) read up to 30 mV lower, because fewer bursts are seen. The longer step moves peaks the other way: the worst regulation stress (ss_cold, 60 uA, 1.6 V) reads -6.0 mV in the final run against -28.1 mV in the earlier CI run (0.5 ns step, 25 us), and -33.5 mV when that earlier run is read over its first 10 us only. The row still holds, but with less margin than the earlier figure showed.
