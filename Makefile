@@ -4,10 +4,11 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAF_CELLS := nonoverlap clkdriver levelshift pumpstage divider comparator bias
-NETLISTS := $(LEAF_CELLS:%=build/netlist/%.spice) build/netlist/ctrl.spice
+NETLISTS := $(LEAF_CELLS:%=build/netlist/%.spice) build/netlist/ctrl.spice build/netlist/pumpcore.spice
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist schematics test check clean
+.PHONY: all netlist schematics layout test check clean
 
 # CPU seconds per simulated microsecond of the startup bench at tt, from a timed
 # signoff sim with four other simulations running (208 s for 25 us)
@@ -17,7 +18,7 @@ STARTUP_MINUTES := $(shell awk 'BEGIN { printf "%.0f", $(STARTUP_US) * $(STARTUP
 # CPU minutes of the whole signoff run on 2 cores, from the CI run in the README
 CHECK_CPU_MINUTES := 100
 
-all: netlist
+all: netlist layout
 	@echo "make: the whole circuit from enable at tt (startup bench, $(STARTUP_US) us simulated)"
 	@echo "make: about $(STARTUP_MINUTES) minutes on one core, with no output until it ends"
 	@status=0; $(SIGNOFF) sim signoff/globoost.toml startup --corner tt || status=$$?; \
@@ -40,6 +41,28 @@ schematics:
 	$(PYTHON) scripts/sense_cells.py xschem
 	$(PYTHON) scripts/clock/gen_sch.py xschem
 
+# drawn core: both stages and level shifters under pumpcore, the schematic that its layout matches
+build/netlist/pumpcore.spice: build/netlist/levelshift.spice build/netlist/pumpstage.spice spice/pumpcore.spice
+	@mkdir -p $(@D)
+	cat $^ > $@
+
+# pump core layout, drawn by a Magic script into build/layout in about a second
+layout: build/layout/pumpcore.gds
+
+build/layout/pumpcore.gds: layout/pumpcore.tcl
+	@mkdir -p $(@D)
+	@echo "make layout: drawing the pump core with Magic into $(@D)"
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/pumpcore.tcl < /dev/null > magic.log 2>&1 \
+		|| (tail -20 magic.log; exit 1)
+	@test -s $@ || (echo "no GDS written by layout/pumpcore.tcl, see $(@D)/magic.log"; exit 1)
+
+# picture of the drawn core for the documents, with the kit's layer colours
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
+.PHONY: picture
+picture: build/layout/pumpcore.gds
+	$(PYTHON_KLAYOUT) scripts/plot_layout.py $< doc/pumpcore_layout.png
+
 build/netlist/ctrl.spice: spice/ctrl.spice
 	@mkdir -p $(@D)
 	cp $< $@
@@ -47,7 +70,7 @@ build/netlist/ctrl.spice: spice/ctrl.spice
 test:
 	$(PYTHON) -m pytest -v tests
 
-check: netlist test
+check: netlist layout test
 	@test -n "$(CONFIGS)" || (echo "no configuration in signoff/"; exit 1)
 	@echo "make check: signoff run on $(CONFIGS), every bench at every corner and sample that a row names"
 	@echo "make check: about $(CHECK_CPU_MINUTES) CPU minutes, one core a simulation, all cores in parallel"
@@ -63,7 +86,7 @@ clean:
 
 # design runs outside CI, recorded in the design review
 .PHONY: phases
-phases: netlist
+phases: netlist layout
 	$(SIGNOFF) sim signoff/globoost.toml phases --corner ss_cold
 	$(SIGNOFF) sim signoff/globoost.toml phases --corner ff_hot
 
@@ -74,7 +97,7 @@ phases: netlist
 # recorded in the design review with the shorter regulation run.
 CROSSING_CORNERS := ss_cold:1.6 ff_hot_low:1.6 ss_cold_rc_low:1.6 ff_hot_rc_high:1.95
 .PHONY: crossings substrate
-crossings: netlist
+crossings: netlist layout
 	@status=0; for point in $(CROSSING_CORNERS); do \
 		corner=$${point%:*}; vdd=$${point#*:}; \
 		for bench in ctrl phases unregulated; do \
@@ -86,11 +109,11 @@ crossings: netlist
 # the clock stopped and EN dropped for 20 us at 60 uA, at tt and ss_cold; about
 # 5 CPU minutes a run
 .PHONY: interruptions
-interruptions: netlist
+interruptions: netlist layout
 	@status=0; for corner in tt ss_cold; do for stop_clock in 1 0; do \
 		$(SIGNOFF) sim signoff/globoost.toml clockstop --corner $$corner --at stop_clock=$$stop_clock --samples 0 || status=1; \
 	done; done; exit $$status
 
 # start-up at ss_cold with vertical PNPs at the two worst junctions, about 18 CPU minutes
-substrate: netlist
+substrate: netlist layout
 	$(SIGNOFF) sim signoff/crossings.toml substrate --corner ss_cold

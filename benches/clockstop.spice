@@ -1,5 +1,4 @@
 globoost clock-stop and EN-fall bench
-.include spice/pumpcore.spice
 .include spice/pump.spice
 .include spice/globoost.spice
 
@@ -52,10 +51,10 @@ set wr_vecnames
 save v(vdd_ip) i(vmeter) v(vout) i(vload) v(en) v(xdut.en2)
 + v(clk) v(xdut.byp) v(xdut.xpump.xcore.bg1) v(xdut.xpump.xcore.bg2)
 + v(xdut.xpump.xcore.out1)
-+ v(xdut.xpump.xcore.xstage1.pa) v(xdut.xpump.xcore.xstage1.pb)
-+ v(xdut.xpump.xcore.xstage1.ga) v(xdut.xpump.xcore.xstage1.gb)
-+ v(xdut.xpump.xcore.xstage2.pa) v(xdut.xpump.xcore.xstage2.pb)
-+ v(xdut.xpump.xcore.xstage2.ga) v(xdut.xpump.xcore.xstage2.gb)
++ v(xdut.xpump.xcore.xstage1_pa) v(xdut.xpump.xcore.xstage1_pb)
++ v(xdut.xpump.xcore.xstage1_ga) v(xdut.xpump.xcore.xstage1_gb)
++ v(xdut.xpump.xcore.xstage2_pa) v(xdut.xpump.xcore.xstage2_pb)
++ v(xdut.xpump.xcore.xstage2_ga) v(xdut.xpump.xcore.xstage2_gb)
 + v(xdut.xpump.xcore.auxa) v(xdut.xpump.xcore.auxb) v(xdut.xpump.bsa) v(xdut.xpump.bsb)
 + v(xdut.xpump.cka) v(xdut.xpump.ckb) v(xdut.xpump.pda) v(xdut.xpump.pdb)
 * results every 0.5 ns, steps of at most 2 ns; 12 us after the clock resumes
@@ -67,14 +66,14 @@ let iload = i(vload)
 let en2 = v(xdut.en2)
 let in1 = v(vdd_ip)
 let out1 = v(xdut.xpump.xcore.out1)
-let pa1 = v(xdut.xpump.xcore.xstage1.pa)
-let pb1 = v(xdut.xpump.xcore.xstage1.pb)
-let ga1 = v(xdut.xpump.xcore.xstage1.ga)
-let gb1 = v(xdut.xpump.xcore.xstage1.gb)
-let pa2 = v(xdut.xpump.xcore.xstage2.pa)
-let pb2 = v(xdut.xpump.xcore.xstage2.pb)
-let ga2 = v(xdut.xpump.xcore.xstage2.ga)
-let gb2 = v(xdut.xpump.xcore.xstage2.gb)
+let pa1 = v(xdut.xpump.xcore.xstage1_pa)
+let pb1 = v(xdut.xpump.xcore.xstage1_pb)
+let ga1 = v(xdut.xpump.xcore.xstage1_ga)
+let gb1 = v(xdut.xpump.xcore.xstage1_gb)
+let pa2 = v(xdut.xpump.xcore.xstage2_pa)
+let pb2 = v(xdut.xpump.xcore.xstage2_pb)
+let ga2 = v(xdut.xpump.xcore.xstage2_ga)
+let gb2 = v(xdut.xpump.xcore.xstage2_gb)
 let auxa = v(xdut.xpump.xcore.auxa)
 let auxb = v(xdut.xpump.xcore.auxb)
 let bsa = v(xdut.xpump.bsa)

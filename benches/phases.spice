@@ -1,5 +1,4 @@
 globoost phase sweep bench
-.include spice/pumpcore.spice
 .include spice/pump.spice
 
 .param cmpfall=1u

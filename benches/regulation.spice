@@ -1,5 +1,4 @@
 globoost regulation bench
-.include spice/pumpcore.spice
 .include spice/pump.spice
 .include spice/globoost.spice
 
@@ -25,11 +24,13 @@ xclock clock_source 0 0 bench bench clk sky130_fd_sc_hd__clkbuf_4
 venable enable_source 0 pwl(0 0 200n 0 202n {vdd})
 xenable enable_source 0 0 bench bench en sky130_fd_sc_hd__clkbuf_4
 
-* reference through 10 kOhm, bias current with 100 MOhm across it
+* Reference through 10 kOhm, bias current with 100 MOhm across it. The bias
+* current is drawn through the metered supply, because the chip's supply pays
+* for it, so idd and the efficiency count it.
 vreference reference_source 0 0.6
 rreference reference_source vref 10k
-ibias bench ibias 2u
-rbias bench ibias 100meg
+ibias vdd_ip ibias 2u
+rbias vdd_ip ibias 100meg
 
 xdut vdd_ip 0 clk en vref ibias vout ready globoost
 cready ready 0 5f
@@ -64,10 +65,10 @@ set wr_vecnames
 save v(vdd_ip) i(vmeter) v(vout) i(vload) v(en) v(xdut.en2)
 + v(charge_in) v(energy_in) v(energy_out)
 + v(xdut.xpump.xcore.out1)
-+ v(xdut.xpump.xcore.xstage1.pa) v(xdut.xpump.xcore.xstage1.pb)
-+ v(xdut.xpump.xcore.xstage1.ga) v(xdut.xpump.xcore.xstage1.gb)
-+ v(xdut.xpump.xcore.xstage2.pa) v(xdut.xpump.xcore.xstage2.pb)
-+ v(xdut.xpump.xcore.xstage2.ga) v(xdut.xpump.xcore.xstage2.gb)
++ v(xdut.xpump.xcore.xstage1_pa) v(xdut.xpump.xcore.xstage1_pb)
++ v(xdut.xpump.xcore.xstage1_ga) v(xdut.xpump.xcore.xstage1_gb)
++ v(xdut.xpump.xcore.xstage2_pa) v(xdut.xpump.xcore.xstage2_pb)
++ v(xdut.xpump.xcore.xstage2_ga) v(xdut.xpump.xcore.xstage2_gb)
 + v(xdut.xpump.xcore.auxa) v(xdut.xpump.xcore.auxb) v(xdut.xpump.bsa) v(xdut.xpump.bsb)
 + v(xdut.xpump.cka) v(xdut.xpump.ckb) v(xdut.xpump.pda) v(xdut.xpump.pdb)
 * results every 0.5 ns, steps of at most 2 ns between the clock edges
@@ -82,14 +83,14 @@ let load_energy = v(energy_out) * 1n
 let en2 = v(xdut.en2)
 let in1 = v(vdd_ip)
 let out1 = v(xdut.xpump.xcore.out1)
-let pa1 = v(xdut.xpump.xcore.xstage1.pa)
-let pb1 = v(xdut.xpump.xcore.xstage1.pb)
-let ga1 = v(xdut.xpump.xcore.xstage1.ga)
-let gb1 = v(xdut.xpump.xcore.xstage1.gb)
-let pa2 = v(xdut.xpump.xcore.xstage2.pa)
-let pb2 = v(xdut.xpump.xcore.xstage2.pb)
-let ga2 = v(xdut.xpump.xcore.xstage2.ga)
-let gb2 = v(xdut.xpump.xcore.xstage2.gb)
+let pa1 = v(xdut.xpump.xcore.xstage1_pa)
+let pb1 = v(xdut.xpump.xcore.xstage1_pb)
+let ga1 = v(xdut.xpump.xcore.xstage1_ga)
+let gb1 = v(xdut.xpump.xcore.xstage1_gb)
+let pa2 = v(xdut.xpump.xcore.xstage2_pa)
+let pb2 = v(xdut.xpump.xcore.xstage2_pb)
+let ga2 = v(xdut.xpump.xcore.xstage2_ga)
+let gb2 = v(xdut.xpump.xcore.xstage2_gb)
 let auxa = v(xdut.xpump.xcore.auxa)
 let auxb = v(xdut.xpump.xcore.auxb)
 let bsa = v(xdut.xpump.bsa)

@@ -1,5 +1,4 @@
 globoost startup bench
-.include spice/pumpcore.spice
 .include spice/pump.spice
 .include spice/globoost.spice
 
@@ -38,10 +37,10 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd_ip) i(vmeter) v(vout) i(vload) v(en) v(xdut.en2)
 + v(xdut.xpump.xcore.out1)
-+ v(xdut.xpump.xcore.xstage1.pa) v(xdut.xpump.xcore.xstage1.pb)
-+ v(xdut.xpump.xcore.xstage1.ga) v(xdut.xpump.xcore.xstage1.gb)
-+ v(xdut.xpump.xcore.xstage2.pa) v(xdut.xpump.xcore.xstage2.pb)
-+ v(xdut.xpump.xcore.xstage2.ga) v(xdut.xpump.xcore.xstage2.gb)
++ v(xdut.xpump.xcore.xstage1_pa) v(xdut.xpump.xcore.xstage1_pb)
++ v(xdut.xpump.xcore.xstage1_ga) v(xdut.xpump.xcore.xstage1_gb)
++ v(xdut.xpump.xcore.xstage2_pa) v(xdut.xpump.xcore.xstage2_pb)
++ v(xdut.xpump.xcore.xstage2_ga) v(xdut.xpump.xcore.xstage2_gb)
 * 25 us: settling within 12 us at every corner, and the final level read over
 * the last 10 us; results every 0.5 ns, steps of at most 2 ns
 tran 0.5n 25u 0 2n
@@ -52,14 +51,14 @@ let iload = i(vload)
 let en2 = v(xdut.en2)
 let in1 = v(vdd_ip)
 let out1 = v(xdut.xpump.xcore.out1)
-let pa1 = v(xdut.xpump.xcore.xstage1.pa)
-let pb1 = v(xdut.xpump.xcore.xstage1.pb)
-let ga1 = v(xdut.xpump.xcore.xstage1.ga)
-let gb1 = v(xdut.xpump.xcore.xstage1.gb)
-let pa2 = v(xdut.xpump.xcore.xstage2.pa)
-let pb2 = v(xdut.xpump.xcore.xstage2.pb)
-let ga2 = v(xdut.xpump.xcore.xstage2.ga)
-let gb2 = v(xdut.xpump.xcore.xstage2.gb)
+let pa1 = v(xdut.xpump.xcore.xstage1_pa)
+let pb1 = v(xdut.xpump.xcore.xstage1_pb)
+let ga1 = v(xdut.xpump.xcore.xstage1_ga)
+let gb1 = v(xdut.xpump.xcore.xstage1_gb)
+let pa2 = v(xdut.xpump.xcore.xstage2_pa)
+let pb2 = v(xdut.xpump.xcore.xstage2_pb)
+let ga2 = v(xdut.xpump.xcore.xstage2_ga)
+let gb2 = v(xdut.xpump.xcore.xstage2_gb)
 wrdata startup.txt vdd idd v(vout) iload v(en) en2 in1 out1 pa1 pb1 ga1 gb1 pa2 pb2 ga2 gb2
 .endc
 

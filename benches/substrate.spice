@@ -1,5 +1,4 @@
 globoost startup bench with vertical PNPs at the worst junctions
-.include spice/pumpcore.spice
 .include spice/pump.spice
 .include spice/globoost.spice
 
@@ -33,9 +32,9 @@ cready ready 0 5f
 * (0.46 um2 emitter against 0.12 um2 of drain, so about four times the real
 * current), and the stage-1 pump node PB over the stage well (11.6 um2, the
 * drains of MIB and MOB). Collectors go to the substrate through meters.
-xpnp_gate substrate_gate xdut.xpump.xcore.xstage2.pa xdut.xpump.xcore.xstage2.ga sky130_fd_pr__pnp_05v5_W0p68L0p68
+xpnp_gate substrate_gate xdut.xpump.xcore.xstage2_pa xdut.xpump.xcore.xstage2_ga sky130_fd_pr__pnp_05v5_W0p68L0p68
 vsubstrate_gate substrate_gate 0 0
-xpnp_pump substrate_pump xdut.xpump.xcore.out1 xdut.xpump.xcore.xstage1.pb sky130_fd_pr__pnp_05v5_W3p40L3p40
+xpnp_pump substrate_pump xdut.xpump.xcore.out1 xdut.xpump.xcore.xstage1_pb sky130_fd_pr__pnp_05v5_W3p40L3p40
 vsubstrate_pump substrate_pump 0 0
 
 * rail decoupling and a load that draws iload above 0.5 V
@@ -48,10 +47,10 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd_ip) i(vmeter) v(vout) i(vload) v(en) v(xdut.en2) i(vsubstrate_gate) i(vsubstrate_pump)
 + v(xdut.xpump.xcore.out1)
-+ v(xdut.xpump.xcore.xstage1.pa) v(xdut.xpump.xcore.xstage1.pb)
-+ v(xdut.xpump.xcore.xstage1.ga) v(xdut.xpump.xcore.xstage1.gb)
-+ v(xdut.xpump.xcore.xstage2.pa) v(xdut.xpump.xcore.xstage2.pb)
-+ v(xdut.xpump.xcore.xstage2.ga) v(xdut.xpump.xcore.xstage2.gb)
++ v(xdut.xpump.xcore.xstage1_pa) v(xdut.xpump.xcore.xstage1_pb)
++ v(xdut.xpump.xcore.xstage1_ga) v(xdut.xpump.xcore.xstage1_gb)
++ v(xdut.xpump.xcore.xstage2_pa) v(xdut.xpump.xcore.xstage2_pb)
++ v(xdut.xpump.xcore.xstage2_ga) v(xdut.xpump.xcore.xstage2_gb)
 tran 0.5n 35u
 linearize
 let vdd = v(vdd_ip)
@@ -60,14 +59,14 @@ let iload = i(vload)
 let en2 = v(xdut.en2)
 let in1 = v(vdd_ip)
 let out1 = v(xdut.xpump.xcore.out1)
-let pa1 = v(xdut.xpump.xcore.xstage1.pa)
-let pb1 = v(xdut.xpump.xcore.xstage1.pb)
-let ga1 = v(xdut.xpump.xcore.xstage1.ga)
-let gb1 = v(xdut.xpump.xcore.xstage1.gb)
-let pa2 = v(xdut.xpump.xcore.xstage2.pa)
-let pb2 = v(xdut.xpump.xcore.xstage2.pb)
-let ga2 = v(xdut.xpump.xcore.xstage2.ga)
-let gb2 = v(xdut.xpump.xcore.xstage2.gb)
+let pa1 = v(xdut.xpump.xcore.xstage1_pa)
+let pb1 = v(xdut.xpump.xcore.xstage1_pb)
+let ga1 = v(xdut.xpump.xcore.xstage1_ga)
+let gb1 = v(xdut.xpump.xcore.xstage1_gb)
+let pa2 = v(xdut.xpump.xcore.xstage2_pa)
+let pb2 = v(xdut.xpump.xcore.xstage2_pb)
+let ga2 = v(xdut.xpump.xcore.xstage2_ga)
+let gb2 = v(xdut.xpump.xcore.xstage2_gb)
 let isub_gate = i(vsubstrate_gate)
 let isub_pump = i(vsubstrate_pump)
 wrdata substrate.txt vdd idd v(vout) iload v(en) en2 in1 out1 pa1 pb1 ga1 gb1 pa2 pb2 ga2 gb2 isub_gate isub_pump

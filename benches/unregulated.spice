@@ -1,5 +1,4 @@
 globoost open-loop bench
-.include spice/pumpcore.spice
 .include spice/pump.spice
 
 * supply through 0.5 Ohm

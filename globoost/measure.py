@@ -228,7 +228,7 @@ def ctrl(signals):
 
 
 BENCHES = {"regulation": regulation, "startup": startup, "clockstop": clockstop, "unregulated": unregulated, "substrate": substrate,
-           "ctrl": ctrl}
+           "ctrl": ctrl, "core": unregulated}
 
 
 def main(argv):

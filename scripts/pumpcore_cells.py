@@ -4,7 +4,7 @@ from pathlib import Path
 from schgen import Sheet
 
 SIZES = {
-    "pump_units": 44, "pump_side": 30,
+    "pump_units": 33, "pump_side": 30,
     "aux_units": 2, "aux_side": 6,
     "boot_units": 13, "boot_side": 10,
     "input_w": 40, "input_nf": 8, "output_w": 40, "output_nf": 8,
@@ -12,6 +12,12 @@ SIZES = {
     "bypass_w": 50, "bypass_nf": 10, "bypass_up_w": 0.42, "bypass_up_l": 1, "bypass_down_w": 2,
     "n1_w": 6, "p1_w": 4, "p2_w": 20, "p2_nf": 4,
 }
+
+
+def wire_point(sheet, name, x, y, net, value):
+    """Bend where the wire load of a net was drawn. The core is drawn, so its
+    wire and bottom-plate capacitance come from the extracted layout."""
+    return (x, y)
 
 
 def mim_value(side, units):
@@ -33,7 +39,6 @@ def levelshift_devices(size):
                   "W=6: AUX to VSS in about 1 ns"),
         "CB": dict(side=size["boot_side"], units=size["boot_units"],
                    note=f"bootstrap, {boot * 1e12:.2f} pF: AUX swing about 0.95 of 2VDD against the AUX load"),
-        "loads": [("CW1", "BS", f"{boot * 0.01 * 1e12:.3f}p"), ("CW2", "A", "30f"), ("CW3", "AUX", "60f")],
     }
 
 
@@ -56,7 +61,7 @@ def pumpstage_devices(size):
             "MC": mos("nfet_g5v0d10v5", f"MC{side}", {"D": "IN", "G": "IN", "S": f"G{side}", "B": "VSS"},
                       size["clamp_w"], size["clamp_l"], 1,
                       f"clamp: holds G{side} within one 5 V NMOS threshold of IN (0.8 V to 1.4 V at 0.3 uA with body effect), so MI{side} keeps its oxide at start-up; n+ only, so no p+ on IN in the well on P{side}"),
-            "CP": dict(side=size["pump_side"], units=size["pump_units"], note=f"pump, {pump * 1e12:.1f} pF: droop under 0.2 V at 10 pC"),
+            "CP": dict(side=size["pump_side"], units=size["pump_units"], note=f"pump, {pump * 1e12:.1f} pF: droop about 0.17 V at the 10 pC of the slow corners; 80 pF gave no row a margin that 60 pF lacks"),
             "CA": dict(side=size["aux_side"], units=size["aux_units"], note=f"aux, {aux * 1e12:.3f} pF: about 0.8 of the AUX swing onto G{side}"),
             "loads": {"CK": (f"CW{1 + 4 * number}", f"{pump * 0.01 * 1e12:.3f}p"), "P": (f"CW{2 + 4 * number}", "300f"),
                       "G": (f"CW{3 + 4 * number}", "15f"), "AUX": (f"CW{4 + 4 * number}", f"{aux * 0.01 * 1e12:.4f}p")},
@@ -105,12 +110,6 @@ def levelshift(size, folder):
     sheet.port("AUX", 800, 320)
     sheet.label("AUX", p1["G"][0], p1["G"][1], right=False)
 
-    # wire loads
-    for (name, net, value), x in zip(device["loads"], (100, 600, 700)):
-        sheet.wire_load(name, x, 380 if net != "BS" else 290, net, value)
-    sheet.wire("BS", (100, 240), (100, 280))
-    sheet.wire("A", (420, 160), (600, 160), (600, 370))
-    sheet.wire("AUX", (700, 320), (700, 370))
     sheet.text("P1 and P2 see 2VDD from gate to source, so both are 5 V devices in a well on A", 0, 600)
     sheet.write(Path(folder, "levelshift.sch"))
 
@@ -132,7 +131,7 @@ def pumpstage(size, folder):
         mr = sheet.device(device["MR"], 400, top - 30, note_at=(-100, top + 440))
         mi = sheet.device(device["MI"], 700, top)
         name, value = device["loads"]["G"]
-        load = sheet.wire_load(name, 100, top + 10, gate, value)
+        load = wire_point(sheet, name, 100, top + 10, gate, value)
         sheet.wire(gate, ca["c0"], load, (180, top), mc["S"], mr["D"], mi["G"])
         sheet.wire("IN", mc["G"], (180, top - 60), mc["D"], (220, top - 100))
         sheet.wire(f"AUX{side}", ca["c1"], (0, top + 100), (-200, top + 100))
@@ -143,14 +142,14 @@ def pumpstage(size, folder):
         sheet.note(device["CP"]["note"], 900, top + 360)
         mo = sheet.device(device["MO"], 1300, top + 130)
         name, value = device["loads"]["P"]
-        load = sheet.wire_load(name, 900, top + 110, pump, value)
+        load = wire_point(sheet, name, 900, top + 110, pump, value)
         sheet.wire(pump, mi["D"], (720, top + 100), load, cp["c0"], mo["S"])
         name, value = device["loads"]["CK"]
-        load = sheet.wire_load(name, 900, top + 210, f"CK{side}", value)
+        load = wire_point(sheet, name, 900, top + 210, f"CK{side}", value)
         sheet.wire(f"CK{side}", cp["c1"], (1000, top + 200), load, (900, top + 250), (-200, top + 250))
         sheet.port(f"CK{side}", -200, top + 250)
         name, value = device["loads"]["AUX"]
-        load = sheet.wire_load(name, -100, top + 110, f"AUX{side}", value)
+        load = wire_point(sheet, name, -100, top + 110, f"AUX{side}", value)
         sheet.wire(f"AUX{side}", (-100, top + 100), load)
         sheet.wire("OUT", mo["D"], (1320, top + 200), (1600, top + 200))
         sheet.wire("IN", mi["S"], (720, top - 100), (-200, top - 100))
@@ -163,7 +162,7 @@ def pumpstage(size, folder):
     sheet.wire("OUT", (1600, 200), (1600, 900))
     sheet.wire("OUT", (1600, 200), (1800, 200))
     sheet.port("OUT", 1800, 200)
-    sheet.wire_load(loads["OUT"][0], 1700, 210, "OUT", loads["OUT"][1])
+    wire_point(sheet, loads["OUT"][0], 1700, 210, "OUT", loads["OUT"][1])
     sheet.wire("OUT", (1700, 200), (1700, 200))
 
     # bypass from IN to OUT while BYP is high
@@ -172,7 +171,7 @@ def pumpstage(size, folder):
     mbu = sheet.device(bypass["MBU"], 400, top)
     mbn = sheet.device(bypass["MBN"], 400, top + 160)
     sheet.wire("BG", mbu["D"], (420, top + 80), mbn["D"])
-    load = sheet.wire_load(loads["BG"][0], 700, top + 90, "BG", loads["BG"][1])
+    load = wire_point(sheet, loads["BG"][0], 700, top + 90, "BG", loads["BG"][1])
     sheet.wire("BG", (420, top + 80), load, (980, top + 80), (980, top), mbp["G"])
     sheet.wire("BGI", mbn["S"], (420, top + 300), (200, top + 300))
     sheet.port("BGI", 200, top + 300)

@@ -14,13 +14,16 @@ def mos(model, name, nets, width, length, fingers=1):
 # divider: 13 equal res_high_po units
 DIVIDER_UNIT = dict(width=1.41, length=666)
 DIVIDER_NODES = ["TOP"] + [f"STRING{index}" for index in range(1, 11)] + ["TAP", "LOWER", "VSS"]
-DIVIDER_CAPS = {"C1": ("TAP", "TOP", 32.7), "C2": ("TAP", "VSS", 70)}
+# One unit of 23.2 um for both legs, so that their ratio tracks: 2 units
+# (2.19 pF) across the upper leg, 9 (9.85 pF) across the lower one
+DIVIDER_CAPS = {"C1": ("TAP", "TOP", 23.2, 2), "C2": ("TAP", "VSS", 23.2, 9)}
 DIVIDER_LOADS = [("C3", "TAP", "20f"), ("C4", "TOP", "20f")]
 
 # bias
 BIAS_RESISTOR = dict(width=1.41, length=20)
 BIAS_DIODE = mos("nfet_01v8", "M1", {"D": "NBIAS", "G": "NBIAS", "S": "VSS", "B": "VSS"}, 4, 2)
-BIAS_CAP = 32
+BIAS_CAP = 22.6
+BIAS_CAP_UNITS = 2
 BIAS_LOAD = "10f"
 
 # comparator
@@ -70,10 +73,10 @@ def divider(path):
     sheet.text("speed-up capacitors", 500, -160)
     sheet.text("C1 is sized above 2/11 of C2 to cover the resistor substrate capacitance", 500, -120, 0.2)
     sheet.text("and the comparator input, so TAP steps by 2/13 of TOP.", 500, -90, 0.2)
-    top, bottom, side = DIVIDER_CAPS["C1"]
-    c1 = sheet.mim("C1", 600, tap[1] - 30, top, bottom, side, side)
-    top, bottom, side = DIVIDER_CAPS["C2"]
-    c2 = sheet.mim("C2", 800, tap[1] + 30, top, bottom, side, side)
+    top, bottom, side, units = DIVIDER_CAPS["C1"]
+    c1 = sheet.mim("C1", 600, tap[1] - 30, top, bottom, side, side, units)
+    top, bottom, side, units = DIVIDER_CAPS["C2"]
+    c2 = sheet.mim("C2", 800, tap[1] + 30, top, bottom, side, side, units)
     sheet.wire("TAP", tap, c1["c0"], (800, tap[1]), (1100, tap[1]))
     sheet.wire("TAP", c2["c0"], (800, tap[1]))
     sheet.port("TAP", 1100, tap[1])
@@ -95,7 +98,7 @@ def bias(path):
     sheet.wire("IBIAS", r1["P"], (0, 80), (-200, 80))
     sheet.port("IBIAS", -200, 80)
     pins, out = band.column(200, (), [BIAS_DIODE], "NBIAS", formulas=True)
-    c1 = sheet.mim("C1", 400, 330, "NBIAS", "VSS", BIAS_CAP, BIAS_CAP)
+    c1 = sheet.mim("C1", 400, 330, "NBIAS", "VSS", BIAS_CAP, BIAS_CAP, BIAS_CAP_UNITS)
     load = sheet.wire_load("C2", 600, 310, "NBIAS", BIAS_LOAD)
     sheet.wire("NBIAS", r1["M"], (0, 300), out, (400, 300), load, (800, 300))
     sheet.wire("NBIAS", (400, 300), c1["c0"])

@@ -66,6 +66,18 @@ xslave_cap_p VDD slave VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 p
 xslave_out_cap_n VSS slave_out VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xslave_out_cap_p VDD slave_out VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* Estimated wire loads until the logic is drawn, at 0.1 fF/um of minimum-width
+* route as in the clock cells (scripts/clock/design.py). A net inside one gate
+* group counts 20 um, a net between groups 50 um, and a net that leaves the
+* cell its whole route to the receiver.
+CW1 reset VSS 2f
+CW2 clock_n VSS 2f
+CW3 clock_p VSS 2f
+CW4 master VSS 2f
+CW5 master_out VSS 2f
+CW6 slave VSS 2f
+CW7 slave_out VSS 2f
+
 .ends ctrl_flop
 
 .subckt ctrl CLK EN CMP EN1 EN2 BYP READY VDD VSS
@@ -103,5 +115,34 @@ xen2n EN2 VSS VSS VDD VDD en2_n sky130_fd_sc_hd__inv_1
 xready_set armed en2_n READY VSS VSS VDD VDD ready_hold sky130_fd_sc_hd__a21o_1
 xready_gate ready_hold enabled VSS VSS VDD VDD ready_next sky130_fd_sc_hd__and2_1
 xready CLK ready_next EN READY VDD VSS ctrl_flop
+
+* wire loads between groups, 50 um
+CW1 CLK VSS 5f
+CW2 EN VSS 5f
+CW3 enabled VSS 5f
+CW4 clock_n VSS 5f
+
+* wire loads inside a group, 20 um
+CW5 high VSS 2f
+CW6 sync1 VSS 2f
+CW7 en2_next VSS 2f
+CW8 en1_next VSS 2f
+CW9 pumped_next VSS 2f
+CW10 pumped VSS 2f
+CW11 armed VSS 2f
+CW12 en2_n VSS 2f
+CW13 ready_hold VSS 2f
+CW14 ready_next VSS 2f
+
+* Routes that leave the cell, with ctrl beside nonoverlap at the edge of the
+* pump core. EN1 and EN2 run 100 um to nonoverlap and READY 200 um to the
+* port. BYP runs 100 um to the core edge, and the extracted core carries its
+* wiring across both stages. CMP is loaded here for its 100 um from the
+* comparator, whose own netlist holds only the part inside it.
+CW15 CMP VSS 10f
+CW16 EN1 VSS 10f
+CW17 EN2 VSS 10f
+CW18 BYP VSS 10f
+CW19 READY VSS 20f
 
 .ends ctrl

@@ -10,6 +10,20 @@ xshiftb BSB PDB AUXB VDD VSS levelshift
 xstage1 VDD OUT1 CKA CKB AUXA AUXB BYP BG2 BG1 VSS pumpstage
 xstage2 OUT1 VOUT CKA CKB AUXA AUXB BYP SINK BG2 VSS pumpstage
 
+* OUT1 reservoir, 11 units of 30 um (20.0 pF): carries the first refill of
+* stage 2 after enable and the leakage of OUT1 between bursts
+xres0 OUT1 VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xres1 OUT1 VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xres2 OUT1 VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xres3 OUT1 VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xres4 OUT1 VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xres5 OUT1 VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xres6 OUT1 VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xres7 OUT1 VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xres8 OUT1 VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xres9 OUT1 VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+xres10 OUT1 VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1
+
 * Bypass gates pull down through a 50 nA sink, stage 1 only through stage 2's
 * gate. With EN low and the rail up, MBU of stage 2 holds BG2 at VOUT until
 * VOUT has fallen to about VDD + 1 V, so OUT1 is never bypassed to VDD while

@@ -15,7 +15,7 @@ C {devices/lab_pin.sym} -40 520 0 0 {name=l2 sig_type=std_logic lab=VSS}
 T {input isolation, reference diode, decoupling and wire load} 0 -120 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 0 150 0 0 {name=R1 W=1.41 L=20 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 200 440 0 0 {name=M1 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 330 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 330 0 0 {name=C1[1:0] model=cap_mim_m3_1 W=22.6 L=22.6 MF=1 spiceprefix=X}
 C {devices/parax_cap.sym} 600 310 0 0 {name=C2 gnd=VSS value=10f m=1}
 C {devices/lab_pin.sym} -20 150 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 440 0 1 {name=l4 sig_type=std_logic lab=VSS}

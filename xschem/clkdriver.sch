@@ -138,6 +138,33 @@ T {Bias: NBIAS drives only the gates of MNREF1-4 (0.5 uA), so switching never ki
 T {fed by the matched copy MPPC; MNCAP / MPCAP hold nbh / pb against the switches. Mirrors stay biased; only the series switches toggle.} 0 1920 0 0 0.25 0.25 {}
 T {BS = full-swing copy of CK sensed at mid-rail (4 inverters); PD = NOR(phb, BS) = PH and not BS.} 0 1960 0 0 0.25 0.25 {}
 T {Logic and switch PMOS use L=0.18: off-state leakage at ff_hot about 25x lower than at L=0.15 for about 10% less drive.} 0 2000 0 0 0.25 0.25 {}
+T {CW: estimated wire loads to VSS, 0.1 fF/um (CK strap 0.15 fF/um) over the lengths in scripts/clock/design.py.} 0 2040 0 0 0.25 0.25 {}
+C {devices/parax_cap.sym} 0 2150 0 0 {name=CW1 gnd=VSS value=2f m=1}
+C {devices/parax_cap.sym} 200 2150 0 0 {name=CW2 gnd=VSS value=5f m=1}
+C {devices/parax_cap.sym} 400 2150 0 0 {name=CW3 gnd=VSS value=2f m=1}
+C {devices/parax_cap.sym} 600 2150 0 0 {name=CW4 gnd=VSS value=2f m=1}
+C {devices/parax_cap.sym} 800 2150 0 0 {name=CW5 gnd=VSS value=5f m=1}
+C {devices/parax_cap.sym} 1000 2150 0 0 {name=CW6 gnd=VSS value=2f m=1}
+C {devices/parax_cap.sym} 1200 2150 0 0 {name=CW7 gnd=VSS value=2f m=1}
+C {devices/parax_cap.sym} 1400 2150 0 0 {name=CW8 gnd=VSS value=2f m=1}
+C {devices/parax_cap.sym} 1600 2150 0 0 {name=CW9 gnd=VSS value=2f m=1}
+C {devices/parax_cap.sym} 1800 2150 0 0 {name=CW10 gnd=VSS value=5f m=1}
+C {devices/parax_cap.sym} 2000 2150 0 0 {name=CW11 gnd=VSS value=2f m=1}
+C {devices/parax_cap.sym} 2200 2150 0 0 {name=CW12 gnd=VSS value=5f m=1}
+C {devices/parax_cap.sym} 2400 2150 0 0 {name=CW13 gnd=VSS value=5f m=1}
+C {devices/parax_cap.sym} 0 2350 0 0 {name=CW14 gnd=VSS value=2f m=1}
+C {devices/parax_cap.sym} 200 2350 0 0 {name=CW15 gnd=VSS value=2f m=1}
+C {devices/parax_cap.sym} 400 2350 0 0 {name=CW16 gnd=VSS value=2f m=1}
+C {devices/parax_cap.sym} 600 2350 0 0 {name=CW17 gnd=VSS value=2f m=1}
+C {devices/parax_cap.sym} 800 2350 0 0 {name=CW18 gnd=VSS value=2f m=1}
+C {devices/parax_cap.sym} 1000 2350 0 0 {name=CW19 gnd=VSS value=2f m=1}
+C {devices/parax_cap.sym} 1200 2350 0 0 {name=CW20 gnd=VSS value=2f m=1}
+C {devices/parax_cap.sym} 1400 2350 0 0 {name=CW21 gnd=VSS value=2f m=1}
+C {devices/parax_cap.sym} 1600 2350 0 0 {name=CW22 gnd=VSS value=2f m=1}
+C {devices/parax_cap.sym} 1800 2350 0 0 {name=CW23 gnd=VSS value=2f m=1}
+C {devices/parax_cap.sym} 2000 2350 0 0 {name=CW24 gnd=VSS value=15f m=1}
+C {devices/parax_cap.sym} 2200 2350 0 0 {name=CW25 gnd=VSS value=10f m=1}
+C {devices/parax_cap.sym} 2400 2350 0 0 {name=CW26 gnd=VSS value=10f m=1}
 C {devices/lab_pin.sym} 20 80 0 1 {name=l36 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 440 0 1 {name=l37 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 240 80 0 1 {name=l38 sig_type=std_logic lab=VDD}
@@ -274,28 +301,54 @@ C {devices/lab_pin.sym} 1620 880 0 1 {name=l168 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1620 1530 0 1 {name=l169 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1580 1560 0 0 {name=l170 sig_type=std_logic lab=dnb}
 C {devices/lab_pin.sym} 1620 1560 0 1 {name=l171 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 680 390 0 1 {name=l172 sig_type=std_logic lab=pub_n}
-C {devices/lab_pin.sym} 1060 390 0 1 {name=l173 sig_type=std_logic lab=ckxs}
-C {devices/lab_pin.sym} 1520 110 0 1 {name=l174 sig_type=std_logic lab=dnb_p}
-C {devices/lab_pin.sym} 1900 110 0 1 {name=l175 sig_type=std_logic lab=dn_p}
-C {devices/lab_pin.sym} 2280 110 0 1 {name=l176 sig_type=std_logic lab=xp}
-C {devices/lab_pin.sym} 2280 390 0 1 {name=l177 sig_type=std_logic lab=xn}
-C {devices/lab_pin.sym} 3180 390 0 1 {name=l178 sig_type=std_logic lab=bsset_n}
-C {devices/lab_pin.sym} 3780 390 0 1 {name=l179 sig_type=std_logic lab=bs1_n}
-C {devices/lab_pin.sym} 4160 390 0 1 {name=l180 sig_type=std_logic lab=bsq_n}
-C {devices/lab_pin.sym} 5420 110 0 1 {name=l181 sig_type=std_logic lab=PD_p}
-C {devices/lab_pin.sym} 20 910 0 1 {name=l182 sig_type=std_logic lab=pd1}
-C {devices/lab_pin.sym} 20 990 0 1 {name=l183 sig_type=std_logic lab=pd2}
-C {devices/lab_pin.sym} 20 1350 0 1 {name=l184 sig_type=std_logic lab=rs1}
-C {devices/lab_pin.sym} 20 1430 0 1 {name=l185 sig_type=std_logic lab=rs2}
-C {devices/lab_pin.sym} 20 1510 0 1 {name=l186 sig_type=std_logic lab=rs3}
-C {devices/lab_pin.sym} 420 910 0 1 {name=l187 sig_type=std_logic lab=pc1}
-C {devices/lab_pin.sym} 420 990 0 1 {name=l188 sig_type=std_logic lab=pc2}
-C {devices/lab_pin.sym} 420 1190 0 1 {name=l189 sig_type=std_logic lab=nd1}
-C {devices/lab_pin.sym} 420 1270 0 1 {name=l190 sig_type=std_logic lab=nd2}
-C {devices/lab_pin.sym} 420 1350 0 1 {name=l191 sig_type=std_logic lab=nd3}
-C {devices/lab_pin.sym} 420 1430 0 1 {name=l192 sig_type=std_logic lab=nd4}
-C {devices/lab_pin.sym} 420 1510 0 1 {name=l193 sig_type=std_logic lab=nd5}
+C {devices/lab_pin.sym} 0 2140 0 1 {name=l172 sig_type=std_logic lab=PH}
+C {devices/lab_pin.sym} 200 2140 0 1 {name=l173 sig_type=std_logic lab=phb}
+C {devices/lab_pin.sym} 400 2140 0 1 {name=l174 sig_type=std_logic lab=phd1}
+C {devices/lab_pin.sym} 600 2140 0 1 {name=l175 sig_type=std_logic lab=phd2}
+C {devices/lab_pin.sym} 800 2140 0 1 {name=l176 sig_type=std_logic lab=pub}
+C {devices/lab_pin.sym} 1000 2140 0 1 {name=l177 sig_type=std_logic lab=CKX}
+C {devices/lab_pin.sym} 1200 2140 0 1 {name=l178 sig_type=std_logic lab=ckxl}
+C {devices/lab_pin.sym} 1400 2140 0 1 {name=l179 sig_type=std_logic lab=ckxh}
+C {devices/lab_pin.sym} 1600 2140 0 1 {name=l180 sig_type=std_logic lab=dnb}
+C {devices/lab_pin.sym} 1800 2140 0 1 {name=l181 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} 2000 2140 0 1 {name=l182 sig_type=std_logic lab=NBIAS}
+C {devices/lab_pin.sym} 2200 2140 0 1 {name=l183 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 2400 2140 0 1 {name=l184 sig_type=std_logic lab=nbh}
+C {devices/lab_pin.sym} 0 2340 0 1 {name=l185 sig_type=std_logic lab=ckl}
+C {devices/lab_pin.sym} 200 2340 0 1 {name=l186 sig_type=std_logic lab=ckh}
+C {devices/lab_pin.sym} 400 2340 0 1 {name=l187 sig_type=std_logic lab=puon}
+C {devices/lab_pin.sym} 600 2340 0 1 {name=l188 sig_type=std_logic lab=bsset}
+C {devices/lab_pin.sym} 800 2340 0 1 {name=l189 sig_type=std_logic lab=bsclr}
+C {devices/lab_pin.sym} 1000 2340 0 1 {name=l190 sig_type=std_logic lab=bs1}
+C {devices/lab_pin.sym} 1200 2340 0 1 {name=l191 sig_type=std_logic lab=bsq}
+C {devices/lab_pin.sym} 1400 2340 0 1 {name=l192 sig_type=std_logic lab=bs1b}
+C {devices/lab_pin.sym} 1600 2340 0 1 {name=l193 sig_type=std_logic lab=bs1d}
+C {devices/lab_pin.sym} 1800 2340 0 1 {name=l194 sig_type=std_logic lab=bs2}
+C {devices/lab_pin.sym} 2000 2340 0 1 {name=l195 sig_type=std_logic lab=CK}
+C {devices/lab_pin.sym} 2200 2340 0 1 {name=l196 sig_type=std_logic lab=BS}
+C {devices/lab_pin.sym} 2400 2340 0 1 {name=l197 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 680 390 0 1 {name=l198 sig_type=std_logic lab=pub_n}
+C {devices/lab_pin.sym} 1060 390 0 1 {name=l199 sig_type=std_logic lab=ckxs}
+C {devices/lab_pin.sym} 1520 110 0 1 {name=l200 sig_type=std_logic lab=dnb_p}
+C {devices/lab_pin.sym} 1900 110 0 1 {name=l201 sig_type=std_logic lab=dn_p}
+C {devices/lab_pin.sym} 2280 110 0 1 {name=l202 sig_type=std_logic lab=xp}
+C {devices/lab_pin.sym} 2280 390 0 1 {name=l203 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 3180 390 0 1 {name=l204 sig_type=std_logic lab=bsset_n}
+C {devices/lab_pin.sym} 3780 390 0 1 {name=l205 sig_type=std_logic lab=bs1_n}
+C {devices/lab_pin.sym} 4160 390 0 1 {name=l206 sig_type=std_logic lab=bsq_n}
+C {devices/lab_pin.sym} 5420 110 0 1 {name=l207 sig_type=std_logic lab=PD_p}
+C {devices/lab_pin.sym} 20 910 0 1 {name=l208 sig_type=std_logic lab=pd1}
+C {devices/lab_pin.sym} 20 990 0 1 {name=l209 sig_type=std_logic lab=pd2}
+C {devices/lab_pin.sym} 20 1350 0 1 {name=l210 sig_type=std_logic lab=rs1}
+C {devices/lab_pin.sym} 20 1430 0 1 {name=l211 sig_type=std_logic lab=rs2}
+C {devices/lab_pin.sym} 20 1510 0 1 {name=l212 sig_type=std_logic lab=rs3}
+C {devices/lab_pin.sym} 420 910 0 1 {name=l213 sig_type=std_logic lab=pc1}
+C {devices/lab_pin.sym} 420 990 0 1 {name=l214 sig_type=std_logic lab=pc2}
+C {devices/lab_pin.sym} 420 1190 0 1 {name=l215 sig_type=std_logic lab=nd1}
+C {devices/lab_pin.sym} 420 1270 0 1 {name=l216 sig_type=std_logic lab=nd2}
+C {devices/lab_pin.sym} 420 1350 0 1 {name=l217 sig_type=std_logic lab=nd3}
+C {devices/lab_pin.sym} 420 1430 0 1 {name=l218 sig_type=std_logic lab=nd4}
+C {devices/lab_pin.sym} 420 1510 0 1 {name=l219 sig_type=std_logic lab=nd5}
 N 20 50 20 0 {lab=VDD}
 N 20 470 20 520 {lab=VSS}
 N 20 110 20 300 {lab=phb}

@@ -26,8 +26,8 @@ C {sky130_fd_pr/res_high_po.sym} 200 1440 0 0 {name=R13 W=1.41 L=666 model=res_h
 T {speed-up capacitors} 500 -160 0 0 0.25 0.25 {}
 T {C1 is sized above 2/11 of C2 to cover the resistor substrate capacitance} 500 -120 0 0 0.2 0.2 {}
 T {and the comparator input, so TAP steps by 2/13 of TOP.} 500 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1230 0 0 {name=C1 model=cap_mim_m3_1 W=32.7 L=32.7 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1290 0 0 {name=C2 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1230 0 0 {name=C1[1:0] model=cap_mim_m3_1 W=23.2 L=23.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1290 0 0 {name=C2[8:0] model=cap_mim_m3_1 W=23.2 L=23.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1260 0 1 {name=l1 sig_type=std_logic lab=TOP}
 T {wire loads, C4 includes the bottom plate of C1} 500 1700 0 0 0.25 0.25 {}
 C {devices/parax_cap.sym} 600 1810 0 0 {name=C3 gnd=VSS value=20f m=1}

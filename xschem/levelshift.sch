@@ -22,16 +22,11 @@ C {devices/lab_pin.sym} 380 480 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 160 190 0 0 {name=CB[12:0] model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 T {bootstrap, 2.70 pF: AUX swing about 0.95 of 2VDD against the AUX load} 0 560 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 380 80 0 0 {name=l3 sig_type=std_logic lab=AUX}
-C {devices/parax_cap.sym} 100 290 0 0 {name=CW1 gnd=VSS value=0.027p m=1}
-C {devices/parax_cap.sym} 600 380 0 0 {name=CW2 gnd=VSS value=30f m=1}
-C {devices/parax_cap.sym} 700 380 0 0 {name=CW3 gnd=VSS value=60f m=1}
 T {P1 and P2 see 2VDD from gate to source, so both are 5 V devices in a well on A} 0 600 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 420 80 0 1 {name=l4 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 420 240 0 1 {name=l5 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 420 400 0 1 {name=l6 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 110 0 1 {name=l7 sig_type=std_logic lab=A}
-C {devices/lab_pin.sym} 100 240 0 1 {name=l8 sig_type=std_logic lab=BS}
-C {devices/lab_pin.sym} 700 320 0 1 {name=l9 sig_type=std_logic lab=AUX}
 N 420 50 420 0 {lab=VDD}
 N 420 110 420 160 {lab=A}
 N 420 160 420 210 {lab=A}
@@ -45,10 +40,6 @@ N 160 160 420 160 {lab=A}
 N 160 220 160 240 {lab=BS}
 N 160 240 0 240 {lab=BS}
 N 420 320 800 320 {lab=AUX}
-N 100 240 100 280 {lab=BS}
-N 420 160 600 160 {lab=A}
-N 600 160 600 370 {lab=A}
-N 700 320 700 370 {lab=AUX}
 N 380 0 420 0 {lab=VDD}
 N 420 0 500 0 {lab=VDD}
 N 380 480 420 480 {lab=VSS}

@@ -7,8 +7,8 @@ E {}
 C {devices/ipin.sym} -120 300 0 0 {name=p1 lab=CLK}
 C {devices/ipin.sym} -120 1000 0 0 {name=p2 lab=EN1}
 C {devices/ipin.sym} -120 1700 0 0 {name=p3 lab=EN2}
-C {devices/opin.sym} 2300 -140 0 0 {name=p4 lab=PH1}
-C {devices/opin.sym} 2300 -100 0 0 {name=p5 lab=PH2}
+C {devices/opin.sym} 2600 -140 0 0 {name=p4 lab=PH1}
+C {devices/opin.sym} 2600 -100 0 0 {name=p5 lab=PH2}
 C {devices/iopin.sym} -320 -140 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} -320 -100 0 0 {name=p7 lab=VSS}
 T {nonoverlap: two-phase non-overlap generator (nfet_01v8 / pfet_01v8 only)} 0 -260 0 0 0.6 0.6 {}
@@ -104,6 +104,31 @@ T {c1 = NAND(clkb, clkdb), c2 = NAND(clki, clkd): a phase starts on the delayed 
 T {the enable flops have settled) and ends on the direct edge, so a phase never runs past its CLK half.} 0 2230 0 0 0.25 0.25 {}
 T {fb1/fb2: each PH output through two L=2.4 delay inverters into the other NOR3 (dead time about 4 ns at ff_hot, 7 ns at ss_cold).} 0 2270 0 0 0.25 0.25 {}
 T {Logic PMOS use L=0.18 (ff_hot off-state leakage about 25x lower than at L=0.15).} 0 2310 0 0 0.25 0.25 {}
+T {CW: estimated wire loads to VSS, 0.1 fF/um over the lengths in scripts/clock/design.py.} 0 2350 0 0 0.25 0.25 {}
+C {devices/parax_cap.sym} 0 2500 0 0 {name=CW1 gnd=VSS value=2f m=1}
+C {devices/parax_cap.sym} 200 2500 0 0 {name=CW2 gnd=VSS value=5f m=1}
+C {devices/parax_cap.sym} 400 2500 0 0 {name=CW3 gnd=VSS value=2f m=1}
+C {devices/parax_cap.sym} 600 2500 0 0 {name=CW4 gnd=VSS value=2f m=1}
+C {devices/parax_cap.sym} 800 2500 0 0 {name=CW5 gnd=VSS value=2f m=1}
+C {devices/parax_cap.sym} 1000 2500 0 0 {name=CW6 gnd=VSS value=2f m=1}
+C {devices/parax_cap.sym} 1200 2500 0 0 {name=CW7 gnd=VSS value=2f m=1}
+C {devices/parax_cap.sym} 1400 2500 0 0 {name=CW8 gnd=VSS value=2f m=1}
+C {devices/parax_cap.sym} 1600 2500 0 0 {name=CW9 gnd=VSS value=5f m=1}
+C {devices/parax_cap.sym} 1800 2500 0 0 {name=CW10 gnd=VSS value=5f m=1}
+C {devices/parax_cap.sym} 2000 2500 0 0 {name=CW11 gnd=VSS value=2f m=1}
+C {devices/parax_cap.sym} 2200 2500 0 0 {name=CW12 gnd=VSS value=2f m=1}
+C {devices/parax_cap.sym} 2400 2500 0 0 {name=CW13 gnd=VSS value=2f m=1}
+C {devices/parax_cap.sym} 0 2700 0 0 {name=CW14 gnd=VSS value=2f m=1}
+C {devices/parax_cap.sym} 200 2700 0 0 {name=CW15 gnd=VSS value=2f m=1}
+C {devices/parax_cap.sym} 400 2700 0 0 {name=CW16 gnd=VSS value=2f m=1}
+C {devices/parax_cap.sym} 600 2700 0 0 {name=CW17 gnd=VSS value=2f m=1}
+C {devices/parax_cap.sym} 800 2700 0 0 {name=CW18 gnd=VSS value=2f m=1}
+C {devices/parax_cap.sym} 1000 2700 0 0 {name=CW19 gnd=VSS value=2f m=1}
+C {devices/parax_cap.sym} 1200 2700 0 0 {name=CW20 gnd=VSS value=2f m=1}
+C {devices/parax_cap.sym} 1400 2700 0 0 {name=CW21 gnd=VSS value=5f m=1}
+C {devices/parax_cap.sym} 1600 2700 0 0 {name=CW22 gnd=VSS value=5f m=1}
+C {devices/parax_cap.sym} 1800 2700 0 0 {name=CW23 gnd=VSS value=10f m=1}
+C {devices/parax_cap.sym} 2000 2700 0 0 {name=CW24 gnd=VSS value=10f m=1}
 C {devices/lab_pin.sym} 20 80 0 1 {name=l33 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 440 0 1 {name=l34 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 240 80 0 1 {name=l35 sig_type=std_logic lab=VDD}
@@ -170,12 +195,36 @@ C {devices/lab_pin.sym} 1220 1480 0 1 {name=l95 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1220 1840 0 1 {name=l96 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1440 1480 0 1 {name=l97 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1440 1840 0 1 {name=l98 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1560 390 0 1 {name=l99 sig_type=std_logic lab=c1_n}
-C {devices/lab_pin.sym} 1940 390 0 1 {name=l100 sig_type=std_logic lab=c2_n}
-C {devices/lab_pin.sym} 240 810 0 1 {name=l101 sig_type=std_logic lab=ph1i_p2}
-C {devices/lab_pin.sym} 240 890 0 1 {name=l102 sig_type=std_logic lab=ph1i_p1}
-C {devices/lab_pin.sym} 240 1510 0 1 {name=l103 sig_type=std_logic lab=ph2i_p2}
-C {devices/lab_pin.sym} 240 1590 0 1 {name=l104 sig_type=std_logic lab=ph2i_p1}
+C {devices/lab_pin.sym} 0 2490 0 1 {name=l99 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 200 2490 0 1 {name=l100 sig_type=std_logic lab=clkb}
+C {devices/lab_pin.sym} 400 2490 0 1 {name=l101 sig_type=std_logic lab=clki}
+C {devices/lab_pin.sym} 600 2490 0 1 {name=l102 sig_type=std_logic lab=cd1}
+C {devices/lab_pin.sym} 800 2490 0 1 {name=l103 sig_type=std_logic lab=cd2}
+C {devices/lab_pin.sym} 1000 2490 0 1 {name=l104 sig_type=std_logic lab=cd3}
+C {devices/lab_pin.sym} 1200 2490 0 1 {name=l105 sig_type=std_logic lab=clkdb}
+C {devices/lab_pin.sym} 1400 2490 0 1 {name=l106 sig_type=std_logic lab=clkd}
+C {devices/lab_pin.sym} 1600 2490 0 1 {name=l107 sig_type=std_logic lab=c1}
+C {devices/lab_pin.sym} 1800 2490 0 1 {name=l108 sig_type=std_logic lab=c2}
+C {devices/lab_pin.sym} 2000 2490 0 1 {name=l109 sig_type=std_logic lab=EN1}
+C {devices/lab_pin.sym} 2200 2490 0 1 {name=l110 sig_type=std_logic lab=EN2}
+C {devices/lab_pin.sym} 2400 2490 0 1 {name=l111 sig_type=std_logic lab=en1b}
+C {devices/lab_pin.sym} 0 2690 0 1 {name=l112 sig_type=std_logic lab=en2b}
+C {devices/lab_pin.sym} 200 2690 0 1 {name=l113 sig_type=std_logic lab=ph1i}
+C {devices/lab_pin.sym} 400 2690 0 1 {name=l114 sig_type=std_logic lab=ph1b}
+C {devices/lab_pin.sym} 600 2690 0 1 {name=l115 sig_type=std_logic lab=fd1_1}
+C {devices/lab_pin.sym} 800 2690 0 1 {name=l116 sig_type=std_logic lab=ph2i}
+C {devices/lab_pin.sym} 1000 2690 0 1 {name=l117 sig_type=std_logic lab=ph2b}
+C {devices/lab_pin.sym} 1200 2690 0 1 {name=l118 sig_type=std_logic lab=fd2_1}
+C {devices/lab_pin.sym} 1400 2690 0 1 {name=l119 sig_type=std_logic lab=fb1}
+C {devices/lab_pin.sym} 1600 2690 0 1 {name=l120 sig_type=std_logic lab=fb2}
+C {devices/lab_pin.sym} 1800 2690 0 1 {name=l121 sig_type=std_logic lab=PH1}
+C {devices/lab_pin.sym} 2000 2690 0 1 {name=l122 sig_type=std_logic lab=PH2}
+C {devices/lab_pin.sym} 1560 390 0 1 {name=l123 sig_type=std_logic lab=c1_n}
+C {devices/lab_pin.sym} 1940 390 0 1 {name=l124 sig_type=std_logic lab=c2_n}
+C {devices/lab_pin.sym} 240 810 0 1 {name=l125 sig_type=std_logic lab=ph1i_p2}
+C {devices/lab_pin.sym} 240 890 0 1 {name=l126 sig_type=std_logic lab=ph1i_p1}
+C {devices/lab_pin.sym} 240 1510 0 1 {name=l127 sig_type=std_logic lab=ph2i_p2}
+C {devices/lab_pin.sym} 240 1590 0 1 {name=l128 sig_type=std_logic lab=ph2i_p1}
 N 20 50 20 0 {lab=VDD}
 N 20 470 20 520 {lab=VSS}
 N 20 110 20 300 {lab=clkb}

@@ -6,7 +6,7 @@ def fet(kind, name, d, g, s, b, W, L, m=1, nf=1):
     return dict(kind=kind, name=name, nets=dict(D=d, G=g, S=s, B=b), W=W, L=L, m=m, nf=nf)
 class Cell:
     def __init__(self, vdd='VDD', vss='VSS'):
-        self.devs = []; self.gates = []; self.vdd = vdd; self.vss = vss; self.k = 0
+        self.devs = []; self.gates = []; self.loads = []; self.vdd = vdd; self.vss = vss; self.k = 0
     def gate(self, kind, inputs, output):
         # the gate's devices are the ones added after this call
         self.gates.append(dict(kind=kind, inputs=inputs, output=output, first=len(self.devs)))
@@ -33,11 +33,15 @@ class Cell:
         self.gate('nor3', [a, b, c], y)
         self.p(y, a, x1, wp, _pl(l)); self.p(x1, b, x2, wp, _pl(l)); self.p(x2, c, self.vdd, wp, _pl(l))
         for i in (a, b, c): self.n(y, i, self.vss, wn, l)
+    def wire(self, net, femtofarads):
+        self.loads.append((net, femtofarads))
     def spice(self, name, ports):
         out = ['.subckt %s %s' % (name, ' '.join(ports))]
         for d in self.devs:
             nets = d['nets']
             model = 'sky130_fd_pr__%s_01v8' % d['kind']
             out.append('X%s %s %s %s %s %s W=%s L=%s m=%d' % (d['name'], nets['D'], nets['G'], nets['S'], nets['B'], model, d['W'], d['L'], d['m']))
+        for index, (net, value) in enumerate(self.loads):
+            out.append('CW%d %s %s %gf' % (index + 1, net, self.vss, value))
         out.append('.ends')
         return '\n'.join(out) + '\n'

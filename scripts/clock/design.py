@@ -3,6 +3,60 @@ from cells import Cell
 NO_PORTS = [('CLK','in'),('EN1','in'),('EN2','in'),('PH1','out'),('PH2','out'),('VDD','inout'),('VSS','inout')]
 CD_PORTS = [('PH','in'),('NBIAS','in'),('CKX','in'),('CK','out'),('BS','out'),('PD','out'),('VDD','inout'),('VSS','inout')]
 
+# Estimated wire loads to VSS, until the cells are drawn. A minimum-width met1
+# or met2 route counts 0.1 fF/um. The kit's Magic tech file gives met1 25.78
+# aF/um2 and 40.57 aF/um of edge to substrate (0.085 fF/um at 0.14 um), and the
+# rest is coupling to neighbours. CK runs as a 4 um met2 strap for its peak
+# current, 0.15 fF/um (17.5 aF/um2 and 37.76 aF/um).
+FF_PER_UM = 0.1
+STRAP_FF_PER_UM = 0.15
+STRAPS = {'CK'}
+
+# lengths inside a cell
+LOCAL_UM = 20       # between neighbouring gates of one group
+CELL_UM = 50        # between groups, or across a wide device array
+
+# Nets that leave the cell are loaded in the driving cell up to the edge of
+# the drawn pump core (230 um by 820 um), whose extracted netlist carries the
+# wiring inside it. A clock driver sits at the core edge on each side, with
+# nonoverlap between the two drivers.
+PH_ROUTE_UM = 100   # nonoverlap to its driver
+CK_ROUTE_UM = 100   # driver to the core edge
+BS_ROUTE_UM = 100
+PD_ROUTE_UM = 100
+
+NO_WIRES = {
+    'CLK': LOCAL_UM, 'clkb': CELL_UM, 'clki': LOCAL_UM,
+    'cd1': LOCAL_UM, 'cd2': LOCAL_UM, 'cd3': LOCAL_UM, 'clkdb': LOCAL_UM, 'clkd': LOCAL_UM,
+    'c1': CELL_UM, 'c2': CELL_UM,
+    'EN1': LOCAL_UM, 'EN2': LOCAL_UM, 'en1b': LOCAL_UM, 'en2b': LOCAL_UM,
+    'ph1i': LOCAL_UM, 'ph1b': LOCAL_UM, 'fd1_1': LOCAL_UM,
+    'ph2i': LOCAL_UM, 'ph2b': LOCAL_UM, 'fd2_1': LOCAL_UM,
+    'fb1': CELL_UM, 'fb2': CELL_UM,
+    'PH1': PH_ROUTE_UM, 'PH2': PH_ROUTE_UM,
+}
+
+CD_WIRES = {
+    'PH': LOCAL_UM, 'phb': CELL_UM, 'phd1': LOCAL_UM, 'phd2': LOCAL_UM, 'pub': CELL_UM,
+    'CKX': LOCAL_UM, 'ckxl': LOCAL_UM, 'ckxh': LOCAL_UM, 'dnb': LOCAL_UM, 'dn': CELL_UM,
+    'NBIAS': LOCAL_UM, 'pb': CELL_UM, 'nbh': CELL_UM,
+    'ckl': LOCAL_UM, 'ckh': LOCAL_UM, 'puon': LOCAL_UM, 'bsset': LOCAL_UM, 'bsclr': LOCAL_UM,
+    'bs1': LOCAL_UM, 'bsq': LOCAL_UM, 'bs1b': LOCAL_UM, 'bs1d': LOCAL_UM, 'bs2': LOCAL_UM,
+    'CK': CK_ROUTE_UM, 'BS': BS_ROUTE_UM, 'PD': PD_ROUTE_UM,
+}
+
+
+def wire_loads(c, lengths, ports):
+    # Load every net that reaches a gate, and every output. Nets inside a
+    # series stack or between a mirror and its switch are left to their junctions.
+    gated = {d['nets']['G'] for d in c.devs} | {net for net, kind in ports if kind == 'out'}
+    gated -= {c.vdd, c.vss}
+    if gated != set(lengths):
+        raise ValueError('wire estimates missing for %s, unused for %s'
+                         % (sorted(gated - set(lengths)), sorted(set(lengths) - gated)))
+    for net, length in lengths.items():
+        c.wire(net, round(length * (STRAP_FF_PER_UM if net in STRAPS else FF_PER_UM), 3))
+
 def nonoverlap(P=None):
     Q = dict(dly_l=1.0, dly_n=4, fb_l=2.4, fb_n=2, fb_wp=1.2)
     Q.update(P or {}); P = Q
@@ -32,6 +86,7 @@ def nonoverlap(P=None):
             nxt = 'fb%s' % k if i == P['fb_n'] - 1 else 'fd%s_%d' % (k, i + 1)
             c.inv(prev, nxt, 0.42, P['fb_wp'], P['fb_l'], P['fb_l'])
             prev = nxt
+    wire_loads(c, NO_WIRES, NO_PORTS)
     return c
 
 def clkdriver(P=None):
@@ -161,4 +216,5 @@ def clkdriver2(P=None):
     c.inv('bs1d', 'bs2', P['bs2_wn'], P['bs2_wp'])
     c.inv('bs2', 'BS', P['bs_wn'], P['bs_wp'], ln=P['bsn_l'], lp=0.15, m=2)   # PMOS on while parked
     c.nor2('phb', 'BS', 'PD', 1.5, 6.0)
+    wire_loads(c, CD_WIRES, CD_PORTS)
     return c

@@ -18,6 +18,7 @@ NO_TEXT = [
     'the enable flops have settled) and ends on the direct edge, so a phase never runs past its CLK half.',
     'fb1/fb2: each PH output through two L=2.4 delay inverters into the other NOR3 (dead time about 4 ns at ff_hot, 7 ns at ss_cold).',
     'Logic PMOS use L=0.18 (ff_hot off-state leakage about 25x lower than at L=0.15).',
+    'CW: estimated wire loads to VSS, 0.1 fF/um over the lengths in scripts/clock/design.py.',
 ]
 CD_TITLE = 'clkdriver: current-limited charge-pump clock driver (nfet_01v8 / pfet_01v8 only)'
 CD_TEXT = [
@@ -27,6 +28,7 @@ CD_TEXT = [
     'fed by the matched copy MPPC; MNCAP / MPCAP hold nbh / pb against the switches. Mirrors stay biased; only the series switches toggle.',
     'BS = full-swing copy of CK sensed at mid-rail (4 inverters); PD = NOR(phb, BS) = PH and not BS.',
     'Logic and switch PMOS use L=0.18: off-state leakage at ff_hot about 25x lower than at L=0.15 for about 10% less drive.',
+    'CW: estimated wire loads to VSS, 0.1 fF/um (CK strap 0.15 fF/um) over the lengths in scripts/clock/design.py.',
 ]
 
 # drawing order, by output net, one list per row of the sheet
@@ -55,6 +57,12 @@ def notes(sheet, lines, y):
         sheet.text(line, 0, y + 40 * index)
 
 
+def wire_loads(sheet, cell, y):
+    # two rows of loads, each joined to its net by a label
+    for index, (net, value) in enumerate(cell.loads):
+        sheet.wire_load('CW%d' % (index + 1), 200 * (index % 13), y + 200 * (index // 13), net, '%gf' % value)
+
+
 def nonoverlap(cell, path):
     sheet = schgen.Sheet(NO_TITLE, SCRIPT)
     sheet.declare(design.NO_PORTS)
@@ -65,6 +73,7 @@ def nonoverlap(cell, path):
         band = sheet.band(700 * row)
         band.logic([by_output[net] for net in outputs], 0)
     notes(sheet, NO_TEXT, 2150)
+    wire_loads(sheet, cell, 2500)
     sheet.write(path)
 
 
@@ -103,6 +112,7 @@ def clkdriver(cell, path):
     for index, node in enumerate(('BS1', 'BSQ', 'DNB')):
         band.column(1200 + 200 * index, pick('MPC_' + node), pick('MNC_' + node))
     notes(sheet, CD_TEXT, 1800)
+    wire_loads(sheet, cell, 2150)
     sheet.write(path)
 
 
@@ -123,7 +133,7 @@ def to_subckt(netl, name):
     for l in lines:
         if l.startswith('**.subckt'): out.append(l[2:])
         elif l.startswith('**.ends'): out.append('.ends')
-        elif l.startswith('X'): out.append(l)
+        elif l.startswith(('X', 'C')): out.append(l)
     return '\n'.join(out) + '\n'
 def devkey(line):
     t = line.split()
