@@ -353,6 +353,41 @@ The plan's section on a falling rail was revised a third time: the comparator by
 
 The reviewer also confirmed the plan's rates (0.109 V/us of rail fall at 60 uA on 550 pF, 0.31 mV/us of OUT1 under 50 nA on 160 pF), that the parked state keeps every terminal pair within VDD, that OUT1 does not sink away from VOUT in a long park, and that entering the park from a burst gap or in the middle of a PH2 is a normal phase change. It did not check the race between the reset of EN1 and the rise of PARK, which F7 later showed.
 
+Repairs before the layout
+-------------------------
+
+The review of the corner closure (schematic, four corners and ten mismatch samples) gave four cases that change what is drawn or how the schematic is simulated. They were repaired on the schematic before the core was drawn. Each run named below is a single ``signoff sim`` run on schematic netlists with the wire loads of that time, at the point named, unless it says otherwise. "Before" figures at the same point come from the final CI run of the schematic design or from a run of the unchanged design on the same day, which gave the same figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - OUT1 floats between bursts on about 0.3 pF. In the first microsecond after enable at ss_cold it sits 0.3 V to 0.4 V below IN while stage 2 refills from it. The start-up stress had 12.4 mV of margin, and the regulation stress at ss_cold, 1.6 V, 60 uA 6.0 mV.
+     - high
+     - A reservoir of 11 MIM units of 30 um (20.0 pF) from OUT1 to VSS. A refill of 10 pC then moves OUT1 by 0.5 V with the bypass off, and 10 nA of leakage over a 30 us skip by 15 mV. 22 units (40.6 pF) were also run and gave no better figure.
+     - Startup at ss_cold: stress -12.4 mV before, -147.0 mV with 20 pF, -154.8 mV with 40 pF. Forward bias 901.5 mV, 905.5 mV and 888.4 mV. Regulation at ss_cold, 1.95 V, 60 uA: forward bias 468.3 mV, 420.1 mV and 438.4 mV, stress -293 mV. Regulation at ss_cold, 1.6 V, 60 uA: stress -6.0 mV before, -247.8 mV with 20 pF. The two well rows stay above 200 mV, so they carry ``out_of_reach`` (failure notes).
+   * - P2
+     - The pump capacitors total 321 pF (four arrays of 44 units of 30 um), against the specification's estimate of about 21 pF a stage, while the burst current is set by the drivers' current limit.
+     - medium
+     - 33 units (60.2 pF) a branch, 241 pF in all. The current limit sets settling and the open-loop gain, so the capacitor sets only the droop. 60 pF keeps at least 173 mV of stress margin at every point run. Smaller was not tried, because the forward bias, the open row, grows as C falls. The drawn core is 0.188 mm2 with 33 units a branch, against 0.243 mm2 for the same drawing with 44.
+     - With 60 pF against 80 pF, both with the reservoir. Startup at ss_cold: settling 10.40 us against 11.44 us, stress -152.3 mV against -147.0 mV. Regulation at ss_cold, 1.6 V, 60 uA: stress -218.7 mV against -247.8 mV, forward bias 271.1 mV against 245.9 mV, efficiency 65.4 % against 64.0 %. At ff_hot, 1.95 V, 60 uA: stress -449.4 mV against -480.8 mV, ripple 93.0 mV against 82.8 mV. Open loop at ss_cold, 1.6 V: 0.989 against 0.982. All five regulation points at ss_hot and at ff_hot with 60 pF: every row met but the well forward bias, efficiency at ff_hot, 1.8 V 43.2 %.
+   * - P3
+     - clkdriver, nonoverlap and ctrl carry no estimated wire loads, although the edge sequence hangs on their delays.
+     - high
+     - A capacitor to VSS on every net that reaches a gate and on every output, from one rule in the clock cells' generator (0.1 fF/um of minimum-width wire, 0.15 fF/um for the 4 um CK strap, 20 um between neighbouring gates, 50 um between groups, 100 um for PH1, PH2, CK, BS and PD to the core edge) and by hand in ctrl (EN1 and EN2 10 fF, READY 20 fF, CMP 10 fF). BYP, BS and PD are loaded only up to the core edge, because the extracted core carries their wiring inside it.
+     - Phase sweep, before and after (with 150 um on BS and PD and 600 um on BYP, before the core was drawn): shortest PH 42.8 ns to 41.4 ns and PD 37.9 ns to 36.3 ns at ss_cold, 46.1 ns to 45.3 ns and 41.6 ns to 40.8 ns at ff_hot. ctrl bench: 0 wrong bits at the four corners and in 50 mismatch samples at tt, slowest output 2.11 ns (BYP, ss_cold). AUX at the kick: 100.3 % at ss_cold, 1.6 V, 60 uA, 96.1 % and 96.4 % at ff_hot, 1.95 V, no load and 60 uA. The final CI run covers the rows at every corner.
+   * - P4
+     - Three MIM devices are wider than the kit's 30 um unit (70 um and 32.7 um in the divider, 32 um in the bias block), and the 2 uA sunk at IBIAS was left out of the supply current and the efficiency.
+     - low
+     - The divider's speed-up capacitors are 2 and 9 units of one 23.2 um unit, so the ratio of its legs tracks, and the bias capacitor is 2 units of 22.6 um. The regulation bench draws IBIAS from the metered supply, so idd and the efficiency count it.
+     - The final CI run, whose supply current and efficiency include IBIAS.
+
 Runs outside CI
 ---------------
 

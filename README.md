@@ -51,7 +51,7 @@ The stress figure counts every terminal pair of the pump switches and restore de
 
 ## Using it
 
-You need the SKY130 PDK under `PDK_ROOT`, ngspice, xschem, Python 3 with NumPy and pytest, and the `signoff` command, which is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the open-items list in `signoff/pending`.
+You need the SKY130 PDK under `PDK_ROOT`, ngspice, xschem, Magic, Netgen and KLayout, Python 3 with NumPy and pytest, and the `signoff` command, which is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the open-items list in `signoff/pending`.
 
 | Command | What it runs | One core | Eight cores | Non-zero exit |
 |---|---|---|---|---|
@@ -93,17 +93,26 @@ Do not stop CLK or drop EN while the rail is charged and loaded. Nothing pumps t
 |---|---|---|
 | nonoverlap | xschem/nonoverlap.sch | clock delay, cross-coupled NOR3 pair with delay inverters |
 | clkdriver | xschem/clkdriver.sch | current-limited CK stage mirrored from NBIAS, pull-down enable latched for the phase, BS latch, PD gate |
-| levelshift | xschem/levelshift.sch | N1 nfet_g5v0d10v5, P1 and P2 pfet_g5v0d10v5, bootstrap MIM |
-| pumpstage | xschem/pumpstage.sch | four pfet_01v8_lvt switches at L=0.35 um in the stage well, two pfet_01v8_lvt restore devices in wells on PA and PB, two nfet_g5v0d10v5 gate clamps, a pfet_g5v0d10v5 bypass with its gate inverter, 2 x 80 pF pump and 2 aux MIM arrays |
-| divider | xschem/divider.sch | 13 res_high_po units, speed-up MIMs |
+| levelshift | xschem/levelshift.sch | N1 nfet_g5v0d10v5, P1 and P2 pfet_g5v0d10v5, bootstrap MIM of 13 units of 10 um |
+| pumpstage | xschem/pumpstage.sch | four pfet_01v8_lvt switches at L=0.35 um in the stage well, two pfet_01v8_lvt restore devices in wells on PA and PB, two nfet_g5v0d10v5 gate clamps, a pfet_g5v0d10v5 bypass with its gate inverter, 2 x 60 pF pump arrays (33 units of 30 um) and 2 aux MIM arrays |
+| pumpcore | spice/pumpcore.spice, drawn by layout/pumpcore.tcl | both stages and level shifters, a 20 pF reservoir on OUT1 (11 units of 30 um) and the bypass sink |
+| divider | xschem/divider.sch | 13 res_high_po units, speed-up MIMs of 2 and 9 units of 23.2 um |
 | comparator | xschem/comparator.sch | PMOS-input two-stage comparator with hysteresis |
 | bias | xschem/bias.sch | IBIAS diode and NBIAS decoupling |
 | ctrl | spice/ctrl.spice | a flop of its own (ctrl_flop) with sky130_fd_sc_hd gates: EN synchroniser, phase enables, bypass release, READY |
-| pumpcore, pump, globoost | spice/*.spice | levels above the leaf cells |
+| pump, globoost | spice/*.spice | levels above the leaf cells |
 
 The control logic samples the comparator at the rising clock edge into EN2, which enables PH2 in the clock-high half. EN1 follows EN2 at the falling edge and enables PH1 in the clock-low half. A burst therefore always starts with PH2 and ends with PH1, so no flying node is kicked twice without delivering its charge. Each clock driver starts its CK fall only once the other driver's CK is above mid-rail, so the two pump phases never overlap low. The revised pump stage (restore wells, gate clamps, bypass and edge sequence, with its budgets) is described in `doc/architecture.md`.
 
-Every leaf schematic is typed out by a script from a table of sizes (`scripts/pumpcore_cells.py`, `scripts/sense_cells.py`, `scripts/clock/gen_sch.py`, all drawing through `scripts/schgen.py`), and each schematic says so in a text line. `make schematics` types them out again. Only ctrl and the levels above are hand-written.
+Every leaf schematic is typed out by a script from a table of sizes (`scripts/pumpcore_cells.py`, `scripts/sense_cells.py`, `scripts/clock/gen_sch.py`, all drawing through `scripts/schgen.py`), and each schematic says so in a text line. `make schematics` types them out again. Only ctrl and the levels above are hand-written. The schematics of the timing cells (nonoverlap, clkdriver, ctrl) and of the sense blocks carry estimated wire loads as capacitors to VSS, from the rule given in `scripts/clock/design.py`. The pump stage and the level shifter carry none, because they are simulated only inside the extracted core.
+
+## Layout
+
+![The drawn pump core](doc/pumpcore_layout.png)
+
+The pump core (both stages, both level shifters, the OUT1 reservoir and the bypass sink) is drawn by `layout/pumpcore.tcl`, a Magic script that places the kit's device generators and MIM units and draws every wire itself. `make layout` runs it in batch into `build/layout/pumpcore.gds` in about a second. The core is 230 um by 818 um (0.188 mm2). Stage 1 sits above the centre line and stage 2 below it, each a band of devices between its two pump arrays, and branch A is the mirror image of branch B. Every n-well has its own tap ring, and a substrate-tap ring to VSS surrounds each stage and each level shifter. The wells, their nets and spacings are listed in `doc/architecture.md`.
+
+`signoff/pumpcore.toml` holds the drawn core to zero DRC errors in the kit's KLayout deck and in Magic's full rules, to an LVS match against `build/netlist/pumpcore.spice` (the core's schematic, with no wire loads), and to one row on the core alone: its open-loop no-load output at 1.6 V, over 3VDD, with kit clock buffers standing in for the clock drivers (bench `core`). `signoff/globoost.toml` simulates the core's extracted netlist (devices and capacitance, without wire resistance) in every bench. The picture above is drawn from the built GDS by `make picture` (`scripts/plot_layout.py`, which needs KLayout's Python module, as in `$PYTHON_EXE`).
 
 The design choices that differ from the plan, and the failures met while designing, are in `doc/failures.md`. The review of the plan is in `doc/design_review.rst`.
 

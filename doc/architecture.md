@@ -1,6 +1,6 @@
 # globoost pump stage, revised
 
-This is the project's own plan for the pump stage, its wells, its bypass and the edge sequence of the clock drivers. It replaces the plan's section on the faults shown by the first whole-circuit runs. Everything else in the plan stands: the blocks, the clocking, the regulation loop and the corners.
+This is the project's own plan for the pump stage, its wells, its bypass, the edge sequence of the clock drivers, the core's capacitors and its layout. It replaces the plan's section on the faults shown by the first whole-circuit runs. Everything else in the plan stands: the blocks, the clocking, the regulation loop and the corners.
 
 ## What the first runs showed
 
@@ -80,6 +80,32 @@ At the end of a burst both CKs park high. The last kicked node then has no condu
 The rising edge keeps a window in which GA sits above PA. PD falls first, and AUX rises to VDD so that GA turns MIA off before PA is kicked. GA then sits at its restored level minus the bootstrap step, OUT - c2 x boot, while PA is still at IN, and the bootstrap step lands when CK crosses mid-rail, before PA has reached OUT. Both leave GA above PA until the restore device pulls GA down. A restore device of W = 2 um, L = 0.5 um does that within about a nanosecond, five times faster than the weak device of the first design. Larger aux and bootstrap capacitors, and a later bootstrap step, were tried and were worse.
 
 In start-up, with OUT still near IN, each kicked node rises nearly VDD above OUT before the other CK falls, and the gate node follows. No threshold of the present sequence avoids that, so the forward bias from enable stays open. A fall-first sequence or a soft start while OUT - IN is small would be needed.
+
+## Core capacitors
+
+Each pump capacitor is 33 units of 30 um (60.2 pF), and OUT1 carries a reservoir of 11 such units (20.0 pF) to VSS.
+
+The burst current is set by the drivers' current limit, about 10 pC a half cycle at the slow corners and 1.7 times that at ff_hot, so the pump capacitor sets only the droop of a flying node and not the charge delivered. A smaller capacitor therefore leaves settling and the open-loop gain unchanged and costs only margin on the stress and forward-bias rows. With 60 pF the droop is about 0.17 V at the slow corners and 0.28 V at ff_hot, above the plan's 0.2 V. The runs that set the size are in the design review (repairs before the layout). With 60 pF in place of 80 pF every row that 80 pF met was still met at the points run, and the well forward bias, which neither size meets, moved from 246 mV to 271 mV at ss_cold, 1.6 V, 60 uA and from 308 mV to 302 mV at ff_hot, 1.95 V, 60 uA. The stress at ss_cold, 1.6 V, 60 uA moved from -248 mV to -219 mV, and the efficiency at ff_hot, 1.8 V rose to 43.2 %. The four arrays shrink from 176 to 132 units. The ff_hot corner runs with the MIM at its low corner, so its droop and stress figures already include the smallest capacitor.
+
+OUT1 floated between bursts on about 0.3 pF, with every device on it off once both CKs park high. In the first PH2 after enable stage 2 refilled from it while stage 1 had delivered nothing, and OUT1 dipped 0.3 V to 0.4 V below IN. In that first PH2 the stage-1 bypass MBP1 (W = 50 um, about 430 Ohm at ss_cold with 1.6 V of gate drive) still holds OUT1 at VDD, and the reservoir relieves it. A refill of 10 pC alone would move the 20 pF by 0.5 V, so MBP1 must still carry most of the charge within the half period, and a leakage of 10 nA over the longest skip (about 30 us at no load) moves OUT1 by 15 mV. It brought the start-up stress at ss_cold from -12.4 mV to -147 mV and the regulation stress at ss_cold, 1.6 V, 60 uA from -6.0 mV to -248 mV. The forward bias from enable did not change, because it comes from the kicked pump nodes and not from OUT1.
+
+## Layout
+
+The core is drawn by layout/pumpcore.tcl, which places the kit's device generators and MIM units in Magic and draws every wire itself. The drawn core is 230 um by 818 um (0.188 mm2), most of it the four pump arrays.
+
+Each stage is a band of devices between its two pump arrays, stage 1 above the centre line and stage 2 below it. Branch B is drawn at x > 0 and branch A is its mirror image, and stage 2 is the mirror image of stage 1, so both phases and both stages see the same wiring. The reservoir is a column of units on the centre line between the stage-1 arrays. Below stage 2 the same place holds the two bootstrap arrays, each a column of 13 units of 10 um, one on either side of the centre line, and the two level shifters are mirror images about it too. In the extracted core the bootstrap nodes of the two shifters carry 167.5 fF and 168.2 fF of wiring, and PA and PB of each stage agree within 0.1 %. Each MIM unit has its top plate (capm, through its own via3 stack on met4) on the pump node, gate node, bootstrap node or OUT1, and its bottom plate (met3) on the clock side or VSS. The aux and bootstrap arrays are rows of identical units at one pitch, because the gate swing is set by their ratio to the extracted loads on GA and A.
+
+| Well | Net | Devices |
+|---|---|---|
+| switch well, one a branch | stage output (OUT1 or VOUT) | MIA, MIB, MOA, MOB (pfet_01v8_lvt) |
+| restore well, one a branch | PA or PB | MRA or MRB (pfet_01v8_lvt) |
+| bypass well, one a stage, 5 V | stage output | MBP, MBU (pfet_g5v0d10v5) |
+| shifter well, one a level shifter, 5 V | bootstrap node A | P1, P2 (pfet_g5v0d10v5) |
+| substrate | VSS | clamps, MBN, N1 (nfet_g5v0d10v5), the sink (nfet_01v8) |
+
+Every well has its own n-tap ring, and a p-tap ring to VSS surrounds each stage and each level shifter, because each kicked node injects about 50 uA into the substrate at the first kicks after enable. Wells at different potentials keep 3.17 um between low-voltage wells (nwell.2a asks for 1.27 um) and at least 14.6 um from a 5 V well to any other (nwell.8 asks for 2.0 um).
+
+Every bench simulates the extracted core (device sizes and capacitance, with no wire resistance). Its nets inside a stage or level shifter are named flat, so the benches probe xstage1_pa in place of xstage1.pa.
 
 ## Budgets
 

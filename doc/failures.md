@@ -136,3 +136,21 @@ The third attempt at the falling rail parks the pump in PH2 (CKA high, CKB low) 
 Two findings came out of these runs. A start-up from the park is a start-up in which CKB first rises and kicks both PB nodes while OUT1 is still at VDD, and on this design's start-up sequence it put MIA of stage 2 up to 119 mV beyond VDD at ss_cold (an OUT1 dip below VDD pulls GA2 down through its clamp, and OUT1 then springs back). A park that holds until EN returns would therefore meet the same start-up in a restart from a fallen rail (reasoned from the start-up runs, not run as a restart), and a park that releases early brings the kick into the falling rail instead. The start-up dip of OUT1 below VDD is the same one that keeps the forward bias from enable open. Until the start-up sequence avoids it, the falling rail stays open, and the attempt is kept on a separate branch.
 
 The first runs also showed three faults that a later attempt must avoid. A reference that is switched off drifts above its stage input (REF2 at OUT1 + 0.04 V), and when BYP rises MBU of stage 2 loses to the sink until REF has settled at 50 nA, so MBP2 turned on with VOUT 1.2 V above OUT1 (ss_cold, clock stopped, 60 uA, 158 mV of stress). Holding REF at 0 V while BYP is low, with the reference fed through a switch, makes the comparator start on the safe side. A bench that starts in the park from an operating point must set every pump node and the bootstrapped level-shifter node, because the operating point leaves floating nodes where the solver puts them: a stage-1 pump node at 2.68 V instead of VDD was kicked to 4.2 V at the first edge and latched stage 2's bypass on, and an un-bootstrapped AUXA made the first PH1 too weak (905 mV and 131 mV of stress in those runs, both from the bench).
+
+## Forward bias left after the OUT1 reservoir
+
+The reservoir on OUT1 was meant to remove the dip of OUT1 below IN at enable, which the plan named as the root of the forward bias from enable. It did remove the dip's effect on the stress (start-up at ss_cold: -12.4 mV before, -147.0 mV after), but the forward bias from enable stayed at 888 mV to 906 mV at ss_cold with 20 pF or 40 pF, against 901 mV without (single startup runs on schematic netlists, design review, repairs before the layout). The worst junction is the stage-1 pump node PB over OUT1 at the first kicks, when each kicked node rises nearly VDD above an OUT1 that is still near IN. That is the start-up regime of the stage and not a floating OUT1, so no capacitor on OUT1 can reach it.
+
+Both well rows now carry their records in `out_of_reach`, with these attempts:
+
+| Row | Attempt | Figure | Note |
+|---|---|---|---|
+| regulating | restore wells, BS latch, restore device W=2 um L=0.5 um | 319 mV at ff_hot, 1.95 V, 60 uA | gate node above its restore well |
+| regulating | CK fall three times as fast | 347 mV at ss_cold, but 618 mV, 160 mV ripple, 108 mV stress at ff_hot | kicked node over the stage well |
+| regulating | burst parked with CKB low | 619 mV to 751 mV | kicked node over the stage well |
+| regulating | 20 pF reservoir on OUT1 | 420 mV against 468 mV at ss_cold, 1.95 V, 60 uA | this note |
+| from enable | stage bypass held through the first PH1 | 590 mV to 902 mV over the corners | wells forward-biased at rest and in start-up |
+| from enable | stronger restore device | worst junction moved to PB1 over OUT1 | gate node above its restore well |
+| from enable | 20 pF and 40 pF reservoir on OUT1 | 906 mV and 888 mV at ss_cold | this note |
+
+The substrate run on the extracted core (`make substrate`, ss_cold, the startup bench with the kit's vertical PNPs at the two worst junctions, 35 us) gives a peak collector current, held for 1 ns or more, of 121.2 uA at the stage-1 pump node (187 uA at its highest sample, 1.58 us) and 5.6 uA at the stage-2 gate node. Both fall below 10 uA within 1 us of enable, and the means over the run are 20.6 nA and 1.4 nA. The p-tap rings around each stage are drawn to collect this current. No run models the substrate resistance between a junction and its ring, so the voltage that the current raises in the substrate is not known.
