@@ -10,9 +10,10 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml signoff/crossings.tom
 
 .PHONY: all netlist schematics layout test check clean
 
-# CPU seconds per simulated microsecond of the startup bench at tt, from a timed
-# signoff sim with four other simulations running (208 s for 25 us)
-STARTUP_CPU_S_PER_US := 8.3
+# CPU seconds per simulated microsecond of the startup bench at tt with the
+# extracted core, from a timed signoff sim with seven other simulations
+# running (264 s for 25 us)
+STARTUP_CPU_S_PER_US := 10.5
 STARTUP_US := 25
 STARTUP_MINUTES := $(shell awk 'BEGIN { printf "%.0f", $(STARTUP_US) * $(STARTUP_CPU_S_PER_US) / 60 }')
 # CPU minutes of the whole signoff run on 2 cores, from the CI run in the README

@@ -388,6 +388,56 @@ The review of the corner closure (schematic, four corners and ten mismatch sampl
      - The divider's speed-up capacitors are 2 and 9 units of one 23.2 um unit, so the ratio of its legs tracks, and the bias capacitor is 2 units of 22.6 um. The regulation bench draws IBIAS from the metered supply, so idd and the efficiency count it.
      - The final CI run, whose supply current and efficiency include IBIAS.
 
+Review of the core capacitors and the layout
+--------------------------------------------
+
+The plan's sections on the core capacitors and the layout were reviewed by a reviewer who had only the specification and the plan, after the core had been drawn and run (the rule is a review before design, and this one came late). The reviewer worked its cases by hand and with single-device ngspice runs of the kit's models, and had no netlist of the design. R1 to R7 are its findings. The responses name the runs on the drawn core: the CI run of the README, and runs outside CI of the same commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The smaller pump capacitor adds 25 mV of forward bias at ss_cold, 1.6 V, 60 uA (246 mV to 271 mV) to a row that is already over its 200 mV limit, and the plan's words "every row held" hid that the row is missed at both sizes.
+     - medium
+     - The plan now says that every row met with 80 pF is still met with 60 pF, and gives the forward bias at both sizes and both points run: worse by 25 mV at ss_cold, 1.6 V, better by 6 mV at ff_hot, 1.95 V. 60 pF stays. The row is out of reach at either size (records in doc/attempts).
+     - well_forward_regulation in the CI run: 182.3 mV to 425.4 mV, against 164.2 mV to 468.3 mV in the last schematic CI run with 80 pF.
+   * - R2
+     - The droop and the reservoir were sized at nominal MIM density. At the low MIM corner (-11.6 %) the droop at ff_hot is 0.32 V and the gate-swing ratio can fall to 0.69, and the crossings of passives against transistors are not named in the plan.
+     - medium
+     - None needed in the design. The CI corners already pair the MIM corner with the transistor corner (ss_cold and ss_hot with high, ff_hot with low resistors and capacitors), so the ff_hot figures carry the smallest capacitor. The two other pairings are ``make crossings``, which was run again on the drawn core.
+     - CI run at ff_hot: stress -418.6 mV to -165.0 mV, AUX at the kick 98.7 % or more. ``make crossings`` on the drawn core (table of runs outside CI below).
+   * - R3
+     - The reservoir's rule, 10 pC moving OUT1 by 0.5 V with the bypass off, is a 0.5 V forward bias at IN over the stage-1 well. The row really depends on MBP1, whose width the plan did not give.
+     - low
+     - The plan now gives MBP1 (W = 50 um, about 430 Ohm at ss_cold with 1.6 V of gate drive, so about 19 um would carry the load and the rest of the refill) and calls the reservoir a relief for the bypass.
+     - Startup at every corner in the CI run: stress -31.8 mV or lower. The forward bias from enable is at the stage-1 pump node, not at IN.
+   * - R4
+     - At 1.95 V the gate clamp, not the capacitor ratio, sets the gate swing: it turns on at 0.97 V to 1.50 V (0.3 uA, corners and temperatures of the kit), below S - (OUT - IN) of 1.83 V to 2.07 V, and carries up to 23 uA, which lifts GA against the +0.2 V budget of GA over PA.
+     - medium
+     - None in this landing. The restore-well junctions (GA over PA) are judged at every corner and at 1.95 V by well_forward_regulation, and the worst junction at every point of the CI run is a pump node over its stage well, not a gate node. The fs corner at -40 C was not run.
+     - CI run: the worst junction is PA2 over OUT2 in 27 of the 30 regulation runs, PA1 over OUT1 in 2, and GA2 over PA2 in 1 (ss_hot, 1.6 V, no load, 205.9 mV).
+   * - R5
+     - Substrate injection could be about 1 mA a kicked node at the first kicks (the driver current through a forward-biased pump node with β of 17 to 25), twenty times the 50 uA for which the p-tap rings were drawn.
+     - medium
+     - The substrate run was repeated on the extracted core with the kit's vertical PNPs at the two worst junctions. The largest collector current is 187 uA at one sample and 121.2 uA held for 1 ns, at the stage-1 pump node, so the estimate is five to eight times high at that junction. The other pump nodes carry no PNP in the run, and no run models the substrate resistance, so the rings are not shown to hold the substrate near VSS.
+     - ``make substrate`` on the drawn core (failure notes, forward bias left after the OUT1 reservoir).
+   * - R6
+     - The two bootstrap arrays were read as one column on the centre line below stage 2, so they could not be mirror images, and the level shifters looked unplaced.
+     - low
+     - The arrays are two columns of 13 units, one either side of the centre line, and the level shifters are mirror images too. The plan's text was wrong and now says so.
+     - Extracted core: the bootstrap nodes carry 167.5 fF and 168.2 fF of wiring, PA and PB of each stage agree within 0.1 %.
+   * - R7
+     - With the reservoir, OUT1 must discharge through the stage-2 input junctions once VOUT falls below it while the rail falls (about 2.6 uA at 60 uA), and the falling-rail figures of the plan predate the reservoir.
+     - low
+     - The clock-stop bench was run again on the drawn core (``make interruptions``). The falling rail stays an open item.
+     - Table of runs outside CI below.
+
 Runs outside CI
 ---------------
 

@@ -204,6 +204,16 @@ proc onebar {name} {
     return [list [expr {$hi - 0.35}] [expr {$hi + 0.05}] [expr {$hi - 0.15}]]
 }
 
+# m2 bars on both strips of a one-finger device, from left to right of it
+proc bars {name left right} {
+    lassign [onebar $name] ylo yhi y
+    lassign [feature $name strips 0] a b c d
+    strips $name 0 $left [expr {$c + 0.15}] $ylo $yhi
+    lassign [feature $name strips 1] a b c d
+    strips $name 1 [expr {$a - 0.15}] $right $ylo $yhi
+    return [list $ylo $yhi $y]
+}
+
 # centre height and span of the diffusion strips
 proc stripspan {name} {
     lassign [feature $name strips 0] a b c d
@@ -332,11 +342,7 @@ proc branch {tag} {
     ringdrop ${tag}_mi 27.6 bottom $yout
 
     # wire the restore device, in its own well on the pump node
-    lassign [onebar ${tag}_mr] ylo yhi y
-    lassign [feature ${tag}_mr strips 0] a b c d
-    strips ${tag}_mr 0 34.3 [expr {$c + 0.15}] $ylo $yhi
-    lassign [feature ${tag}_mr strips 1] a b c d
-    strips ${tag}_mr 1 [expr {$a - 0.15}] 39.9 $ylo $yhi
+    lassign [bars ${tag}_mr 34.3 39.9] ylo yhi y
     ringtie ${tag}_mr left $y
     lassign [feature ${tag}_mr gates] a b c d
     set g [gatebar ${tag}_mr [expr {$a - 0.1}] 38.7]
@@ -345,11 +351,7 @@ proc branch {tag} {
     strap 39.6 $y $ygate 0.6 2s $y 2 $ygate
 
     # wire the gate clamp, a diode from the input in the substrate
-    lassign [onebar ${tag}_mc] ylo yhi y
-    lassign [feature ${tag}_mc strips 0] a b c d
-    strips ${tag}_mc 0 40.5 [expr {$c + 0.15}] $ylo $yhi
-    lassign [feature ${tag}_mc strips 1] a b c d
-    strips ${tag}_mc 1 [expr {$a - 0.15}] 46.0 $ylo $yhi
+    lassign [bars ${tag}_mc 40.5 46.0] ylo yhi y
     lassign [feature ${tag}_mc gates] a b c d
     set g [gatebar ${tag}_mc 40.5 [expr {$c + 0.1}]]
     strap 40.8 $g $yin 0.6 2s $g 2s $y 2 $yin
@@ -403,11 +405,7 @@ proc bypass {tag} {
     wellunion ${tag}_mbu ${tag}_mbp
 
     # wire the gate pull-up from the output
-    lassign [onebar ${tag}_mbu] ylo yhi y
-    lassign [feature ${tag}_mbu strips 0] a b c d
-    strips ${tag}_mbu 0 -11.3 [expr {$c + 0.15}] $ylo $yhi
-    lassign [feature ${tag}_mbu strips 1] a b c d
-    strips ${tag}_mbu 1 [expr {$a - 0.15}] -6.7 $ylo $yhi
+    lassign [bars ${tag}_mbu -11.3 -6.7] ylo yhi y
     ringtie ${tag}_mbu left $y
     lassign [feature ${tag}_mbu gates] a b c d
     set gu [gatebar ${tag}_mbu -13.4 [expr {$c + 0.1}]]
@@ -415,11 +413,7 @@ proc bypass {tag} {
     strap -7.0 $g $y 0.6 2s $g 2s $y
 
     # wire the gate pull-down towards the sink
-    lassign [onebar ${tag}_mbn] ylo yhi y
-    lassign [feature ${tag}_mbn strips 0] a b c d
-    strips ${tag}_mbn 0 6.7 [expr {$c + 0.15}] $ylo $yhi
-    lassign [feature ${tag}_mbn strips 1] a b c d
-    strips ${tag}_mbn 1 [expr {$a - 0.15}] 11.6 $ylo $yhi
+    lassign [bars ${tag}_mbn 6.7 11.6] ylo yhi y
     lassign [feature ${tag}_mbn gates] a b c d
     set gn [gatebar ${tag}_mbn [expr {$a - 0.1}] 13.3]
     strap 7.0 $g $y 0.6 2s $g 2s $y
@@ -456,21 +450,13 @@ proc shifter {tag} {
     rect metal4 12.4 [expr {-$band - 1.5}] 14.0 [expr {$plow + 0.5}]
     set g2 [gatebar ${tag}_p2 17.0 22.8]
 
-    lassign [onebar ${tag}_p1] ylo yhi y
-    lassign [feature ${tag}_p1 strips 0] a b c d
-    strips ${tag}_p1 0 24.5 [expr {$c + 0.15}] $ylo $yhi
+    lassign [bars ${tag}_p1 24.5 31.0] ylo yhi y
     rect metal2 24.5 [expr {min($y, $plow) - 0.3}] 25.0 [expr {max($y, $plow) + 0.3}]
     ringtie ${tag}_p1 left $y
-    lassign [feature ${tag}_p1 strips 1] a b c d
-    strips ${tag}_p1 1 [expr {$a - 0.15}] 31.0 $ylo $yhi
     lassign [feature ${tag}_p1 gates] a b c d
     set g1 [gatebar ${tag}_p1 [expr {$a - 0.1}] 29.5]
 
-    lassign [onebar ${tag}_n1] ylo yhi yn
-    lassign [feature ${tag}_n1 strips 0] a b c d
-    strips ${tag}_n1 0 32.2 [expr {$c + 0.15}] $ylo $yhi
-    lassign [feature ${tag}_n1 strips 1] a b c d
-    strips ${tag}_n1 1 [expr {$a - 0.15}] 36.5 $ylo $yhi
+    lassign [bars ${tag}_n1 32.2 36.5] ylo yhi yn
     ringtie ${tag}_n1 right $yn 0.6
     lassign [feature ${tag}_n1 ring] a b c d
     rect metal1 34.7 -9.2 35.3 [expr {$b + 0.1}]
@@ -573,12 +559,8 @@ set sy 1
 # place the bias sink for the bypass gate of stage 2
 place sink nfet_01v8 {w 0.42 l 8 nf 1 botc 0} 0 13
 ringmetal sink
-lassign [onebar sink] ylo yhi y
-lassign [feature sink strips 0] a b c d
-strips sink 0 -5.8 [expr {$c + 0.15}] $ylo $yhi
+lassign [bars sink -5.8 11.6] ylo yhi y
 ringtie sink left $y
-lassign [feature sink strips 1] a b c d
-strips sink 1 [expr {$a - 0.15}] 11.6 $ylo $yhi
 lassign [feature sink gates] a b c d
 set gsink [gatebar sink -6.5 [expr {$c + 0.1}]]
 lassign [feature sink ring] a b c d

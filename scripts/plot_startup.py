@@ -26,7 +26,7 @@ def main():
     axes.axhspan(3.744, 4.056, color="0.9", zorder=0)
     axes.set_xlabel("time (us), EN rises at 1 us")
     axes.set_ylabel("VOUT (V)")
-    axes.set_title("Start-up with 470 pF and 60 uA (schematic)")
+    axes.set_title("Start-up with 470 pF and 60 uA (extracted pump core)")
     axes.legend(fontsize=8, loc="lower right")
     axes.grid(linewidth=0.3)
     figure.tight_layout()

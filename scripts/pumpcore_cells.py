@@ -14,12 +14,6 @@ SIZES = {
 }
 
 
-def wire_point(sheet, name, x, y, net, value):
-    """Bend where the wire load of a net was drawn. The core is drawn, so its
-    wire and bottom-plate capacitance come from the extracted layout."""
-    return (x, y)
-
-
 def mim_value(side, units):
     return units * (side * side * 2e-15 + 2 * side * 0.38e-15)
 
@@ -61,10 +55,8 @@ def pumpstage_devices(size):
             "MC": mos("nfet_g5v0d10v5", f"MC{side}", {"D": "IN", "G": "IN", "S": f"G{side}", "B": "VSS"},
                       size["clamp_w"], size["clamp_l"], 1,
                       f"clamp: holds G{side} within one 5 V NMOS threshold of IN (0.8 V to 1.4 V at 0.3 uA with body effect), so MI{side} keeps its oxide at start-up; n+ only, so no p+ on IN in the well on P{side}"),
-            "CP": dict(side=size["pump_side"], units=size["pump_units"], note=f"pump, {pump * 1e12:.1f} pF: droop about 0.17 V at the 10 pC of the slow corners; 80 pF gave no row a margin that 60 pF lacks"),
+            "CP": dict(side=size["pump_side"], units=size["pump_units"], note=f"pump, {pump * 1e12:.1f} pF: droop about 0.17 V at the 10 pC of the slow corners and 0.28 V at ff_hot"),
             "CA": dict(side=size["aux_side"], units=size["aux_units"], note=f"aux, {aux * 1e12:.3f} pF: about 0.8 of the AUX swing onto G{side}"),
-            "loads": {"CK": (f"CW{1 + 4 * number}", f"{pump * 0.01 * 1e12:.3f}p"), "P": (f"CW{2 + 4 * number}", "300f"),
-                      "G": (f"CW{3 + 4 * number}", "15f"), "AUX": (f"CW{4 + 4 * number}", f"{aux * 0.01 * 1e12:.4f}p")},
         }
     bypass = {
         "MBP": mos("pfet_g5v0d10v5", "MBP", {"S": "IN", "G": "BG", "D": "OUT", "B": "OUT"}, size["bypass_w"], 0.5, size["bypass_nf"],
@@ -74,7 +66,7 @@ def pumpstage_devices(size):
         "MBN": mos("nfet_g5v0d10v5", "MBN", {"D": "BG", "G": "BYP", "S": "BGI", "B": "VSS"}, size["bypass_down_w"], 0.5, 1,
                    "pulls BG down into BGI: the next stage's bypass gate in stage 1, a 50 nA sink in the last stage, so stage 1 bypasses only once the last stage does"),
     }
-    return sides, bypass, {"OUT": ("CW9", "80f"), "BG": ("CW10", "10f")}
+    return sides, bypass
 
 
 def levelshift(size, folder):
@@ -115,7 +107,7 @@ def levelshift(size, folder):
 
 
 def pumpstage(size, folder):
-    sides, bypass, loads = pumpstage_devices(size)
+    sides, bypass = pumpstage_devices(size)
     sheet = Sheet("Pump stage", "scripts/pumpcore_cells.py")
     sheet.declare([("IN", "in"), ("OUT", "out"), ("CKA", "in"), ("CKB", "in"), ("AUXA", "in"), ("AUXB", "in"),
                    ("BYP", "in"), ("BGI", "inout"), ("BG", "inout"), ("VSS", "inout")])
@@ -130,9 +122,7 @@ def pumpstage(size, folder):
         mc = sheet.device(device["MC"], 200, top - 30, note_at=(-100, top + 400))
         mr = sheet.device(device["MR"], 400, top - 30, note_at=(-100, top + 440))
         mi = sheet.device(device["MI"], 700, top)
-        name, value = device["loads"]["G"]
-        load = wire_point(sheet, name, 100, top + 10, gate, value)
-        sheet.wire(gate, ca["c0"], load, (180, top), mc["S"], mr["D"], mi["G"])
+        sheet.wire(gate, ca["c0"], (100, top + 10), (180, top), mc["S"], mr["D"], mi["G"])
         sheet.wire("IN", mc["G"], (180, top - 60), mc["D"], (220, top - 100))
         sheet.wire(f"AUX{side}", ca["c1"], (0, top + 100), (-200, top + 100))
         sheet.port(f"AUX{side}", -200, top + 100)
@@ -141,16 +131,10 @@ def pumpstage(size, folder):
         cp = sheet.mim(f"CP{side}", 1000, top + 130, pump, f"CK{side}", device["CP"]["side"], device["CP"]["side"], device["CP"]["units"])
         sheet.note(device["CP"]["note"], 900, top + 360)
         mo = sheet.device(device["MO"], 1300, top + 130)
-        name, value = device["loads"]["P"]
-        load = wire_point(sheet, name, 900, top + 110, pump, value)
-        sheet.wire(pump, mi["D"], (720, top + 100), load, cp["c0"], mo["S"])
-        name, value = device["loads"]["CK"]
-        load = wire_point(sheet, name, 900, top + 210, f"CK{side}", value)
-        sheet.wire(f"CK{side}", cp["c1"], (1000, top + 200), load, (900, top + 250), (-200, top + 250))
+        sheet.wire(pump, mi["D"], (720, top + 100), (900, top + 110), cp["c0"], mo["S"])
+        sheet.wire(f"CK{side}", cp["c1"], (1000, top + 200), (900, top + 210), (900, top + 250), (-200, top + 250))
         sheet.port(f"CK{side}", -200, top + 250)
-        name, value = device["loads"]["AUX"]
-        load = wire_point(sheet, name, -100, top + 110, f"AUX{side}", value)
-        sheet.wire(f"AUX{side}", (-100, top + 100), load)
+        sheet.wire(f"AUX{side}", (-100, top + 100), (-100, top + 110))
         sheet.wire("OUT", mo["D"], (1320, top + 200), (1600, top + 200))
         sheet.wire("IN", mi["S"], (720, top - 100), (-200, top - 100))
         if side == "A":
@@ -162,8 +146,6 @@ def pumpstage(size, folder):
     sheet.wire("OUT", (1600, 200), (1600, 900))
     sheet.wire("OUT", (1600, 200), (1800, 200))
     sheet.port("OUT", 1800, 200)
-    wire_point(sheet, loads["OUT"][0], 1700, 210, "OUT", loads["OUT"][1])
-    sheet.wire("OUT", (1700, 200), (1700, 200))
 
     # bypass from IN to OUT while BYP is high
     top = 1400
@@ -171,8 +153,7 @@ def pumpstage(size, folder):
     mbu = sheet.device(bypass["MBU"], 400, top)
     mbn = sheet.device(bypass["MBN"], 400, top + 160)
     sheet.wire("BG", mbu["D"], (420, top + 80), mbn["D"])
-    load = wire_point(sheet, loads["BG"][0], 700, top + 90, "BG", loads["BG"][1])
-    sheet.wire("BG", (420, top + 80), load, (980, top + 80), (980, top), mbp["G"])
+    sheet.wire("BG", (420, top + 80), (700, top + 90), (980, top + 80), (980, top), mbp["G"])
     sheet.wire("BGI", mbn["S"], (420, top + 300), (200, top + 300))
     sheet.port("BGI", 200, top + 300)
     sheet.wire("BG", (980, top + 80), (1300, top + 80))

@@ -106,6 +106,6 @@ CW21 bs1b VSS 2f m=1
 CW22 bs1d VSS 2f m=1
 CW23 bs2 VSS 2f m=1
 CW24 CK VSS 15f m=1
-CW25 BS VSS 15f m=1
-CW26 PD VSS 15f m=1
+CW25 BS VSS 10f m=1
+CW26 PD VSS 10f m=1
 .ends

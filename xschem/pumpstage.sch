@@ -25,7 +25,7 @@ T {MRA: W=2 L=0.5: pulls GA down to PA within about 1 ns after the bootstrap ste
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=MIA W=40 L=0.35 nf=8 mult=1 ad=5.8 pd=42.32 as=7.25 ps=52.9 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {W=40: about 0.1 V drop at 250 uA, ss_cold} 760 20 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 130 0 0 {name=CPA[32:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-T {pump, 60.2 pF: droop about 0.17 V at the 10 pC of the slow corners; 80 pF gave no row a margin that 60 pF lacks} 900 360 0 0 0.15 0.15 {}
+T {pump, 60.2 pF: droop about 0.17 V at the 10 pC of the slow corners and 0.28 V at ff_hot} 900 360 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 130 0 0 {name=MOA W=40 L=0.35 nf=8 mult=1 ad=5.8 pd=42.32 as=7.25 ps=52.9 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {W=40: kicked node within 0.2 V of the well at the limited current} 1360 150 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 730 0 0 {name=CAB[1:0] model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
@@ -37,7 +37,7 @@ T {MRB: W=2 L=0.5: pulls GB down to PB within about 1 ns after the bootstrap ste
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 700 0 0 {name=MIB W=40 L=0.35 nf=8 mult=1 ad=5.8 pd=42.32 as=7.25 ps=52.9 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {W=40: about 0.1 V drop at 250 uA, ss_cold} 760 720 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 830 0 0 {name=CPB[32:0] model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-T {pump, 60.2 pF: droop about 0.17 V at the 10 pC of the slow corners; 80 pF gave no row a margin that 60 pF lacks} 900 1060 0 0 0.15 0.15 {}
+T {pump, 60.2 pF: droop about 0.17 V at the 10 pC of the slow corners and 0.28 V at ff_hot} 900 1060 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 830 0 0 {name=MOB W=40 L=0.35 nf=8 mult=1 ad=5.8 pd=42.32 as=7.25 ps=52.9 nrd=0.00725 nrs=0.00725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {W=40: kicked node within 0.2 V of the well at the limited current} 1360 850 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -200 600 0 0 {name=l1 sig_type=std_logic lab=IN}

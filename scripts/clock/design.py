@@ -89,57 +89,6 @@ def nonoverlap(P=None):
     wire_loads(c, NO_WIRES, NO_PORTS)
     return c
 
-def clkdriver(P=None):
-    Q = dict(mn=195, mn_w=4, mn_l=1.0, mp=290, mp_w=1.0, mp_l=0.5, pbd_n=2, pb_w=2, pb_l=2,
-             nsw_w=10, nsw_m=2, psw_w=10, psw_m=6, dl_l=2.5, dl_n=2, dl_wp=1.2,
-             pbcap=0, nbcap=0, nbf=True, nbf_n=4, nbf_l=5)
-    Q.update(P or {}); P = Q
-    c = Cell()
-    c.inv('PH', 'phb', 0.42, 0.84)
-    # delay on PH's falling edge: pull-up enable waits for the delayed copy
-    prev = 'phb'
-    for i in range(P['dl_n']):
-        nxt = 'phd%d' % (i + 1)
-        c.inv(prev, nxt, 0.42, P['dl_wp'], P['dl_l'], P['dl_l'])
-        prev = nxt
-    # prev has the polarity of phb when dl_n is even
-    c.nand2('phb', prev, 'pub', 1.0, 2.0)        # pull-up switch gate, low = on
-    # CKX sensed at mid-rail, pull-down enable = PH and CKX high
-    c.inv('CKX', 'ckxl', 0.42, 1.5)
-    c.nor2('phb', 'ckxl', 'dn', 0.84, 3.0)
-    # current-limited output stage: mirrors of NBIAS with switches in series
-    nb = 'NBIAS'
-    if P['nbf']:
-        # NBIAS is shared with the comparator: reach the mirror gates through a long
-        # channel (no DC current), so a switching edge's gate-charge bump stays local
-        nb = 'nbl'; prev = 'NBIAS'
-        for i in range(P['nbf_n']):
-            nxt = 'nbl' if i == P['nbf_n'] - 1 else 'nbr%d' % (i + 1)
-            c.n(nxt, 'VDD', prev, 0.42, P['nbf_l'], 1, name='MNR%d' % (i + 1))
-            prev = nxt
-    c.n('xn', nb, 'VSS', P['mn_w'], P['mn_l'], P['mn'], name='MNMIR')
-    if P['nbcap']:
-        c.p('VDD', nb, 'VDD', 10, 10, P['nbcap'], name='MPCAPN')
-    c.n('CK', 'dn', 'xn', P['nsw_w'], 0.15, P['nsw_m'], name='MNSW')
-    c.n('pb', nb, 'VSS', P['pb_w'], P['pb_l'], 1, name='MNPB')
-    src = 'VDD'
-    for i in range(P['pbd_n']):
-        d = 'pb' if i == P['pbd_n'] - 1 else 'pbs%d' % (i + 1)
-        c.p(d, 'pb', src, P['mp_w'], P['mp_l'], 1, name='MPPBD%d' % (i + 1))
-        src = d
-    c.p('xp', 'pb', 'VDD', P['mp_w'], P['mp_l'], P['mp'], name='MPMIR')
-    c.p('CK', 'pub', 'xp', P['psw_w'], 0.15, P['psw_m'], name='MPSW')
-    if P['pbcap']:
-        c.p('VDD', 'pb', 'VDD', 10, 10, P['pbcap'], name='MPCAP')
-    # BS: full-swing copy of CK, sensed at mid-rail
-    c.inv('CK', 'ckl', 0.42, 1.26)
-    c.inv('ckl', 'bs1', 0.84, 2.0)
-    c.inv('bs1', 'bs2', 3.0, 7.5)
-    c.inv('bs2', 'BS', 6.0, 15.0, m=2)
-    # PD = PH and not BS
-    c.nor2('phb', 'BS', 'PD', 1.5, 6.0)
-    return c
-
 def clkdriver2(P=None):
     """Local strong-inversion bias: NBIAS sets 0.5 uA through a PMOS diode stack (PB);
     a copy of it feeds an NMOS diode stack (NBH). Small output mirrors on PB and NBH,

@@ -16,38 +16,40 @@ globoost is a regulated on-chip charge pump for SKY130. From a 1.6 V to 1.95 V s
 
 ## Results
 
-All figures below come from the `signoff run signoff/globoost.toml` of the final CI run on a clean clone on 2026-12-25 (commit "Take the comparator bypass and clock watch back out"), on schematic netlists (leaf cells from xschem with junction areas and estimated wire loads, levels above as SPICE). No layout exists yet, so no figure is from an extracted netlist. Worst is over the four corners (tt, ss_cold, ss_hot, ff_hot) and the supply and load points that the row names. The benches now read supply current and efficiency from integrated charge and energy, which makes them about 2 uA and 0.5 % less favourable than in earlier runs.
+All figures below come from the `signoff run signoff/globoost.toml` of the CI run on a clean clone of the commit "Draw the pump core in Magic and simulate its extracted netlist in every bench" (8 cores). The pump core (both stages, both level shifters, the OUT1 reservoir and the bypass sink) is simulated as its extracted layout, with device sizes and capacitance and without wire resistance. The other blocks (nonoverlap, clkdriver, ctrl, divider, comparator, bias) are schematic netlists from xschem or SPICE, with junction areas and estimated wire loads. signoff prints such mixed runs as "on the schematic", because not every block is drawn. Worst is over the four corners (tt, ss_cold, ss_hot, ff_hot) and the supply and load points that the row names. The supply current and the efficiency now count the 2 uA that the IP sinks at IBIAS.
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
-| Regulated output, 0 to 60 uA, 1.6 V to 1.95 V | 3.744 V to 4.056 V | 3.898 V | ff_hot, 60 uA, 1.6 V | 3.898 V to 3.930 V | met |
-| Regulated output under mismatch, 60 uA, 10 samples | 3.744 V to 4.056 V | 3.890 V | tt, sample 9 | 3.890 V to 3.928 V | met |
-| Ripple, 0 to 60 uA | 150 mV | 92.3 mV | ff_hot, 60 uA, 1.95 V | 48.6 mV to 92.3 mV | met |
-| No-load supply current, tt | 40 uA | 19.5 uA | 1.95 V | 18.2 uA to 19.5 uA | met |
-| Efficiency at 60 uA and 1.8 V | 40 % | 42.5 % | ff_hot | 42.5 % to 58.1 % | met |
-| Efficiency at tt (stretch) | 55 % | 57.2 % | tt | | met |
-| Regulated-level sigma over mean (stretch) | 0.01 | 0.0029 | tt, 10 samples | | met |
-| Open-loop output over 3VDD at 1.6 V, no load | 0.90 | 0.942 | ff_hot | 0.942 to 0.980 | met |
-| Settling from enable, 470 pF and 60 uA | 20 us | 11.3 us | ss_cold | 7.0 us to 11.3 us | met |
-| Whole circuit regulates from enable, tt | 3.744 V to 4.056 V | 3.912 V | tt | | met |
-| Whole circuit regulates from enable, every corner | 3.744 V to 4.056 V | 3.905 V | ff_hot | 3.905 V to 3.912 V | met |
-| Pump device stress over VDD, regulating (own row) | 0 mV | -6.0 mV | ss_cold, 60 uA, 1.6 V | -570.5 mV to -6.0 mV | met |
-| Pump device stress over VDD, from enable (own row) | 0 mV | -12.4 mV | ss_cold | -294.3 mV to -12.4 mV | met |
-| Well forward bias, regulating (own row) | 200 mV | 468.3 mV | ss_cold, 60 uA, 1.95 V | 164.2 mV to 468.3 mV | missed, open |
-| Well forward bias, from enable (own row) | 200 mV | 901.5 mV | ss_cold | 590.2 mV to 901.5 mV | missed, open |
-| AUX at the kick, regulating (own rows) | 90 % of VDD | 97.4 % | ff_hot, no load, 1.95 V | 97.4 % to 101.7 % | met |
+| Regulated output, 0 to 60 uA, 1.6 V to 1.95 V | 3.744 V to 4.056 V | 3.930 V | ff_hot, no load, 1.95 V | 3.898 V to 3.930 V | met |
+| Regulated output under mismatch, 60 uA, 10 samples | 3.744 V to 4.056 V | 3.932 V | tt, sample 2 | 3.896 V to 3.932 V | met |
+| Ripple, 0 to 60 uA | 150 mV | 93.7 mV | ss_cold, 60 uA, 1.95 V | 43.9 mV to 93.7 mV | met |
+| No-load supply current, tt | 40 uA | 22.2 uA | 1.95 V | 20.9 uA to 22.2 uA | met |
+| Efficiency at 60 uA and 1.8 V | 40 % | 42.8 % | ff_hot | 42.8 % to 58.8 % | met |
+| Efficiency at tt (stretch) | 55 % | 58.6 % | tt | | met |
+| Regulated-level sigma over mean (stretch) | 0.01 | 0.0032 | tt, 10 samples | | met |
+| Open-loop output over 3VDD at 1.6 V, no load | 0.90 | 0.967 | ff_hot | 0.967 to 0.996 | met |
+| Settling from enable, 470 pF and 60 uA | 20 us | 10.4 us | ss_cold | 6.6 us to 10.4 us | met |
+| Whole circuit regulates from enable, tt | 3.744 V to 4.056 V | 3.914 V | tt | | met |
+| Whole circuit regulates from enable, every corner | 3.744 V to 4.056 V | 3.914 V | tt | 3.901 V to 3.914 V | met |
+| Pump device stress over VDD, regulating (own row) | 0 mV | -131.6 mV | ss_hot, no load, 1.95 V | -418.6 mV to -131.6 mV | met |
+| Pump device stress over VDD, from enable (own row) | 0 mV | -31.8 mV | ss_hot | -229.6 mV to -31.8 mV | met |
+| Well forward bias, regulating (own row) | 200 mV | 425.4 mV | ss_cold, 60 uA, 1.95 V | 182.3 mV to 425.4 mV | missed, out of reach |
+| Well forward bias, from enable (own row) | 200 mV | 894.9 mV | ss_cold | 604.4 mV to 894.9 mV | missed, out of reach |
+| AUX at the kick, regulating (own rows) | 90 % of VDD | 98.7 % | ff_hot, no load, 1.95 V | 98.7 % to 103.1 % | met |
 | Control logic, every corner (own row) | 0 wrong bits | 0 | | | met |
 | Control logic under mismatch, 50 samples (own row) | 0 wrong bits | 0 | tt | | met |
+| Drawn core: open-loop output over 3VDD at 1.6 V, kit clock buffers (signoff/pumpcore.toml) | 0.90 | 0.963 | ff_hot | 0.963 to 0.998 | met |
+| Drawn core: DRC (KLayout deck and Magic's full rules) and LVS (signoff/pumpcore.toml) | 0 errors, match | 0, match | | | met |
 
-The planted fault (auxiliary clocks of both stages swapped) is caught by the open-loop gain row.
+Two planted faults are caught. The level-shifter clocks swapped in the core's schematic and layout alike (LVS still matches) fail the open-loop gain row, and a switch well drawn over the restore well of its branch fails LVS of the drawn core.
 
 ![VOUT from enable at the four corners](doc/startup.png)
 
-The plot shows the startup bench of the same CI run at each corner (schematic), drawn by `scripts/plot_startup.py` from the run folders, which needs matplotlib.
+The plot shows the startup bench of the same CI run at each corner, drawn by `scripts/plot_startup.py` from the run folders, which needs matplotlib.
 
-The model agreement, logic bench, reset test and flow rows are not measured yet, because the model, the synthesised logic and its flow are not built. Every open item and its reason is in `signoff/pending`, which `make check` prints.
+The model agreement, logic bench, reset test and flow rows are not measured yet, because the model, the synthesised logic and its flow are not built. Every open item and its reason is in `signoff/pending`, which `make check` prints. The two well rows are listed as out of reach, with the records of their attempts in `doc/attempts` and `doc/failures.md`. The substrate run on the extracted core (`make substrate`) puts a peak of 121.2 uA, held for 1 ns, into the substrate from the worst junction (the stage-1 pump node at the first kicks after enable), falling below 10 uA within 1 us of enable.
 
-The stress figure counts every terminal pair of the pump switches and restore devices except gate to bulk. The oxide pairs alone (gate to source, gate to drain, drain to source) stay 160.6 mV or more below VDD at the 16 supply and load points of the stress row (``oxide_stress_mv``). The forward bias that remains while regulating is mostly a kicked pump node at the end of a burst, when both clocks park high and the node has no conducting output switch. From enable it is the start-up regime, in which OUT is still near IN and each kicked node rises nearly VDD above it. Both are analysed in `doc/architecture.md` and `doc/failures.md`, and the substrate current that they cause is estimated in `doc/design_review.rst`.
+The stress figure counts every terminal pair of the pump switches and restore devices except gate to bulk. The oxide pairs alone (gate to source, gate to drain, drain to source) stay 131.6 mV or more below VDD at the 16 supply and load points of the stress row (``oxide_stress_mv``). The forward bias that remains while regulating is mostly a kicked pump node at the end of a burst, when both clocks park high and the node has no conducting output switch. From enable it is the start-up regime, in which OUT is still near IN and each kicked node rises nearly VDD above it. Both are analysed in `doc/architecture.md` and `doc/failures.md`.
 
 ## Using it
 
@@ -55,7 +57,7 @@ You need the SKY130 PDK under `PDK_ROOT`, ngspice, xschem, Magic, Netgen and KLa
 
 | Command | What it runs | One core | Eight cores | Non-zero exit |
 |---|---|---|---|---|
-| `make` | netlists the leaf cells, then `signoff sim` of the startup bench at tt: the whole circuit from EN low to a regulated rail, 25 us simulated | about 3.5 minutes (208 s, measured with four other simulations running) | the same, one simulation | the exit status of `signoff sim`: a row of the startup bench missed, or the simulation or its post script failed |
+| `make` | netlists the leaf cells, draws the core, then `signoff sim` of the startup bench at tt: the whole circuit from EN low to a regulated rail, 25 us simulated, with the core extracted | about 4.5 minutes (264 s, measured with seven other simulations running) | the same, one simulation | the exit status of `signoff sim`: a row of the startup bench missed, or the simulation or its post script failed. `signoff sim` does not read the open items, so the out-of-reach forward-bias row from enable makes it exit 1 |
 | `make check` | netlists, the pytest tests of the measurement code, then `signoff run signoff/globoost.toml`: every bench at every corner, supply, load and mismatch sample that a row names, and the planted fault | about 100 CPU minutes on 2 cores (99.6 in the 2-core run of the CI configuration, 50.3 minutes) | 20.2 minutes and 144.8 CPU minutes in the final CI run | the largest exit status of `signoff run`: 1 for SIGNOFF FAIL (a row missed that is not on the open-items list, a stale open item, a fault not caught, a run that could not complete), 2 for a configuration that can't be read. A pytest failure stops it before any simulation |
 
 Both commands say what they run and how long it takes before they start, print no progress while the simulations run, and print the open items (`signoff/pending`) after the verdict, so that a missed row can be read against its reason. `.ci/run` installs what the checks use and then runs `make check`.
@@ -66,9 +68,11 @@ Runs outside CI, recorded in `doc/design_review.rst`:
 |---|---|
 | `make phases` | the phase sweep at ss_cold and ff_hot, about 12 CPU minutes a corner |
 | `make crossings` | the ctrl, phases, unregulated and regulation (60 uA) benches at the crossings of the specification's ranges: ss_cold, ff at 125 C and 1.6 V, ss with low resistors and capacitors, ff with high ones; about 60 CPU minutes (estimated), run one after another |
-| `make substrate` | start-up at ss_cold with the kit's vertical PNPs at the two worst junctions; about 18 CPU minutes |
+| `make substrate` | start-up at ss_cold with the kit's vertical PNPs at the two worst junctions; about 18 CPU minutes on the schematic design, not timed on the drawn core |
 | `make interruptions` | the clock-stop bench at tt and ss_cold, with the clock held low and with EN held low for 20 us at 60 uA; about 5 CPU minutes a run |
 | `make schematics` | types out the leaf schematics again from their scripts |
+| `make layout` | draws the pump core with Magic into `build/layout/pumpcore.gds` (also run by `make` and `make check`), about a second |
+| `make picture` | draws `doc/pumpcore_layout.png` from the built GDS with KLayout's Python module |
 
 ## Ports
 
@@ -123,17 +127,18 @@ The design choices that differ from the plan, and the failures met while designi
 | regulation | globoost, iload and vdd as parameters | VOUT at 3.9 V by .ic, 60 us at no load and 12 us at 60 uA | vout_avg, ripple_mv, idd_ua, efficiency_pct, stress_mv, well_forward_mv, ga_swing_ratio, aux_at_kick_pct |
 | startup | globoost, 60 uA | EN rises at 1 us with VOUT at rest, 25 us | settling_us, vout_avg, stress_mv, well_forward_mv |
 | unregulated | pump with both enables high, no load, 47 pF | from rest, 10 us | voltage_gain |
+| core (signoff/pumpcore.toml) | the drawn core alone, its clocks from kit clock buffers (clkbuf_16 on CK, clkbuf_4 on BS, clkbuf_1 on PD) in the order of the clock drivers, BYP low, no load, 47 pF | from rest, 10 us | voltage_gain |
 | phases | ctrl and pump, CMP fall swept over one cycle | 10 runs of 1.4 us | shortest_ph_ns, shortest_pd_ns |
 | ctrl | ctrl alone, CLK and EN through kit buffers, a CMP pattern of bursts and skips, EN low and high again, its outputs loaded as in the IP | 4.1 us | wrong_bits, bits_checked, slowest_output_ns |
 | substrate (outside CI) | the startup bench with the kit's vertical PNPs at the restore drain of stage 2 and the stage-1 pump node | EN rises at 1 us, 35 us | substrate_gate_peak_ua, substrate_gate_mean_na, substrate_pump_peak_ua, substrate_pump_mean_na |
 | clockstop (outside CI) | globoost at 60 uA, the clock held low (stop_clock = 1) or EN held low (stop_clock = 0) from 4 us to 24 us | VOUT at 3.9 V by .ic, 36 us | stage_reverse_mv, stress_mv, well_forward_mv over the stop, vout_at_resume, recovery_us, vout_end |
 
-CLK and EN reach the IP through kit clock buffers from 2 ns edges, VREF through 10 kOhm, IBIAS as 2 uA with 100 MOhm across it and VDD through 0.5 Ohm. The load is 470 pF and a sink that draws iload above 0.5 V and proportionally less below. The Python package `globoost` measures the waveforms that each bench writes. Averages and ripple are taken between the first and the last burst start after the first 2 us, so they span whole regulation cycles. The supply current and the efficiency come from the supply charge, supply energy and load energy that the regulation bench integrates on capacitors inside the simulation, over the same window, so they do not depend on the time step. The regulation, startup, unregulated, ctrl and clockstop benches keep results on a 0.5 ns grid (0.1 ns for ctrl) and let the simulator's step grow to at most 2 ns. The phases and substrate benches, outside CI, keep their earlier steps (0.1 ns and 0.5 ns). Every run uses the KLU solver (`[spice] options` in the configuration). Settling uses the output averaged over a sliding 1 us window. `stress_mv` is the largest excess over VDD of any terminal pair of a pump switch or restore device, from levels held for 1 ns or more. The gate clamps and the bypass devices are 5 V devices and are left out. Gate to bulk is left out, because a gate far below its well is reached only with the channel inverted, and the oxide then sees the source potential. `well_forward_mv` is the largest level, held for 1 ns, of any p+ net above its well: IN, PA and PB over the stage well, GA over the restore well on PA and GB over the one on PB. The ctrl bench checks every stored bit of EN1, EN2, BYP and READY against the logic function at each clock edge and EN fall.
+CLK and EN reach the IP through kit clock buffers from 2 ns edges, VREF through 10 kOhm, IBIAS as 2 uA with 100 MOhm across it and VDD through 0.5 Ohm. The load is 470 pF and a sink that draws iload above 0.5 V and proportionally less below. The Python package `globoost` measures the waveforms that each bench writes. Averages and ripple are taken between the first and the last burst start after the first 2 us, so they span whole regulation cycles. The supply current and the efficiency come from the supply charge, supply energy and load energy that the regulation bench integrates on capacitors inside the simulation, over the same window, so they do not depend on the time step. The regulation, startup, unregulated, ctrl and clockstop benches keep results on a 0.5 ns grid (0.1 ns for ctrl) and let the simulator's step grow to at most 2 ns. The phases and substrate benches, outside CI, keep their earlier steps (0.1 ns and 0.5 ns). Every run uses the KLU solver (`[spice] options` in the configuration). Settling uses the output averaged over a sliding 1 us window. `stress_mv` is the largest excess over VDD of any terminal pair of a pump switch or restore device, from levels held for 1 ns or more. The gate clamps and the bypass devices are 5 V devices and are left out. Gate to bulk is left out, because a gate far below its well is reached only with the channel inverted, and the oxide then sees the source potential. `well_forward_mv` is the largest level, held for 1 ns, of any p+ net above its well: IN, PA and PB over the stage well, GA over the restore well on PA and GB over the one on PB. The ctrl bench checks every stored bit of EN1, EN2, BYP and READY against the logic function at each clock edge and EN fall. The benches probe nets inside the drawn core by their flat names in its extracted netlist (for example `xdut.xpump.xcore.xstage1_pa` for PA of stage 1).
 
 ## CI time
 
-Every locked row runs at every corner it names, and the project's own rows add the ctrl bench: 38 transistor-level runs of the whole circuit (16 regulation points, 4 efficiency points, 10 mismatch samples, 4 startup, 4 unregulated), 54 runs of the ctrl bench (4 corners and 50 mismatch samples), and the planted fault adds 4 unregulated runs. Each ngspice run uses one core. The clock-stop bench is not in CI.
+Every locked row runs at every corner it names, and the project's own rows add the ctrl bench: 38 transistor-level runs of the whole circuit with the extracted core (16 regulation points, 4 efficiency points, 10 mismatch samples, 4 startup, 4 unregulated), 54 runs of the ctrl bench (4 corners and 50 mismatch samples), and the circuit fault adds 4 unregulated runs. signoff/pumpcore.toml adds DRC in both decks (about 1 minute), LVS and extraction (about 10 s each), 4 runs of the core bench and the layout fault (one more layout and LVS). Each ngspice run uses one core. The clock-stop bench is not in CI.
 
-The final CI run on a clean clone (`.ci/run` with an empty HOME) took 20.2 minutes on 8 cores and 144.8 CPU minutes (user and system time of every process that it started). The same configuration, run on a clean clone of the commit "Cut the CI run" with `.ci/run` held to 2 cores by its CPU affinity and other simulations on the remaining cores, took 50.3 minutes and 99.6 CPU minutes; its circuits, CI benches and figures are those of the final run, which adds only the clock-stop bench (outside CI) and three tests of the measurement code. A second run on the commit that records these figures gave the same figures in 19.8 minutes and 140.6 CPU minutes, and three more on the commits that record the third falling-rail attempt (documents and open items only) in 20.4, 21.4 and 17.7 minutes and 141.2, 151.1 and 127.4 CPU minutes. The spread between runs of the same configuration is therefore about 24 CPU minutes, and one of these runs went 1.1 CPU minutes over the budget below. Eight simulations at once run slower each than two, which is why the 8-core runs need more CPU time. The budget is 150 CPU minutes, so that CI stays inside 100 minutes on 2 cores once the extracted core is added. The no-load regulation runs (60 us each, about 5 CPU minutes) take the largest share.
+The CI run on a clean clone of the commit "Draw the pump core in Magic and simulate its extracted netlist in every bench" (`.ci/run` with an empty HOME, 8 cores) took 21.3 minutes and 137.4 CPU minutes (user and system time of every process that it started). TWO_CORE_RUN Eight simulations at once run slower each than two, which is why the 8-core runs need more CPU time. Runs of the same configuration spread by about 24 CPU minutes (127.4 to 151.1 CPU minutes over six 8-core runs of the schematic design). The no-load regulation runs (60 us each, about 5 CPU minutes) take the largest share.
 
-The run was cut from 473 CPU minutes by three changes: the KLU solver (about 1.7 times faster with the same results), a step limit of 2 ns in place of 0.5 ns (figures within 1 % of a 0.1 ns reference in a 5 us run at tt, 1.8 V, 60 uA), and shorter runs where the figure allows it (12 us in place of 25 us for the regulation points at 60 uA, 25 us in place of 35 us for start-up). Over the shorter window at 60 uA, read from the waveforms of the earlier 25 us runs, the averages moved by at most 2 mV and 1 % of efficiency, and the peak figures (ripple, stress, forward bias) read up to 30 mV lower, because fewer bursts are seen. The longer step moves peaks the other way: the worst regulation stress (ss_cold, 60 uA, 1.6 V) reads -6.0 mV in the final run against -28.1 mV in the earlier CI run (0.5 ns step, 25 us), and -33.5 mV when that earlier run is read over its first 10 us only. The row still holds, but with less margin than the earlier figure showed.
+The run was cut from 473 CPU minutes by three changes: the KLU solver (about 1.7 times faster with the same results), a step limit of 2 ns in place of 0.5 ns (figures within 1 % of a 0.1 ns reference in a 5 us run at tt, 1.8 V, 60 uA), and shorter runs where the figure allows it (12 us in place of 25 us for the regulation points at 60 uA, 25 us in place of 35 us for start-up). Over the shorter window at 60 uA, read from the waveforms of the earlier 25 us runs, the averages moved by at most 2 mV and 1 % of efficiency, and the peak figures (ripple, stress, forward bias) read up to 30 mV lower, because fewer bursts are seen. The longer step moves peaks the other way: on the schematic design before the OUT1 reservoir, the worst regulation stress (ss_cold, 60 uA, 1.6 V) read -6.0 mV with the 2 ns step against -28.1 mV in a CI run with the 0.5 ns step and 25 us, and -33.5 mV when that run is read over its first 10 us only.
