@@ -475,6 +475,40 @@ Crossings of the specification's ranges (``make crossings``), each block's short
 
 No block stops working at a crossing, and every row that these runs print is met there except the well forward bias, which is open at every corner. No new row is needed. The phase sweeps at the two crossings of passives against transistors ran after the CI run, on the same design.
 
+The same crossings (``make crossings``) were run again on the drawn core, with the extracted pump core and the wire loads of the timing cells, on the commit of the CI run in the README and with the benches of that run (steps of at most 2 ns, a 12 us regulation run at 60 uA). The phase sweep at ff_hot itself (1.95 V, low resistors and capacitors) gave a shortest PH of 45.3 ns and a shortest PD of 42.0 ns in the same state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 20 20 18
+
+   * - Bench (blocks)
+     - ss, -40 C, 1.6 V
+     - ff, 125 C, 1.6 V
+     - ss, -40 C, 1.6 V, low R and C
+     - ff, 125 C, 1.95 V, high R and C
+   * - ctrl (ctrl)
+     - 0 wrong bits, slowest output 1.73 ns
+     - 0 wrong bits, 1.03 ns
+     - 0 wrong bits, 1.73 ns
+     - 0 wrong bits, 0.73 ns
+   * - phases (ctrl, nonoverlap, clkdriver)
+     - shortest PH 41.4 ns, PD 36.9 ns
+     - shortest PH 43.4 ns, PD 38.3 ns
+     - shortest PH 41.4 ns, PD 36.9 ns
+     - shortest PH 45.3 ns, PD 42.4 ns
+   * - unregulated (drawn core with its drivers), 1.6 V
+     - 0.995 of 3VDD
+     - 0.967
+     - 0.996
+     - 0.968
+   * - regulation, 60 uA (whole circuit)
+     - 3.910 V, ripple 54.9 mV, stress -222.0 mV, forward bias 261.1 mV, AUX 102.7 %
+     - 3.898 V, ripple 72.4 mV, stress -165.0 mV, forward bias 196.6 mV, AUX 103.0 %
+     - 3.907 V, ripple 72.4 mV, stress -198.7 mV, forward bias 288.8 mV, AUX 101.4 %
+     - 3.904 V, ripple 76.7 mV, stress -217.5 mV, forward bias 269.0 mV, AUX 100.6 %
+
+No block stops working at a crossing on the drawn core either, and every row that these runs print is met there except the well forward bias, which is out of reach. The efficiency at ff, 125 C, 1.95 V with high resistors and capacitors is 39.95 %. The efficiency row is held at 1.8 V, and one more run of that crossing at 1.8 V, 60 uA gave 43.7 % (ripple 83.3 mV, stress -249.3 mV, AUX 99.8 %). No new row is needed.
+
 Substrate current (``make substrate``): the startup bench at ss_cold with the kit's vertical PNP (sky130_fd_pr__pnp_05v5) across the two junctions with the largest forward bias in start-up, collectors to the substrate.
 
 The run at ss_cold (schematic, the design of the final CI run) gives, from EN rising at 1 us to the end at 35 us:
@@ -539,3 +573,46 @@ Falling rail (``make interruptions``): the clock-stop bench at tt and ss_cold, 6
      - 3.913 V
 
 The pump recovers from every case. The stage order, the stress at ss_cold with EN low and the forward bias fail, as the review's case C1 predicts, and both cases are open items.
+
+The same four runs on the drawn core (extracted pump core with the OUT1 reservoir and 60 pF pump capacitors, other blocks schematic, same commit as the CI run of the README):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, case
+     - Stage output below its input
+     - Pump p+ over its well
+     - Stress over VDD
+     - VOUT when the stop ends
+     - Recovery to 2 %
+     - Final level
+   * - tt, clock low
+     - 697.7 mV
+     - 722.1 mV
+     - -372.7 mV
+     - 1.688 V
+     - 7.00 us
+     - 3.912 V
+   * - tt, EN low
+     - 621.8 mV
+     - 831.7 mV
+     - -186.4 mV
+     - 1.766 V
+     - 7.04 us
+     - 3.909 V
+   * - ss_cold, clock low
+     - 745.9 mV
+     - 898.4 mV
+     - -220.9 mV
+     - 1.772 V
+     - 8.18 us
+     - 3.909 V
+   * - ss_cold, EN low
+     - 286.9 mV
+     - 950.3 mV
+     - -221.0 mV
+     - 1.554 V
+     - 9.48 us
+     - 3.904 V
+
+The reservoir removes the stress at ss_cold with EN low (25.4 mV over VDD before, -221.0 mV now) and lowers the stage order there, but at tt the stage order is 36 mV to 58 mV worse, as R7 predicts, and the forward bias is unchanged. Both falling-rail cases stay open items.

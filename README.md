@@ -58,7 +58,7 @@ You need the SKY130 PDK under `PDK_ROOT`, ngspice, xschem, Magic, Netgen and KLa
 | Command | What it runs | One core | Eight cores | Non-zero exit |
 |---|---|---|---|---|
 | `make` | netlists the leaf cells, draws the core, then `signoff sim` of the startup bench at tt: the whole circuit from EN low to a regulated rail, 25 us simulated, with the core extracted | about 4.5 minutes (264 s, measured with seven other simulations running) | the same, one simulation | the exit status of `signoff sim`: a row of the startup bench missed, or the simulation or its post script failed. `signoff sim` does not read the open items, so the out-of-reach forward-bias row from enable makes it exit 1 |
-| `make check` | netlists, the pytest tests of the measurement code, then `signoff run signoff/globoost.toml`: every bench at every corner, supply, load and mismatch sample that a row names, and the planted fault | about 100 CPU minutes on 2 cores (99.6 in the 2-core run of the CI configuration, 50.3 minutes) | 20.2 minutes and 144.8 CPU minutes in the final CI run | the largest exit status of `signoff run`: 1 for SIGNOFF FAIL (a row missed that is not on the open-items list, a stale open item, a fault not caught, a run that could not complete), 2 for a configuration that can't be read. A pytest failure stops it before any simulation |
+| `make check` | netlists, draws the core, runs the pytest tests of the measurement code, then `signoff run` on signoff/globoost.toml (every bench at every corner, supply, load and mismatch sample that a row names, with the core extracted, and the circuit fault) and on signoff/pumpcore.toml (DRC, LVS and the core bench of the drawn core, and the layout fault) | TWO_CORE_CELL | 21.3 minutes and 137.4 CPU minutes in the CI run of the results above | the largest exit status of `signoff run`: 1 for SIGNOFF FAIL (a row missed that is not on the open-items list, a stale open item, a fault not caught, a run that could not complete), 2 for a configuration that can't be read. A pytest failure stops it before any simulation |
 
 Both commands say what they run and how long it takes before they start, print no progress while the simulations run, and print the open items (`signoff/pending`) after the verdict, so that a missed row can be read against its reason. `.ci/run` installs what the checks use and then runs `make check`.
 
@@ -89,7 +89,7 @@ Runs outside CI, recorded in `doc/design_review.rst`:
 
 Hold EN low until VDD and CLK are valid, and until VREF and IBIAS have settled. READY is set by the first comparator sample that finds the rail at target after enable, so a reference that is still at 0 V when EN rises would set READY on a dead rail.
 
-Do not stop CLK or drop EN while the rail is charged and loaded. Nothing pumps then. With EN low the stage bypasses engage only once the rail has fallen to VDD plus 0.5 V to 1.0 V, and with a stopped clock they never do, so a stage output sits up to 0.85 V below its input and the load current flows from VDD through the p+ junctions of the pump stages (852.5 mV at ss_cold with the clock held low for 20 us at 60 uA, in the clock-stop runs of `make interruptions` recorded in `doc/design_review.rst`). EN low with no load was not run on this design. This is an open item after three recorded attempts (`signoff/pending`, doc/failures.md).
+Do not stop CLK or drop EN while the rail is charged and loaded. Nothing pumps then. With EN low the stage bypasses engage only once the rail has fallen to VDD plus 0.5 V to 1.0 V, and with a stopped clock they never do, so a stage output sits up to 0.75 V below its input and the load current flows from VDD through the p+ junctions of the pump stages (745.9 mV at ss_cold with the clock held low for 20 us at 60 uA, in the clock-stop runs of `make interruptions` on the drawn core, recorded in `doc/design_review.rst`). EN low with no load was not run on this design. This is an open item after three recorded attempts (`signoff/pending`, doc/failures.md).
 
 ## Design
 

@@ -57,6 +57,8 @@ With the clock stopped, or EN low, and the rail charged, the load drains the rai
 | Clock held low | 639 mV | 757 mV |
 | EN low | 585 mV | 840 mV |
 
+The table is from the schematic design before the OUT1 reservoir. On the drawn core with the reservoir the same runs give 698 mV and 722 mV with the clock held low and 622 mV and 832 mV with EN low (design review, runs outside CI). The stage order at tt is 36 mV to 58 mV worse, which fits the 20 pF on OUT1 that must now follow the falling rail through the junctions of stage 2, and at ss_cold with EN low it is better (287 mV against 495 mV).
+
 A clock watch was planned to raise BYP when the clock stops. It has two timing nodes, each precharged in one half of the clock period by a pfet_01v8 of L = 0.5 um and discharged by a 50 nA sink from NBIAS, and RUN is the AND of the two. The watch fires 0.6 us to 2.3 us after the last edge and has a margin of ten against a running 10 MHz clock. Its review (the design review's clock-stop table, C1) showed that the bypass engages too late for the watch to help, and the EN-low run above, where BYP is already high, fails in the same way. The watch is therefore not built.
 
 A fix must let a stage output follow its input down without lifting OUT1 more than VDD above IN. Releasing BG2 as soon as BYP rises (the fix proposed in the review) would charge OUT1 up to VOUT through MBP2, which at ss_cold, 1.6 V puts up to 3.9 V - 1.6 V = 2.3 V across stage 1. This is reasoned from the device thresholds and was not simulated. Parking both CKs low while BYP is high would take the kicked pump nodes out of the picture, but it needs a park input on the clock drivers that the non-overlap logic cannot give. Both cases stay open.
@@ -93,7 +95,7 @@ OUT1 floated between bursts on about 0.3 pF, with every device on it off once bo
 
 The core is drawn by layout/pumpcore.tcl, which places the kit's device generators and MIM units in Magic and draws every wire itself. The drawn core is 230 um by 818 um (0.188 mm2), most of it the four pump arrays.
 
-Each stage is a band of devices between its two pump arrays, stage 1 above the centre line and stage 2 below it. Branch B is drawn at x > 0 and branch A is its mirror image, and stage 2 is the mirror image of stage 1, so both phases and both stages see the same wiring. The reservoir is a column of units on the centre line between the stage-1 arrays. Below stage 2 the same place holds the two bootstrap arrays, each a column of 13 units of 10 um, one on either side of the centre line, and the two level shifters are mirror images about it too. In the extracted core the bootstrap nodes of the two shifters carry 167.5 fF and 168.2 fF of wiring, and PA and PB of each stage agree within 0.1 %. Each MIM unit has its top plate (capm, through its own via3 stack on met4) on the pump node, gate node, bootstrap node or OUT1, and its bottom plate (met3) on the clock side or VSS. The aux and bootstrap arrays are rows of identical units at one pitch, because the gate swing is set by their ratio to the extracted loads on GA and A.
+Each stage is a band of devices between its two pump arrays, stage 1 above the centre line and stage 2 below it. Branch B is drawn at x > 0 and branch A is its mirror image, and stage 2 is the mirror image of stage 1, so both phases and both stages see the same wiring. The reservoir is a column of units on the centre line between the stage-1 arrays. Below stage 2 the same place holds the two bootstrap arrays, each a column of 13 units of 10 um, one on either side of the centre line, and the two level shifters are mirror images about it too. In the extracted core the bootstrap nodes of the two shifters carry 167.5 fF and 168.2 fF of wiring, and PA and PB of each stage agree within 0.1 %. Each MIM unit has its top plate (capm, through its own via3 stack on met4) on the pump node, gate node, bootstrap node or OUT1, and its bottom plate (met3) on the clock side or VSS. The aux and bootstrap arrays are rows of identical units at one pitch, because the gate swing is the product of two capacitive dividers, the bootstrap array against the load on A and the aux array against the load on GA. What the swing needs is that these ratios are equal in both branches and both stages, so that both phases get the same swing. Identical units, one via stack each and mirrored wiring give that, and the extraction shows it: 167.5 fF and 168.2 fF of wiring on the two bootstrap nodes, and 23.1 fF on each of GA and GB in both stages. The absolute value of the ratios follows the MIM corner, which the CI corners pair with the transistor corners.
 
 | Well | Net | Devices |
 |---|---|---|
@@ -103,7 +105,7 @@ Each stage is a band of devices between its two pump arrays, stage 1 above the c
 | shifter well, one a level shifter, 5 V | bootstrap node A | P1, P2 (pfet_g5v0d10v5) |
 | substrate | VSS | clamps, MBN, N1 (nfet_g5v0d10v5), the sink (nfet_01v8) |
 
-Every well has its own n-tap ring, and a p-tap ring to VSS surrounds each stage and each level shifter, because each kicked node injects about 50 uA into the substrate at the first kicks after enable. Wells at different potentials keep 3.17 um between low-voltage wells (nwell.2a asks for 1.27 um) and at least 14.6 um from a 5 V well to any other (nwell.8 asks for 2.0 um).
+Every well has its own n-tap ring, and a p-tap ring to VSS surrounds each stage and each level shifter, because the kicked pump nodes inject into the substrate at the first kicks after enable (121 uA for 1 ns at the worst junction in the substrate run on the drawn core). Wells at different potentials keep 3.17 um between low-voltage wells (nwell.2a asks for 1.27 um) and at least 14.6 um from a 5 V well to any other (nwell.8 asks for 2.0 um).
 
 Every bench simulates the extracted core (device sizes and capacitance, with no wire resistance). Its nets inside a stage or level shifter are named flat, so the benches probe xstage1_pa in place of xstage1.pa.
 
