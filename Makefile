@@ -16,8 +16,9 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml signoff/crossings.tom
 STARTUP_CPU_S_PER_US := 10.5
 STARTUP_US := 25
 STARTUP_MINUTES := $(shell awk 'BEGIN { printf "%.0f", $(STARTUP_US) * $(STARTUP_CPU_S_PER_US) / 60 }')
-# CPU minutes of the whole signoff run on 2 cores, from the CI run in the README
-CHECK_CPU_MINUTES := 100
+# CPU minutes of the whole check on 2 cores, from the CI run in the README
+# (71.5 minutes of wall time)
+CHECK_CPU_MINUTES := 142
 
 all: netlist layout
 	@echo "make: the whole circuit from enable at tt (startup bench, $(STARTUP_US) us simulated)"

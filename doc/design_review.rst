@@ -370,7 +370,7 @@ The review of the corner closure (schematic, four corners and ten mismatch sampl
    * - P1
      - OUT1 floats between bursts on about 0.3 pF. In the first microsecond after enable at ss_cold it sits 0.3 V to 0.4 V below IN while stage 2 refills from it. The start-up stress had 12.4 mV of margin, and the regulation stress at ss_cold, 1.6 V, 60 uA 6.0 mV.
      - high
-     - A reservoir of 11 MIM units of 30 um (20.0 pF) from OUT1 to VSS. A refill of 10 pC then moves OUT1 by 0.5 V with the bypass off, and 10 nA of leakage over a 30 us skip by 15 mV. 22 units (40.6 pF) were also run and gave no better figure.
+     - A reservoir of 11 MIM units of 30 um (20.0 pF) from OUT1 to VSS, which relieves the stage-1 bypass in the first refill. A refill of 10 pC alone would move it by 0.5 V, so the bypass still carries most of that charge, and 10 nA of leakage over a 30 us skip moves it by 15 mV. 22 units (40.6 pF) were also run and gave no better figure.
      - Startup at ss_cold: stress -12.4 mV before, -147.0 mV with 20 pF, -154.8 mV with 40 pF. Forward bias 901.5 mV, 905.5 mV and 888.4 mV. Regulation at ss_cold, 1.95 V, 60 uA: forward bias 468.3 mV, 420.1 mV and 438.4 mV, stress -293 mV. Regulation at ss_cold, 1.6 V, 60 uA: stress -6.0 mV before, -247.8 mV with 20 pF. The two well rows stay above 200 mV, so they carry ``out_of_reach`` (failure notes).
    * - P2
      - The pump capacitors total 321 pF (four arrays of 44 units of 30 um), against the specification's estimate of about 21 pF a stage, while the burst current is set by the drivers' current limit.
@@ -386,12 +386,12 @@ The review of the corner closure (schematic, four corners and ten mismatch sampl
      - Three MIM devices are wider than the kit's 30 um unit (70 um and 32.7 um in the divider, 32 um in the bias block), and the 2 uA sunk at IBIAS was left out of the supply current and the efficiency.
      - low
      - The divider's speed-up capacitors are 2 and 9 units of one 23.2 um unit, so the ratio of its legs tracks, and the bias capacitor is 2 units of 22.6 um. The regulation bench draws IBIAS from the metered supply, so idd and the efficiency count it.
-     - The final CI run, whose supply current and efficiency include IBIAS.
+     - The CI run of the README, whose supply current and efficiency include IBIAS (no-load supply current at tt 20.9 uA to 22.2 uA, against 18.2 uA to 19.5 uA in the last schematic CI run).
 
 Review of the core capacitors and the layout
 --------------------------------------------
 
-The plan's sections on the core capacitors and the layout were reviewed by a reviewer who had only the specification and the plan, after the core had been drawn and run (the rule is a review before design, and this one came late). The reviewer worked its cases by hand and with single-device ngspice runs of the kit's models, and had no netlist of the design. R1 to R7 are its findings. The responses name the runs on the drawn core: the CI run of the README, and runs outside CI of the same commit.
+The plan's sections on the core capacitors and the layout were reviewed by a reviewer who had only the specification and the plan, after the core had been drawn and run, so it could not shape the first drawing. The reviewer worked its cases by hand and with single-device ngspice runs of the kit's models, and had no netlist of the design. R1 to R7 are its findings. The responses name the runs on the drawn core: the CI run of the README, and runs outside CI of the same commit.
 
 .. list-table::
    :header-rows: 1

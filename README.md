@@ -58,7 +58,7 @@ You need the SKY130 PDK under `PDK_ROOT`, ngspice, xschem, Magic, Netgen and KLa
 | Command | What it runs | One core | Eight cores | Non-zero exit |
 |---|---|---|---|---|
 | `make` | netlists the leaf cells, draws the core, then `signoff sim` of the startup bench at tt: the whole circuit from EN low to a regulated rail, 25 us simulated, with the core extracted | about 4.5 minutes (264 s, measured with seven other simulations running) | the same, one simulation | the exit status of `signoff sim`: a row of the startup bench missed, or the simulation or its post script failed. `signoff sim` does not read the open items, so the out-of-reach forward-bias row from enable makes it exit 1 |
-| `make check` | netlists, draws the core, runs the pytest tests of the measurement code, then `signoff run` on signoff/globoost.toml (every bench at every corner, supply, load and mismatch sample that a row names, with the core extracted, and the circuit fault) and on signoff/pumpcore.toml (DRC, LVS and the core bench of the drawn core, and the layout fault) | TWO_CORE_CELL | 21.3 minutes and 137.4 CPU minutes in the CI run of the results above | the largest exit status of `signoff run`: 1 for SIGNOFF FAIL (a row missed that is not on the open-items list, a stale open item, a fault not caught, a run that could not complete), 2 for a configuration that can't be read. A pytest failure stops it before any simulation |
+| `make check` | netlists, draws the core, runs the pytest tests of the measurement code, then `signoff run` on signoff/globoost.toml (every bench at every corner, supply, load and mismatch sample that a row names, with the core extracted, and the circuit fault) and on signoff/pumpcore.toml (DRC, LVS and the core bench of the drawn core, and the layout fault) | 71.5 minutes and 141.8 CPU minutes on 2 cores (`.ci/run` held to 2 cores) | 21.3 minutes and 137.4 CPU minutes in the CI run of the results above | the largest exit status of `signoff run`: 1 for SIGNOFF FAIL (a row missed that is not on the open-items list, a stale open item, a fault not caught, a run that could not complete), 2 for a configuration that can't be read. A pytest failure stops it before any simulation |
 
 Both commands say what they run and how long it takes before they start, print no progress while the simulations run, and print the open items (`signoff/pending`) after the verdict, so that a missed row can be read against its reason. `.ci/run` installs what the checks use and then runs `make check`.
 
@@ -114,7 +114,7 @@ Every leaf schematic is typed out by a script from a table of sizes (`scripts/pu
 
 ![The drawn pump core](doc/pumpcore_layout.png)
 
-The pump core (both stages, both level shifters, the OUT1 reservoir and the bypass sink) is drawn by `layout/pumpcore.tcl`, a Magic script that places the kit's device generators and MIM units and draws every wire itself. `make layout` runs it in batch into `build/layout/pumpcore.gds` in about a second. The core is 230 um by 818 um (0.188 mm2). Stage 1 sits above the centre line and stage 2 below it, each a band of devices between its two pump arrays, and branch A is the mirror image of branch B. Every n-well has its own tap ring, and a substrate-tap ring to VSS surrounds each stage and each level shifter. The wells, their nets and spacings are listed in `doc/architecture.md`.
+The pump core (both stages, both level shifters, the OUT1 reservoir and the bypass sink) is drawn by `layout/pumpcore.tcl`, a Magic script that places the kit's device generators and MIM units and draws every wire itself. `make layout` runs it in batch into `build/layout/pumpcore.gds` in about a second. The core is 230 um by 818 um (0.188 mm2). Stage 1 sits above the centre line and stage 2 below it, each a band of devices between its two pump arrays, and branch A is the mirror image of branch B. Every n-well has n-tap rings of its own, and a substrate-tap ring to VSS surrounds each stage and each level shifter. The wells, their nets and spacings are listed in `doc/architecture.md`.
 
 `signoff/pumpcore.toml` holds the drawn core to zero DRC errors in the kit's KLayout deck and in Magic's full rules, to an LVS match against `build/netlist/pumpcore.spice` (the core's schematic, with no wire loads), and to one row on the core alone: its open-loop no-load output at 1.6 V, over 3VDD, with kit clock buffers standing in for the clock drivers (bench `core`). `signoff/globoost.toml` simulates the core's extracted netlist (devices and capacitance, without wire resistance) in every bench. The picture above is drawn from the built GDS by `make picture` (`scripts/plot_layout.py`, which needs KLayout's Python module, as in `$PYTHON_EXE`).
 
@@ -139,6 +139,6 @@ CLK and EN reach the IP through kit clock buffers from 2 ns edges, VREF through 
 
 Every locked row runs at every corner it names, and the project's own rows add the ctrl bench: 38 transistor-level runs of the whole circuit with the extracted core (16 regulation points, 4 efficiency points, 10 mismatch samples, 4 startup, 4 unregulated), 54 runs of the ctrl bench (4 corners and 50 mismatch samples), and the circuit fault adds 4 unregulated runs. signoff/pumpcore.toml adds DRC in both decks (about 1 minute), LVS and extraction (about 10 s each), 4 runs of the core bench and the layout fault (one more layout and LVS). Each ngspice run uses one core. The clock-stop bench is not in CI.
 
-The CI run on a clean clone of the commit "Draw the pump core in Magic and simulate its extracted netlist in every bench" (`.ci/run` with an empty HOME, 8 cores) took 21.3 minutes and 137.4 CPU minutes (user and system time of every process that it started). TWO_CORE_RUN Eight simulations at once run slower each than two, which is why the 8-core runs need more CPU time. Runs of the same configuration spread by about 24 CPU minutes (127.4 to 151.1 CPU minutes over six 8-core runs of the schematic design). The no-load regulation runs (60 us each, about 5 CPU minutes) take the largest share.
+The CI run on a clean clone of the commit "Draw the pump core in Magic and simulate its extracted netlist in every bench" (`.ci/run` with an empty HOME, 8 cores) took 21.3 minutes and 137.4 CPU minutes (user and system time of every process that it started). The same configuration on a clean clone of the next commit, "Give the two well rows the records of their attempts as files" (the same circuits and benches, with the open items and documents of that commit), run with `.ci/run` held to 2 cores by its CPU affinity and other simulations on the remaining cores, took 71.5 minutes and 141.8 CPU minutes and gave the same figures. That is inside the 100 minutes that CI may take on 2 cores, with 28.5 minutes to spare. Eight simulations at once run slower each than two, which is why the 8-core runs need more CPU time. Runs of the same configuration spread by about 24 CPU minutes (127.4 to 151.1 CPU minutes over six 8-core runs of the schematic design). The no-load regulation runs (60 us each, about 5 CPU minutes) take the largest share.
 
 The run was cut from 473 CPU minutes by three changes: the KLU solver (about 1.7 times faster with the same results), a step limit of 2 ns in place of 0.5 ns (figures within 1 % of a 0.1 ns reference in a 5 us run at tt, 1.8 V, 60 uA), and shorter runs where the figure allows it (12 us in place of 25 us for the regulation points at 60 uA, 25 us in place of 35 us for start-up). Over the shorter window at 60 uA, read from the waveforms of the earlier 25 us runs, the averages moved by at most 2 mV and 1 % of efficiency, and the peak figures (ripple, stress, forward bias) read up to 30 mV lower, because fewer bursts are seen. The longer step moves peaks the other way: on the schematic design before the OUT1 reservoir, the worst regulation stress (ss_cold, 60 uA, 1.6 V) read -6.0 mV with the 2 ns step against -28.1 mV in a CI run with the 0.5 ns step and 25 us, and -33.5 mV when that run is read over its first 10 us only.

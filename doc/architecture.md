@@ -99,13 +99,13 @@ Each stage is a band of devices between its two pump arrays, stage 1 above the c
 
 | Well | Net | Devices |
 |---|---|---|
-| switch well, one a branch | stage output (OUT1 or VOUT) | MIA, MIB, MOA, MOB (pfet_01v8_lvt) |
+| switch well, one a stage | stage output (OUT1 or VOUT) | MIA, MIB, MOA, MOB (pfet_01v8_lvt) |
 | restore well, one a branch | PA or PB | MRA or MRB (pfet_01v8_lvt) |
 | bypass well, one a stage, 5 V | stage output | MBP, MBU (pfet_g5v0d10v5) |
 | shifter well, one a level shifter, 5 V | bootstrap node A | P1, P2 (pfet_g5v0d10v5) |
 | substrate | VSS | clamps, MBN, N1 (nfet_g5v0d10v5), the sink (nfet_01v8) |
 
-Every well has its own n-tap ring, and a p-tap ring to VSS surrounds each stage and each level shifter, because the kicked pump nodes inject into the substrate at the first kicks after enable (121 uA for 1 ns at the worst junction in the substrate run on the drawn core). Wells at different potentials keep 3.17 um between low-voltage wells (nwell.2a asks for 1.27 um) and at least 14.6 um from a 5 V well to any other (nwell.8 asks for 2.0 um).
+Every well has n-tap rings of its own (the switch well one around each of its four devices), and a p-tap ring to VSS surrounds each stage and each level shifter, because the kicked pump nodes inject into the substrate at the first kicks after enable (121 uA for 1 ns at the worst junction in the substrate run on the drawn core). Wells at different potentials keep 3.17 um between low-voltage wells (nwell.2a asks for 1.27 um) and at least 14.6 um from a 5 V well to any other (nwell.8 asks for 2.0 um).
 
 Every bench simulates the extracted core (device sizes and capacitance, with no wire resistance). Its nets inside a stage or level shifter are named flat, so the benches probe xstage1_pa in place of xstage1.pa.
 
