@@ -139,6 +139,6 @@ CLK and EN reach the IP through kit clock buffers from 2 ns edges, VREF through 
 
 Every locked row runs at every corner it names, and the project's own rows add the ctrl bench: 38 transistor-level runs of the whole circuit with the extracted core (16 regulation points, 4 efficiency points, 10 mismatch samples, 4 startup, 4 unregulated), 54 runs of the ctrl bench (4 corners and 50 mismatch samples), and the circuit fault adds 4 unregulated runs. signoff/pumpcore.toml adds DRC in both decks (about 1 minute), LVS and extraction (about 10 s each), 4 runs of the core bench and the layout fault (one more layout and LVS). Each ngspice run uses one core. The clock-stop bench is not in CI.
 
-The CI run on a clean clone of the commit "Draw the pump core in Magic and simulate its extracted netlist in every bench" (`.ci/run` with an empty HOME, 8 cores) took 21.3 minutes and 137.4 CPU minutes (user and system time of every process that it started). The same configuration on a clean clone of the next commit, "Give the two well rows the records of their attempts as files" (the same circuits and benches, with the open items and documents of that commit), run with `.ci/run` held to 2 cores by its CPU affinity and other simulations on the remaining cores, took 71.5 minutes and 141.8 CPU minutes and gave the same figures. That is inside the 100 minutes that CI may take on 2 cores, with 28.5 minutes to spare. Eight simulations at once run slower each than two, which is why the 8-core runs need more CPU time. Runs of the same configuration spread by about 24 CPU minutes (127.4 to 151.1 CPU minutes over six 8-core runs of the schematic design). The no-load regulation runs (60 us each, about 5 CPU minutes) take the largest share.
+The CI run on a clean clone of the commit "Draw the pump core in Magic and simulate its extracted netlist in every bench" (`.ci/run` with an empty HOME, 8 cores) took 21.3 minutes and 137.4 CPU minutes (user and system time of every process that it started). The same configuration on a clean clone of the next commit, "Give the two well rows the records of their attempts as files" (the same circuits and benches, with the open items and documents of that commit), run with `.ci/run` held to 2 cores by its CPU affinity and other simulations on the remaining cores, took 71.5 minutes and 141.8 CPU minutes and gave the same figures. That is inside the 100 minutes that CI may take on 2 cores, with 28.5 minutes to spare. A last run on a clean clone of the commit "README and Makefile: give the 2-core CI run" (8 cores, documents changed only) gave the same figures in 20.0 minutes and 137.9 CPU minutes. Eight simulations at once run slower each than two, which is why the 8-core runs need more CPU time. Runs of the same configuration spread by about 24 CPU minutes (127.4 to 151.1 CPU minutes over six 8-core runs of the schematic design). The no-load regulation runs (60 us each, about 5 CPU minutes) take the largest share.
 
 The run was cut from 473 CPU minutes by three changes: the KLU solver (about 1.7 times faster with the same results), a step limit of 2 ns in place of 0.5 ns (figures within 1 % of a 0.1 ns reference in a 5 us run at tt, 1.8 V, 60 uA), and shorter runs where the figure allows it (12 us in place of 25 us for the regulation points at 60 uA, 25 us in place of 35 us for start-up). Over the shorter window at 60 uA, read from the waveforms of the earlier 25 us runs, the averages moved by at most 2 mV and 1 % of efficiency, and the peak figures (ripple, stress, forward bias) read up to 30 mV lower, because fewer bursts are seen. The longer step moves peaks the other way: on the schematic design before the OUT1 reservoir, the worst regulation stress (ss_cold, 60 uA, 1.6 V) read -6.0 mV with the 2 ns step against -28.1 mV in a CI run with the 0.5 ns step and 25 us, and -33.5 mV when that run is read over its first 10 us only.
