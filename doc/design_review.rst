@@ -475,7 +475,7 @@ Crossings of the specification's ranges (``make crossings``), each block's short
 
 No block stops working at a crossing, and every row that these runs print is met there except the well forward bias, which is open at every corner. No new row is needed. The phase sweeps at the two crossings of passives against transistors ran after the CI run, on the same design.
 
-The same crossings (``make crossings``) were run again on the drawn core, with the extracted pump core and the wire loads of the timing cells, on the commit of the CI run in the README and with the benches of that run (steps of at most 2 ns, a 12 us regulation run at 60 uA). The phase sweep at ff_hot itself (1.95 V, low resistors and capacitors) gave a shortest PH of 45.3 ns and a shortest PD of 42.0 ns in the same state.
+The same crossings (``make crossings``) were run again on the drawn core, with the extracted pump core and the wire loads of the timing cells, on the working tree of the commit "Give the two well rows the records of their attempts as files", whose circuits and benches are those of the CI run in the README (steps of at most 2 ns, a 12 us regulation run at 60 uA). The phase sweep at ff_hot itself (1.95 V, low resistors and capacitors) gave a shortest PH of 45.3 ns and a shortest PD of 42.0 ns in the same state.
 
 .. list-table::
    :header-rows: 1
@@ -574,7 +574,7 @@ Falling rail (``make interruptions``): the clock-stop bench at tt and ss_cold, 6
 
 The pump recovers from every case. The stage order, the stress at ss_cold with EN low and the forward bias fail, as the review's case C1 predicts, and both cases are open items.
 
-The same four runs on the drawn core (extracted pump core with the OUT1 reservoir and 60 pF pump capacitors, other blocks schematic, same commit as the CI run of the README):
+The same four runs on the drawn core (extracted pump core with the OUT1 reservoir and 60 pF pump capacitors, other blocks schematic, on the working tree of the commit "Give the two well rows the records of their attempts as files", whose circuits are those of the CI run in the README):
 
 .. list-table::
    :header-rows: 1

@@ -17,7 +17,7 @@ LOCAL_UM = 20       # between neighbouring gates of one group
 CELL_UM = 50        # between groups, or across a wide device array
 
 # Nets that leave the cell are loaded in the driving cell up to the edge of
-# the drawn pump core (230 um by 820 um), whose extracted netlist carries the
+# the drawn pump core (230 um by 818 um), whose extracted netlist carries the
 # wiring inside it. A clock driver sits at the core edge on each side, with
 # nonoverlap between the two drivers.
 PH_ROUTE_UM = 100   # nonoverlap to its driver
