@@ -65,9 +65,27 @@ PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 picture: build/layout/pumpcore.gds
 	$(PYTHON_KLAYOUT) scripts/plot_layout.py $< doc/pumpcore_layout.png
 
-build/netlist/ctrl.spice: spice/ctrl.spice
+# control logic through the kit's stock OpenROAD flow into build/flow, about
+# 70 s on one core
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+FLOW_PRODUCTS := build/flow/globoost_ctrl.v build/flow/globoost_ctrl.spef build/flow/globoost_ctrl.gds build/flow/globoost_ctrl.spice
+.PHONY: flow
+flow: $(FLOW_PRODUCTS)
+	$(PYTHON) -m globoost.flow
+
+$(FLOW_PRODUCTS) &: rtl/globoost_ctrl.sv $(wildcard flow/*) $(wildcard scripts/flow/*)
+	scripts/flow/run.sh
+
+# the routed netlist compiled for Icarus, and the subcircuit that runs it
+# event-driven in the whole-circuit benches
+build/netlist/ctrl.vvp: build/flow/globoost_ctrl.v
 	@mkdir -p $(@D)
-	cp $< $@
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s globoost_ctrl -o $@ $< \
+		$(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v 2> build/netlist/ctrl.iverilog.log \
+		|| (cat build/netlist/ctrl.iverilog.log; exit 1)
+
+build/netlist/ctrl.spice: scripts/ctrl_events.py build/flow/globoost_ctrl.v build/flow/globoost_ctrl.spef build/netlist/ctrl.vvp
+	$(PYTHON) scripts/ctrl_events.py build/flow/globoost_ctrl.v build/flow/globoost_ctrl.spef build/netlist/ctrl.vvp $@
 
 test:
 	$(PYTHON) -m pytest -v tests

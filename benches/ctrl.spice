@@ -23,8 +23,9 @@ vcompare compare_source 0 pwl(0 {vdd}
 + 3545n {vdd} 3547n 0 3645n 0 3647n {vdd} 3845n {vdd} 3847n 0)
 xcompare compare_source 0 0 bench bench cmp sky130_fd_sc_hd__clkbuf_1
 
-* logic, with kit inverters for the clock and enable inputs of the phase generator
-xctrl clk en cmp en1 en2 byp ready vdd_ip 0 ctrl
+* routed logic as extracted from its layout, with kit inverters for the clock
+* and enable inputs of the phase generator
+xctrl clk en cmp en1 en2 byp ready vdd_ip 0 globoost_ctrl
 xclock_load clk 0 0 vdd_ip vdd_ip clock_load_n sky130_fd_sc_hd__inv_1
 xen1_load en1 0 0 vdd_ip vdd_ip en1_load_n sky130_fd_sc_hd__inv_1
 xen2_load en2 0 0 vdd_ip vdd_ip en2_load_n sky130_fd_sc_hd__inv_1
@@ -37,12 +38,16 @@ xbypass_down1 bypass_n1 byp 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 a
 xbypass_up2 bypass_n2 byp rail rail sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbypass_down2 bypass_n2 byp 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* tight truncation error for the kit flops
+.options trtol=1
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vdd_ip) v(clk) v(en) v(cmp) v(en1) v(en2) v(byp) v(ready)
-* Let the step grow to 2 ns as in the regulation and startup benches, where a
-* latch that the step control cannot see would settle in the wrong state.
+* Let the step grow to 2 ns as in the regulation and startup benches. A kit
+* latch passed by a clock edge in one such step can settle in the wrong state
+* unless the truncation error is held tight (trtol=1).
 tran 0.1n 4.1u 0 2n
 linearize
 let vdd = v(vdd_ip)

@@ -1,6 +1,6 @@
 # globoost pump stage, revised
 
-This is the project's own plan for the pump stage, its wells, its bypass, the edge sequence of the clock drivers, the core's capacitors and its layout. It replaces the plan's section on the faults shown by the first whole-circuit runs. Everything else in the plan stands: the blocks, the clocking, the regulation loop and the corners.
+This is the project's own plan for the pump stage, its wells, its bypass, the edge sequence of the clock drivers, the core's capacitors, its layout, the synthesised control logic and the model. It replaces the plan's section on the faults shown by the first whole-circuit runs. Everything else in the plan stands: the blocks, the clocking, the regulation loop and the corners.
 
 ## What the first runs showed
 
@@ -108,6 +108,27 @@ Each stage is a band of devices between its two pump arrays, stage 1 above the c
 Every well has n-tap rings of its own (the switch well one around each of its four devices), and a p-tap ring to VSS surrounds each stage and each level shifter, because the kicked pump nodes inject into the substrate at the first kicks after enable (121 uA for 1 ns at the worst junction in the substrate run on the drawn core). Wells at different potentials keep 3.17 um between low-voltage wells (nwell.2a asks for 1.27 um) and at least 14.6 um from a 5 V well to any other (nwell.8 asks for 2.0 um).
 
 Every bench simulates the extracted core (device sizes and capacitance, with no wire resistance). Its nets inside a stage or level shifter are named flat, so the benches probe xstage1_pa in place of xstage1.pa.
+
+## Control logic
+
+The control logic is rtl/globoost_ctrl.sv, with the function of the hand netlist that it replaces. EN resets every flop while low and is synchronised by two flops. CMP is sampled into EN2 at the rising edge of CLK, EN1 follows EN2 at the falling edge, BYP falls one falling edge after the first PH1, and READY rises at the first sample that finds CMP low after the synchronised enable. Every flop is reset by EN itself and qualified through its D input by the synchronised enable, so no reset is released next to an edge that the flop samples. The SDC treats EN as asynchronous.
+
+One script runs the kit's stock OpenROAD flow on sky130hd to a routed layout with the slow and fast Liberty corners. The flow's timing is then taken again at each corner alone with a 5 % derate (late 1.05, early 0.95) on the routed parasitics. EN2 must settle within 1.5 ns of the rising edge and EN1 within 1.5 ns of the falling edge, because the non-overlap generator starts each phase on a copy of CLK delayed through four long-channel inverters (at least 1.5 ns at ss_cold), and an enable that arrives later cuts its phase short. The SDC holds them to that as an output delay.
+
+The routed logic is simulated in two ways.
+
+| Bench | Logic | Ports | Step control | Why |
+|---|---|---|---|---|
+| regulation, startup, clockstop, phases, substrate | the flow's routed gate netlist, event-driven in Icarus through d_cosim, with the kit's functional Verilog models (zero gate delay) | each input port loaded by transistor copies of the routed cells on that port and sensed at VDD/2; each output driven by a transistor copy of the routed output buffer, whose input a bridge drives with 0.2 ns edges | as before, steps of up to 2 ns between clock edges, with trtol kept at 7 (`set xtrtol=7`), because ngspice otherwise lowers it to 1 for any XSPICE device | kit flops at transistor level need trtol=1 at these steps, which doubles the regulation bench (tool notes: 231 s against 119 s for three points), and the CI budget on 2 cores cannot carry that |
+| ctrl | the routed layout extracted by Magic, kit cells and wiring included, at transistor level | driven and loaded as before | trtol=1 | the flops' storage and timing under mismatch at every corner |
+
+The event-driven logic has no gate delay. The input bridges and the logic together add a fixed 0.5 ns, so the whole-circuit benches see a clock-to-output time of the order of the routed logic's at the typical corner, but not its spread over the corners. That time is judged by the flow's timing at both corners and by the ctrl bench, which prints the slowest output. A CMP that crosses VDD/2 at a clock edge is resolved by the event order in d_cosim and never goes metastable, so those benches do not simulate a metastable CMP sample. The second synchroniser flop is for EN alone, and a late CMP sample only delays a burst by one cycle. The whole-circuit benches still see the real input load and the real output edges of the routed cells. The external routes (CMP, EN1, EN2, BYP and READY) keep the wire loads of the stated rule until the chip is assembled.
+
+## Model
+
+The model (globoost/model.py) is the technique's analysis with the parameters of the drawn core. The open-loop output is eq. 2 of the paper with the output resistance of eq. 3, and the supply current and efficiency are eqs. 9 to 14. The current-limited drivers add a ceiling: each half cycle a driver moves at most its limited current times the half period, so the output current cannot exceed that charge per half cycle however small the output resistance is. The regulated level adds the divider's ratio error, the comparator's offset and hysteresis, and the ripple of pulse skipping into 470 pF with the comparator's delay. The comparator's input noise comes from a .noise run and is stated as an estimate, because ngspice has no periodic noise analysis.
+
+Its parameters come from the model bench at each corner, never from typed numbers. The pump and auxiliary capacitances and the extracted parasitics on each pump node are read from the netlist of the run, and short simulations of the same netlists give the effective parasitic ratios (alpha, beta, alpha_g, beta_g), the switch resistance and the drivers' limited current. The bench also simulates the unregulated output at 60 uA on the transistors and prints the model's error against it, which the model agreement row holds within 3 % at 1.8 V at every corner. The long load-line and supply sweeps run on the model in seconds (make sweeps), and two of their points are checked against transistor runs.
 
 ## Budgets
 
