@@ -104,11 +104,21 @@ check: netlist layout test
 clean:
 	rm -rf build
 
+# Model sweeps over load and supply at the four corners, with two points
+# checked on transistors; the plots go into doc for the datasheet. Needs
+# matplotlib (PYTHON_PLOT names a Python that has it).
+PYTHON_PLOT ?= $(PYTHON)
+.PHONY: sweeps
+sweeps: netlist layout
+	$(PYTHON_PLOT) scripts/sweeps.py build/sweeps
+	cp build/sweeps/model_load.png build/sweeps/model_supply.png doc/
+
 # design runs outside CI, recorded in the design review
 .PHONY: phases
+PHASE_FALLS := 1u,1.01u,1.02u,1.03u,1.04u,1.05u,1.06u,1.07u,1.08u,1.09u
 phases: netlist layout
-	$(SIGNOFF) sim signoff/globoost.toml phases --corner ss_cold
-	$(SIGNOFF) sim signoff/globoost.toml phases --corner ff_hot
+	$(SIGNOFF) sim signoff/globoost.toml phases --corner ss_cold --at cmpfall=$(PHASE_FALLS)
+	$(SIGNOFF) sim signoff/globoost.toml phases --corner ff_hot --at cmpfall=$(PHASE_FALLS)
 
 # Each block's shortest bench at the crossings of the specification's ranges:
 # ctrl (ctrl), ctrl with nonoverlap and clkdriver (phases), the pump core with
@@ -120,9 +130,10 @@ CROSSING_CORNERS := ss_cold:1.6 ff_hot_low:1.6 ss_cold_rc_low:1.6 ff_hot_rc_high
 crossings: netlist layout
 	@status=0; for point in $(CROSSING_CORNERS); do \
 		corner=$${point%:*}; vdd=$${point#*:}; \
-		for bench in ctrl phases unregulated; do \
+		for bench in ctrl unregulated; do \
 			$(SIGNOFF) sim signoff/crossings.toml $$bench --corner $$corner --samples 0 || status=1; \
 		done; \
+		$(SIGNOFF) sim signoff/crossings.toml phases --corner $$corner --at cmpfall=$(PHASE_FALLS) || status=1; \
 		$(SIGNOFF) sim signoff/crossings.toml regulation --corner $$corner --at iload=60u --at vdd=$$vdd --samples 0 || status=1; \
 	done; exit $$status
 

@@ -28,26 +28,20 @@ cload vout 0 470p
 .ic v(vout)=3.9 v(xpump.xcore.out1)={(vdd + 3.9) / 2}
 + v(xpump.xcore.bg1)={(vdd + 3.9) / 2} v(xpump.xcore.bg2)=3.9
 
-* sweep the fall of CMP across one clock cycle
+* One fall of CMP a run: make phases sweeps cmpfall across one clock cycle,
+* because the event-driven logic can't be run again after a reset
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vdd_ip) v(xpump.ph1) v(xpump.ph2) v(xpump.pda) v(xpump.pdb)
-let step = 0
-while step < 10
-  let fall = 1u + step * 10n
-  alterparam cmpfall = $&fall
-  reset
-  tran 0.1n 1.4u
-  linearize
-  let vdd = v(vdd_ip)
-  let ph1 = v(xpump.ph1)
-  let ph2 = v(xpump.ph2)
-  let pda = v(xpump.pda)
-  let pdb = v(xpump.pdb)
-  wrdata phases_$&step vdd ph1 ph2 pda pdb
-  let step = step + 1
-end
+tran 0.1n 1.4u
+linearize
+let vdd = v(vdd_ip)
+let ph1 = v(xpump.ph1)
+let ph2 = v(xpump.ph2)
+let pda = v(xpump.pda)
+let pdb = v(xpump.pdb)
+wrdata phases_0 vdd ph1 ph2 pda pdb
 .endc
 
 .end

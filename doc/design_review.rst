@@ -438,6 +438,76 @@ The plan's sections on the core capacitors and the layout were reviewed by a rev
      - The clock-stop bench was run again on the drawn core (``make interruptions``). The falling rail stays an open item.
      - Table of runs outside CI below.
 
+Review of the control logic and the model
+-----------------------------------------
+
+The plan's sections on the control logic and the model were reviewed by a reviewer who had only the specification and the plan, before the logic went through the flow into the benches and before the model was written. It worked its cases with small probes of its own (Icarus and the kit's functional models, d_cosim with Icarus, OpenSTA on a minimal flop path, a five-inverter chain and a transistor ``dfrtp_1`` at ss, -40 C, 1.6 V), with sizes it assumed, so its numbers set the scale only. L1 to L11 concern the logic and M1 to M5 the model. The responses name the runs: single ``signoff sim`` runs of one bench at one point on the working tree, and the flow and timing of ``make flow``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Any XSPICE device makes ngspice set trtol to 1 for the whole circuit, which cost 64 % more time points in the reviewer's probe, so the event-driven route saves nothing as written.
+     - medium
+     - Found in the first regulation run with d_cosim and fixed before the review came back: the configuration sets ``xtrtol=7``, which keeps the default trtol with XSPICE devices present.
+     - Regulation at tt, 1.8 V, 60 uA with an event-driven netlist of Yosys (15 transistor copies on the inputs): 277 s, 3.9139 V, 58.71 % with trtol forced to 1; 139 s, 3.9146 V, 58.52 % with ``xtrtol=7``. The hand netlist before it: 112 s, 3.9134 V, 58.55 %. The CI time of the landing is in the README.
+   * - L2
+     - With the bridges and d_cosim at their default delays, EN1 and EN2 reach the pump 2.5 ns after the CLK edge, beyond the 1.5 ns window, so every phase would be cut short.
+     - medium
+     - The generated subcircuit sets every delay: 0.1 ns in the input bridges, 0.4 ns in the logic, 0.2 ns output edges, and thresholds at half the corner's VDD.
+     - ctrl bench on the event-driven subcircuit at tt: no wrong bit in 170, slowest output 1.14 ns after the CLK edge at the port.
+   * - L3
+     - EN2 is the one flop that samples CMP and it gates PH2 directly. A CMP edge inside its setup window (about 2 ps wide at ss_cold in the probe, a clock-to-output of 1.1 ns to 3.1 ns) cuts that PH2 short, about once a second at one burst each 30 us, and no bench can show it.
+     - medium
+     - None in this landing. The function of the logic is kept as it ran through the corners. Sampling CMP at the falling edge and launching EN2 from that flop at the rising edge would give 48 ns to resolve for 50 ns of latency (about 6 mV more ripple at 60 uA). The plan now states the hazard.
+     - Not covered by a run. A shortened PH2 moves less charge in that half cycle. Whether its runt edges disturb the driver latches was not simulated.
+   * - L4
+     - The 1.5 ns window has little margin: in the probe's minimal path, EN2 arrives at 1.477 ns with 50 fF, and EN1 from a ``dfrtn_1`` misses at 20 fF. The port load was not given.
+     - medium
+     - The SDC gives the load (15 fF, the next block's input and its route) and holds EN1 and EN2 to the window at both corners with the 5 % derate. The flow drives the clock pins from the port without a tree, which took about 0.5 ns off EN1. The window itself is the delay line's least delay, 1.5 ns at ss_cold.
+     - ``make flow``: slack 0.206 ns on EN1 and 0.298 ns on EN2 at the slow corner, 1.016 ns at the fast one. ctrl bench on the extracted routed logic at tt: slowest output 0.63 ns.
+   * - L5
+     - EN is an asynchronous reset of every flop, so EN low clears a running phase at any point, and no CI bench drops EN inside a burst.
+     - medium
+     - None in this landing, for the reason of L3. EN low while the rail is charged is already an open item (en_fall).
+     - The clock-stop bench outside CI drops EN for 20 us at 60 uA while regulating (``make interruptions``), not timed to a burst.
+   * - L6
+     - A clock that stops inside a burst leaves the phase of its level enabled, so the pump does not park with both CKs high as the falling-rail section assumes.
+     - medium
+     - None in this landing. The stopped clock is an open item (stopped_clock). The plan now states the case.
+     - The clock-stop bench holds the clock low only, at one point of the cycle.
+   * - L7
+     - The flops inside Icarus draw no current, so the no-load supply current and the efficiency miss about 2 uA of logic current (the probe's estimate from the Liberty).
+     - medium
+     - Mostly covered. The transistor copies on CLK are the seven routed flops, whose clock pins toggle every cycle and draw their clock power, and the output copies draw the output stages' power. The data switching inside the flops and gates is left out, a few transitions a cycle.
+     - idd_noload and efficiency in the CI run of the README.
+   * - L8
+     - Zero-delay models let a flop behind more clock buffers take new data on the same edge, and an X shows as 0 V on the analog side.
+     - low
+     - The routed netlist has no clock tree: the port drives all seven clock pins, so every flop sees the same edge. Every whole-circuit bench starts with EN low, which resets every flop. The logic bench runs the same checks on the routed netlist as on the RTL.
+     - logic bench (0 failures on the RTL and the routed netlist) and the reset test (0 unknown outputs).
+   * - L9
+     - At the fast corner the delay line is shorter than 1.5 ns (0.61 times the ss_cold delay at ff_hot in the probe), so the fast check against 1.5 ns is optimistic.
+     - low
+     - None needed: at the fast corner EN1 arrives 1.016 ns before the 1.5 ns limit, at about 0.48 ns, under 0.61 times 1.5 ns.
+     - ``make flow`` at the fast corner.
+   * - L10
+     - The Liberty corners were not named, and the kit has no library at 125 C.
+     - low
+     - The plan names ss_n40C_1v60 and ff_n40C_1v95. 125 C is covered at transistor level by the ctrl bench at ss_hot and ff_hot.
+     - ctrl_function at every corner.
+   * - L11
+     - "No reset is released next to an edge that the flop samples" is untrue for the first synchroniser flop.
+     - low
+     - Reworded in the plan.
+     - 
+
 Runs outside CI
 ---------------
 

@@ -53,7 +53,7 @@ The stress figure counts every terminal pair of the pump switches and restore de
 
 ## Using it
 
-You need the SKY130 PDK under `PDK_ROOT`, ngspice, xschem, Magic, Netgen and KLayout, Python 3 with NumPy and pytest, and the `signoff` command, which is the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the open-items list in `signoff/pending`.
+You need the SKY130 PDK under `PDK_ROOT`, ngspice (with XSPICE and d_cosim), xschem, Magic, Netgen and KLayout, Icarus Verilog, Yosys, the OpenROAD flow scripts under `FLOW_HOME` (default /opt/orfs/flow) with OpenROAD and OpenSTA, Python 3 with NumPy and pytest, and the `signoff` command, which is the project's sign-off tool. `make sweeps` also needs matplotlib. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the open-items list in `signoff/pending`.
 
 | Command | What it runs | One core | Eight cores | Non-zero exit |
 |---|---|---|---|---|
@@ -66,7 +66,9 @@ Runs outside CI, recorded in `doc/design_review.rst`:
 
 | Command | What it runs |
 |---|---|
-| `make phases` | the phase sweep at ss_cold and ff_hot, about 12 CPU minutes a corner |
+| `make flow` | the control logic through the stock OpenROAD flow into `build/flow` (also run by `make` and `make check`), about 70 s on one core, then its timing at the slow and fast corners |
+| `make sweeps` | the model bench at the four corners, the model's load-line (0 to 120 uA at 1.8 V) and supply (1.6 V to 1.95 V at 60 uA) sweeps with their plots (`doc/model_load.png`, `doc/model_supply.png`), and two transistor runs that check the curves; about 8 minutes |
+| `make phases` | the phase sweep at ss_cold and ff_hot, ten runs a corner, one for each fall of CMP |
 | `make crossings` | the ctrl, phases, unregulated and regulation (60 uA) benches at the crossings of the specification's ranges: ss_cold, ff at 125 C and 1.6 V, ss with low resistors and capacitors, ff with high ones; about 60 CPU minutes (estimated), run one after another |
 | `make substrate` | start-up at ss_cold with the kit's vertical PNPs at the two worst junctions; about 18 CPU minutes on the schematic design, not timed on the drawn core |
 | `make interruptions` | the clock-stop bench at tt and ss_cold, with the clock held low and with EN held low for 20 us at 60 uA; about 5 CPU minutes a run |
@@ -103,12 +105,21 @@ Do not stop CLK or drop EN while the rail is charged and loaded. Nothing pumps t
 | divider | xschem/divider.sch | 13 res_high_po units, speed-up MIMs of 2 and 9 units of 23.2 um |
 | comparator | xschem/comparator.sch | PMOS-input two-stage comparator with hysteresis |
 | bias | xschem/bias.sch | IBIAS diode and NBIAS decoupling |
-| ctrl | spice/ctrl.spice | a flop of its own (ctrl_flop) with sky130_fd_sc_hd gates: EN synchroniser, phase enables, bypass release, READY |
+| ctrl | rtl/globoost_ctrl.sv, routed by the stock OpenROAD flow (flow/, scripts/flow/run.sh) | EN synchroniser, phase enables, bypass release, READY, in 17 sky130_fd_sc_hd cells on a 60 um by 60 um block |
 | pump, globoost | spice/*.spice | levels above the leaf cells |
+
+The control logic is synthesisable SystemVerilog (`rtl/globoost_ctrl.sv`). `scripts/flow/run.sh` runs it through the kit's stock OpenROAD flow on sky130hd (`flow/config.mk`, `flow/constraint.sdc`) to a routed block of 60 um by 60 um, repaired at the slow and fast Liberty corners. The port drives the seven clock pins directly: the flow's clock tree is removed after CTS (`flow/untree.tcl`), because its two buffer levels left EN1 about 0.5 ns late at the slow corner. The routed logic is simulated in two ways, and the choice is one of cost:
+
+| Where | What runs | Cost |
+|---|---|---|
+| regulation, startup, clockstop, phases, substrate | the routed gate netlist (`build/flow/globoost_ctrl.v`), event-driven in Icarus through ngspice's d_cosim, in a subcircuit typed out by `scripts/ctrl_events.py`: transistor copies of the routed cells on each input port, so the comparator and the clock buffers see the real load, and of the output stage that drives each output port, so the pump sees real edges, plus the routed wiring of each port net from the flow's SPEF. The functional cell models have no delay, and the bridges and the logic add 0.5 ns. | 139 s against 112 s for one regulation point at tt, 1.8 V, 60 uA with the hand netlist before it (single runs on the working tree). ngspice lowers trtol to 1 wherever an XSPICE device is present, which doubled the run (277 s), so the configuration keeps trtol at 7 (`set xtrtol=7`) |
+| ctrl | the routed layout extracted by Magic with its kit cells (cell globoost_ctrl), at transistor level over 50 mismatch samples and every corner | trtol=1, which kit flops need at the benches' 2 ns steps (tool notes): 20 s a run at tt against 12 s for the hand netlist before it |
+
+The other route, the extracted logic at trtol=1 in every whole-circuit bench, doubles the regulation bench (231 s against 119 s for three points in the tool notes) and would take the CI run beyond 100 minutes on 2 cores. The event-driven route leaves out the logic's own clock-to-output time and its spread over the corners, which the flow's timing (EN1 and EN2 within 1.5 ns of their edges at both corners with a 5 % derate) and the ctrl bench (slowest output at every corner) hold instead, and a d_cosim run cannot be restarted after a `reset` in ngspice, so every bench runs one transient.
 
 The control logic samples the comparator at the rising clock edge into EN2, which enables PH2 in the clock-high half. EN1 follows EN2 at the falling edge and enables PH1 in the clock-low half. A burst therefore always starts with PH2 and ends with PH1, so no flying node is kicked twice without delivering its charge. Each clock driver starts its CK fall only once the other driver's CK is above mid-rail, so the two pump phases never overlap low. The revised pump stage (restore wells, gate clamps, bypass and edge sequence, with its budgets) is described in `doc/architecture.md`.
 
-Every leaf schematic is typed out by a script from a table of sizes (`scripts/pumpcore_cells.py`, `scripts/sense_cells.py`, `scripts/clock/gen_sch.py`, all drawing through `scripts/schgen.py`), and each schematic says so in a text line. `make schematics` types them out again. Only ctrl and the levels above are hand-written. The schematics of the timing cells (nonoverlap, clkdriver, ctrl) and of the sense blocks carry estimated wire loads as capacitors to VSS, from the rule given in `scripts/clock/design.py`. The pump stage and the level shifter carry none, because they are simulated only inside the extracted core.
+Every leaf schematic is typed out by a script from a table of sizes (`scripts/pumpcore_cells.py`, `scripts/sense_cells.py`, `scripts/clock/gen_sch.py`, all drawing through `scripts/schgen.py`), and each schematic says so in a text line. `make schematics` types them out again. Only the levels above the leaf cells are hand-written SPICE, and the control logic is hand-written SystemVerilog. The schematics of the timing cells (nonoverlap, clkdriver) and of the sense blocks carry estimated wire loads as capacitors to VSS, from the rule given in `scripts/clock/design.py`. The pump stage and the level shifter carry none, because they are simulated only inside the extracted core.
 
 ## Layout
 
@@ -128,8 +139,11 @@ The design choices that differ from the plan, and the failures met while designi
 | startup | globoost, 60 uA | EN rises at 1 us with VOUT at rest, 25 us | settling_us, vout_avg, stress_mv, well_forward_mv |
 | unregulated | pump with both enables high, no load, 47 pF | from rest, 10 us | voltage_gain |
 | core (signoff/pumpcore.toml) | the drawn core alone, its clocks from kit clock buffers (clkbuf_16 on CK, clkbuf_4 on BS, clkbuf_1 on PD) in the order of the clock drivers, BYP low, no load, 47 pF | from rest, 10 us | voltage_gain |
-| phases | ctrl and pump, CMP fall swept over one cycle | 10 runs of 1.4 us | shortest_ph_ns, shortest_pd_ns |
-| ctrl | ctrl alone, CLK and EN through kit buffers, a CMP pattern of bursts and skips, EN low and high again, its outputs loaded as in the IP | 4.1 us | wrong_bits, bits_checked, slowest_output_ns |
+| phases | ctrl and pump, one fall of CMP (cmpfall) a run, swept over one cycle by `make phases` | 1.4 us | shortest_ph_ns, shortest_pd_ns |
+| ctrl | the routed control logic extracted from its layout (globoost_ctrl), CLK and EN through kit buffers, a CMP pattern of bursts and skips, EN low and high again, its outputs loaded as in the IP, trtol=1 | 4.1 us | wrong_bits, bits_checked, slowest_output_ns |
+| logic (command, no corners) | the self-checking testbench and the Icarus reset test, on the RTL and on the routed netlist (`globoost/logic_bench.py`) | 20,000 random periods and the directed sequences | failures, unknown_outputs |
+| flow (command, no corners) | OpenSTA on the routed netlist and its SPEF at ss_n40C_1v60 and ff_n40C_1v95, each alone, with a 5 % derate, and the flow's route and DRC reports (`globoost/flow.py`) | | setup_slack_ns, hold_slack_ns, route_violations |
+| model (command) | the model's parameters from the extracted core and block runs, then the pump with both enables high at 60 uA on the transistors (`globoost/model_bench.py`) | 8 us into 47 pF from fixed levels | vout_error_pct, r_out_1v6_ohm, the parameters and the model's regulation figures |
 | substrate (outside CI) | the startup bench with the kit's vertical PNPs at the restore drain of stage 2 and the stage-1 pump node | EN rises at 1 us, 35 us | substrate_gate_peak_ua, substrate_gate_mean_na, substrate_pump_peak_ua, substrate_pump_mean_na |
 | clockstop (outside CI) | globoost at 60 uA, the clock held low (stop_clock = 1) or EN held low (stop_clock = 0) from 4 us to 24 us | VOUT at 3.9 V by .ic, 36 us | stage_reverse_mv, stress_mv, well_forward_mv over the stop, vout_at_resume, recovery_us, vout_end |
 

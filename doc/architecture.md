@@ -111,9 +111,9 @@ Every bench simulates the extracted core (device sizes and capacitance, with no 
 
 ## Control logic
 
-The control logic is rtl/globoost_ctrl.sv, with the function of the hand netlist that it replaces. EN resets every flop while low and is synchronised by two flops. CMP is sampled into EN2 at the rising edge of CLK, EN1 follows EN2 at the falling edge, BYP falls one falling edge after the first PH1, and READY rises at the first sample that finds CMP low after the synchronised enable. Every flop is reset by EN itself and qualified through its D input by the synchronised enable, so no reset is released next to an edge that the flop samples. The SDC treats EN as asynchronous.
+The control logic is rtl/globoost_ctrl.sv, with the function of the hand netlist that it replaces. EN resets every flop while low and is synchronised by two flops. CMP is sampled into EN2 at the rising edge of CLK, EN1 follows EN2 at the falling edge, BYP falls one falling edge after the first PH1, and READY rises at the first sample that finds CMP low after the synchronised enable. Every flop is reset by EN itself. The first synchroniser flop may see the release of its reset next to an edge, and every other flop is qualified through its D input by the synchronised enable, so its reset is released at least one cycle before it can change. The SDC treats EN as asynchronous. EN low clears EN1 and EN2 at once, so it can cut a running phase short, and a clock that stops in a burst leaves the phase of its level enabled.
 
-One script runs the kit's stock OpenROAD flow on sky130hd to a routed layout with the slow and fast Liberty corners. The flow's timing is then taken again at each corner alone with a 5 % derate (late 1.05, early 0.95) on the routed parasitics. EN2 must settle within 1.5 ns of the rising edge and EN1 within 1.5 ns of the falling edge, because the non-overlap generator starts each phase on a copy of CLK delayed through four long-channel inverters (at least 1.5 ns at ss_cold), and an enable that arrives later cuts its phase short. The SDC holds them to that as an output delay.
+One script runs the kit's stock OpenROAD flow on sky130hd to a routed layout with the slow and fast Liberty corners (ss_n40C_1v60 and ff_n40C_1v95; the kit has no library at 125 C, which the ctrl bench covers at transistor level). The flow's timing is then taken again at each corner alone with a 5 % derate (late 1.05, early 0.95) on the routed parasitics. EN2 must settle within 1.5 ns of the rising edge and EN1 within 1.5 ns of the falling edge, because the non-overlap generator starts each phase on a copy of CLK delayed through four long-channel inverters (at least 1.5 ns at ss_cold), and an enable that arrives later cuts its phase short. The SDC holds them to that as an output delay, with the load of the next block and its route (15 fF). The flow drives the seven clock pins from the port, without a clock tree, because the tree's two buffer levels left EN1 about 0.5 ns late at the slow corner.
 
 The routed logic is simulated in two ways.
 
@@ -122,7 +122,7 @@ The routed logic is simulated in two ways.
 | regulation, startup, clockstop, phases, substrate | the flow's routed gate netlist, event-driven in Icarus through d_cosim, with the kit's functional Verilog models (zero gate delay) | each input port loaded by transistor copies of the routed cells on that port and sensed at VDD/2; each output driven by a transistor copy of the routed output buffer, whose input a bridge drives with 0.2 ns edges | as before, steps of up to 2 ns between clock edges, with trtol kept at 7 (`set xtrtol=7`), because ngspice otherwise lowers it to 1 for any XSPICE device | kit flops at transistor level need trtol=1 at these steps, which doubles the regulation bench (tool notes: 231 s against 119 s for three points), and the CI budget on 2 cores cannot carry that |
 | ctrl | the routed layout extracted by Magic, kit cells and wiring included, at transistor level | driven and loaded as before | trtol=1 | the flops' storage and timing under mismatch at every corner |
 
-The event-driven logic has no gate delay. The input bridges and the logic together add a fixed 0.5 ns, so the whole-circuit benches see a clock-to-output time of the order of the routed logic's at the typical corner, but not its spread over the corners. That time is judged by the flow's timing at both corners and by the ctrl bench, which prints the slowest output. A CMP that crosses VDD/2 at a clock edge is resolved by the event order in d_cosim and never goes metastable, so those benches do not simulate a metastable CMP sample. The second synchroniser flop is for EN alone, and a late CMP sample only delays a burst by one cycle. The whole-circuit benches still see the real input load and the real output edges of the routed cells. The external routes (CMP, EN1, EN2, BYP and READY) keep the wire loads of the stated rule until the chip is assembled.
+The event-driven logic has no gate delay. The input bridges and the logic together add a fixed 0.5 ns, so the whole-circuit benches see a clock-to-output time of the order of the routed logic's at the typical corner, but not its spread over the corners. That time is judged by the flow's timing at both corners and by the ctrl bench, which prints the slowest output. A CMP that crosses VDD/2 at a clock edge is resolved by the event order in d_cosim and never goes metastable, so those benches do not simulate a metastable CMP sample. A CMP edge inside the flop's setup window at ss_cold can stretch its clock-to-output beyond the 1.5 ns window and cut that PH2 short. The logic keeps its single CMP flop, and the design review gives the estimate and the change that would remove it. The whole-circuit benches still see the real input load and the real output edges of the routed cells. The external routes (CMP, EN1, EN2, BYP and READY) keep the wire loads of the stated rule until the chip is assembled.
 
 ## Model
 

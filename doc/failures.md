@@ -154,3 +154,11 @@ Both well rows now carry their records in `out_of_reach`, with these attempts:
 | from enable | 20 pF and 40 pF reservoir on OUT1 | 906 mV and 888 mV at ss_cold | this note |
 
 The substrate run on the extracted core (`make substrate`, ss_cold, the startup bench with the kit's vertical PNPs at the two worst junctions, 35 us) gives a peak collector current, held for 1 ns or more, of 121.2 uA at the stage-1 pump node (187 uA at its highest sample, 1.58 us) and 5.6 uA at the stage-2 gate node. Both fall below 10 uA within 1 us of enable, and the means over the run are 20.6 nA and 1.4 nA. The p-tap rings around each stage are drawn to collect this current. No run models the substrate resistance between a junction and its ring, so the voltage that the current raises in the substrate is not known.
+
+## Model high at ff_hot
+
+The first cut of the model took its switches as ideal when off. At ff_hot it put the unregulated output at 60 uA and 1.8 V 167 mV above the extracted transistors (3.33 %, over the 3 % of the agreement row) and the supply current at 270 uA against 370 uA, while it agreed within 0.9 % at tt, ss_cold and ss_hot. At ff and 125 C one off switch (pfet_01v8_lvt, W = 40 um, L = 0.35 um, gate and well at its source) leaks 21.9 uA with 1.8 V across it, against 4.6 uA at tt and 125 C and 40 nA at tt and 27 C (single-device DC runs). In each stage one input switch and one output switch are off at any time, and the two leak about 41 uA, which loads the stage like output current. The model bench now measures the off-state current of the extracted switch over the voltage across it, and the model adds it to each stage's load and to the supply current. The same run at ff_hot then gave 0.46 % (5.020 V against 4.997 V) and 352 uA against 370 uA, and tt stayed at 0.47 %.
+
+## Event-driven logic slow under XSPICE's trtol, and not restartable
+
+The first regulation run with the routed logic in d_cosim took 277 s at tt, 1.8 V, 60 uA, against 112 s with the hand netlist, because ngspice lowers trtol to 1 wherever an XSPICE device is present. `set xtrtol=7` in the configuration keeps the default (139 s, figures within 1 mV and 0.2 % of efficiency). The phase sweep bench then failed at every point after the first, because a d_cosim run in Icarus cannot be started again after `reset` ("This VVP simulation has already run and can not be reused"), and the bench swept the CMP fall with alterparam and reset in one ngspice run. It now runs one fall a run, and `make phases` sweeps the fall as ten runs.
