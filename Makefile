@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAF_CELLS := nonoverlap clkdriver levelshift pumpstage divider comparator bias
-NETLISTS := $(LEAF_CELLS:%=build/netlist/%.spice) build/netlist/ctrl.spice build/netlist/pumpcore.spice
+NETLISTS := $(LEAF_CELLS:%=build/netlist/%.spice) build/netlist/ctrl.spice build/netlist/ctrl.vvp build/netlist/pumpcore.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
 
@@ -76,16 +76,17 @@ flow: $(FLOW_PRODUCTS)
 $(FLOW_PRODUCTS) &: rtl/globoost_ctrl.sv $(wildcard flow/*) $(wildcard scripts/flow/*)
 	scripts/flow/run.sh
 
-# the routed netlist compiled for Icarus, and the subcircuit that runs it
-# event-driven in the whole-circuit benches
-build/netlist/ctrl.vvp: build/flow/globoost_ctrl.v
+# the subcircuit that runs the routed netlist event-driven in the whole-circuit
+# benches, and the module that it hands to Icarus
+build/netlist/ctrl.spice build/netlist/ctrl_events.v &: scripts/ctrl_events.py build/flow/globoost_ctrl.v build/flow/globoost_ctrl.spef
 	@mkdir -p $(@D)
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s globoost_ctrl -o $@ $< \
+	$(PYTHON) scripts/ctrl_events.py build/flow/globoost_ctrl.v build/flow/globoost_ctrl.spef \
+		build/netlist/ctrl_events.v build/netlist/ctrl.vvp build/netlist/ctrl.spice
+
+build/netlist/ctrl.vvp: build/netlist/ctrl_events.v build/flow/globoost_ctrl.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s ctrl_events -o $@ build/netlist/ctrl_events.v build/flow/globoost_ctrl.v \
 		$(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v 2> build/netlist/ctrl.iverilog.log \
 		|| (cat build/netlist/ctrl.iverilog.log; exit 1)
-
-build/netlist/ctrl.spice: scripts/ctrl_events.py build/flow/globoost_ctrl.v build/flow/globoost_ctrl.spef build/netlist/ctrl.vvp
-	$(PYTHON) scripts/ctrl_events.py build/flow/globoost_ctrl.v build/flow/globoost_ctrl.spef build/netlist/ctrl.vvp $@
 
 test:
 	$(PYTHON) -m pytest -v tests

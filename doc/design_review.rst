@@ -441,7 +441,7 @@ The plan's sections on the core capacitors and the layout were reviewed by a rev
 Review of the control logic and the model
 -----------------------------------------
 
-The plan's sections on the control logic and the model were reviewed by a reviewer who had only the specification and the plan, before the logic went through the flow into the benches and before the model was written. It worked its cases with small probes of its own (Icarus and the kit's functional models, d_cosim with Icarus, OpenSTA on a minimal flop path, a five-inverter chain and a transistor ``dfrtp_1`` at ss, -40 C, 1.6 V), with sizes it assumed, so its numbers set the scale only. L1 to L11 concern the logic and M1 to M5 the model. The responses name the runs: single ``signoff sim`` runs of one bench at one point on the working tree, and the flow and timing of ``make flow``.
+The plan's sections on the control logic and the model were reviewed by a reviewer who had only the specification and the plan. The sections were written after the logic, its flow and the model had been started, and the review ran while their first cuts were being built, so it could not shape those first cuts. Its findings came back after the routed logic had gone into the benches and before the model had. It worked its cases with small probes of its own (Icarus and the kit's functional models, d_cosim with Icarus, OpenSTA on a minimal flop path, a five-inverter chain and a transistor ``dfrtp_1`` at ss, -40 C, 1.6 V), with sizes it assumed, so its numbers set the scale only. L1 to L11 concern the logic and M1 to M5 the model. The responses name the runs: single ``signoff sim`` runs of one bench at one point on the working tree, and the flow and timing of ``make flow``.
 
 .. list-table::
    :header-rows: 1
@@ -506,7 +506,32 @@ The plan's sections on the control logic and the model were reviewed by a review
      - "No reset is released next to an edge that the flop samples" is untrue for the first synchroniser flop.
      - low
      - Reworded in the plan.
-     - 
+     - The plan's section on the control logic.
+   * - M1
+     - The ripple model leaves out the logic's sampling latency: after CMP falls a burst still runs its PH2 and PH1, and a burst can start one period late (72 mV and 12.8 mV at ff_hot in the reviewer's estimate).
+     - medium
+     - The ripple model adds the comparator's delay plus one whole clock period to each trip, on the way up and on the way down.
+     - Model bench at tt, 1.8 V, 60 uA: level 3.918 V and ripple 88.8 mV, against 3.915 V and 83.2 mV in a regulation run on the transistors at the same point (single runs on the working tree). The model's regulation figures are not compared with transistors at other points.
+   * - M2
+     - The ceiling of the limited current times the half period is optimistic, and the 60 uA point of the agreement row never reaches it.
+     - medium
+     - The ceiling takes off the charge of the plates on each CK edge and each on-time starts half an edge late. It is about 240 uA at 1.8 V at every corner, beyond the sweeps (0 to 120 uA), so no point of the datasheet sits on it. Not checked against transistors where it binds.
+     - ``make sweeps``: the check point at 120 uA and 1.8 V (tt) agrees within 0.33 %.
+   * - M3
+     - W and L from the netlist do not give the capacitance at the MIM corner, and the parasitic ratios depend on voltage.
+     - low
+     - The bench measures one unit of each size at the corner by an AC run of the kit's model and takes the parasitics of the pump node by an AC run of the extracted devices and wires on it, biased at the mid-swing levels of the pump.
+     - capacitance_pf printed by the model bench: 62.76 pF at tt, 70.08 pF at the slow corners, 55.83 pF at ff_hot.
+   * - M4
+     - ``.noise`` of a comparator with positive-feedback hysteresis at balance has no linear operating point.
+     - low
+     - The noise run biases the input 10 mV below VREF, where the first stage is linear (at balance the hysteresis held it at a gain of 0.03 at ss_cold). The figure is printed as an estimate.
+     - noise_estimate_mv_rms printed by the model bench, 0.79 mV to 1.09 mV at the rail.
+   * - M5
+     - Eqs. 9 to 14 cover the pump alone, so the model's efficiency is optimistic.
+     - low
+     - The bench measures the static supply current of the bias, comparator, divider and drivers at the corner, and the model adds it. The off-switch leakage found at ff_hot (failure notes) is added as well.
+     - Model bench: supply current 273 uA (model) against 270 uA (transistors) at tt, and 352 uA against 370 uA at ff_hot.
 
 Runs outside CI
 ---------------

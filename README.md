@@ -16,40 +16,58 @@ globoost is a regulated on-chip charge pump for SKY130. From a 1.6 V to 1.95 V s
 
 ## Results
 
-All figures below come from the `signoff run signoff/globoost.toml` of the CI run on a clean clone of the commit "Draw the pump core in Magic and simulate its extracted netlist in every bench" (8 cores). The pump core (both stages, both level shifters, the OUT1 reservoir and the bypass sink) is simulated as its extracted layout, with device sizes and capacitance and without wire resistance. The other blocks (nonoverlap, clkdriver, ctrl, divider, comparator, bias) are schematic netlists from xschem or SPICE, with junction areas and estimated wire loads. signoff prints such mixed runs as "on the schematic", because not every block is drawn. Worst is over the four corners (tt, ss_cold, ss_hot, ff_hot) and the supply and load points that the row names. The supply current and the efficiency now count the 2 uA that the IP sinks at IBIAS.
+All figures below come from the `signoff run` of the CI run on a clean clone of the commit "Add the pump model with its command benches, tests and sweeps, the output-resistance row with its planted circuit fault, the review of the logic and model plan, and run the phase sweep one CMP fall a run" (`.ci/run` with an empty HOME, 8 cores), which ended in SIGNOFF OPEN for signoff/globoost.toml (only the two out-of-reach rows open) and SIGNOFF PASS for signoff/pumpcore.toml. The pump core (both stages, both level shifters, the OUT1 reservoir and the bypass sink) is simulated as its extracted layout, with device sizes and capacitance and without wire resistance. The control logic is the flow's routed netlist, event-driven in the whole-circuit benches and extracted from its routed layout in the ctrl bench. The other blocks (nonoverlap, clkdriver, divider, comparator, bias) are schematic netlists from xschem, with junction areas and estimated wire loads. signoff prints such mixed runs as "on the schematic", because not every block is drawn. Worst is over the four corners (tt, ss_cold, ss_hot, ff_hot) and the supply and load points that the row names. The supply current and the efficiency count the 2 uA that the IP sinks at IBIAS.
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
-| Regulated output, 0 to 60 uA, 1.6 V to 1.95 V | 3.744 V to 4.056 V | 3.930 V | ff_hot, no load, 1.95 V | 3.898 V to 3.930 V | met |
-| Regulated output under mismatch, 60 uA, 10 samples | 3.744 V to 4.056 V | 3.932 V | tt, sample 2 | 3.896 V to 3.932 V | met |
-| Ripple, 0 to 60 uA | 150 mV | 93.7 mV | ss_cold, 60 uA, 1.95 V | 43.9 mV to 93.7 mV | met |
-| No-load supply current, tt | 40 uA | 22.2 uA | 1.95 V | 20.9 uA to 22.2 uA | met |
-| Efficiency at 60 uA and 1.8 V | 40 % | 42.8 % | ff_hot | 42.8 % to 58.8 % | met |
-| Efficiency at tt (stretch) | 55 % | 58.6 % | tt | | met |
-| Regulated-level sigma over mean (stretch) | 0.01 | 0.0032 | tt, 10 samples | | met |
+| Regulated output, 0 to 60 uA, 1.6 V to 1.95 V | 3.744 V to 4.056 V | 3.930 V | ff_hot, no load, 1.95 V | 3.899 V to 3.930 V | met |
+| Regulated output under mismatch, 60 uA, 10 samples | 3.744 V to 4.056 V | 3.930 V | tt, sample 2 | 3.894 V to 3.930 V | met |
+| Ripple, 0 to 60 uA | 150 mV | 93.8 mV | ss_cold, 60 uA, 1.95 V | 40.2 mV to 93.8 mV | met |
+| No-load supply current, tt | 40 uA | 20.7 uA | 1.95 V | 19.7 uA to 20.7 uA | met |
+| Efficiency at 60 uA and 1.8 V | 40 % | 43.6 % | ff_hot | 43.6 % to 59.9 % | met |
+| Efficiency at tt (stretch) | 55 % | 58.9 % | tt | | met |
+| Regulated-level sigma over mean (stretch) | 0.01 | 0.0033 | tt, 10 samples | | met |
 | Open-loop output over 3VDD at 1.6 V, no load | 0.90 | 0.967 | ff_hot | 0.967 to 0.996 | met |
-| Settling from enable, 470 pF and 60 uA | 20 us | 10.4 us | ss_cold | 6.6 us to 10.4 us | met |
+| Settling from enable, 470 pF and 60 uA | 20 us | 13.6 us | ss_cold | 8.2 us to 13.6 us | met |
 | Whole circuit regulates from enable, tt | 3.744 V to 4.056 V | 3.914 V | tt | | met |
-| Whole circuit regulates from enable, every corner | 3.744 V to 4.056 V | 3.914 V | tt | 3.901 V to 3.914 V | met |
-| Pump device stress over VDD, regulating (own row) | 0 mV | -131.6 mV | ss_hot, no load, 1.95 V | -418.6 mV to -131.6 mV | met |
-| Pump device stress over VDD, from enable (own row) | 0 mV | -31.8 mV | ss_hot | -229.6 mV to -31.8 mV | met |
-| Well forward bias, regulating (own row) | 200 mV | 425.4 mV | ss_cold, 60 uA, 1.95 V | 182.3 mV to 425.4 mV | missed, out of reach |
-| Well forward bias, from enable (own row) | 200 mV | 894.9 mV | ss_cold | 604.4 mV to 894.9 mV | missed, out of reach |
-| AUX at the kick, regulating (own rows) | 90 % of VDD | 98.7 % | ff_hot, no load, 1.95 V | 98.7 % to 103.1 % | met |
-| Control logic, every corner (own row) | 0 wrong bits | 0 | | | met |
-| Control logic under mismatch, 50 samples (own row) | 0 wrong bits | 0 | tt | | met |
+| Whole circuit regulates from enable, every corner | 3.744 V to 4.056 V | 3.914 V | tt | 3.903 V to 3.914 V | met |
+| Model against the extracted transistors, unregulated output at 60 uA and 1.8 V | 3 % | 0.75 % | ss_hot | 0.43 % to 0.75 % | met |
+| Output resistance at 1.6 V and 60 uA, from the model with the extracted core's parameters (own row) | 9.6 kOhm | 3.79 kOhm | ff_hot | 3.03 kOhm to 3.79 kOhm | met |
+| Logic bench failures, RTL and routed netlist | 0 | 0 | | | met |
+| Unknown outputs after reset in Icarus, RTL and routed netlist | 0 | 0 | | | met |
+| Setup slack of the routed logic, slow and fast corners, 5 % derate | 0 ns | 0.206 ns | slow, EN1 | | met |
+| Hold slack of the routed logic, slow and fast corners, 5 % derate | 0 ns | 0.158 ns | fast, sync1 to enabled | | met |
+| Routing and DRC violations left by the flow | 0 | 0 | | | met |
+| Pump device stress over VDD, regulating (own row) | 0 mV | -138.6 mV | ss_hot, no load, 1.95 V | -430.1 mV to -138.6 mV | met |
+| Pump device stress over VDD, from enable (own row) | 0 mV | -43.2 mV | ss_hot | -225.3 mV to -43.2 mV | met |
+| Well forward bias, regulating (own row) | 200 mV | 424.0 mV | ss_cold, 60 uA, 1.95 V | 184.6 mV to 424.0 mV | missed, out of reach |
+| Well forward bias, from enable (own row) | 200 mV | 1014.4 mV | ss_cold | 664.8 mV to 1014.4 mV | missed, out of reach |
+| AUX at the kick, regulating (own rows) | 90 % of VDD | 98.9 % | ff_hot, 60 uA, 1.95 V | 98.9 % to 104.3 % | met |
+| Routed control logic, extracted, every corner (own row) | 0 wrong bits | 0 | | slowest output 0.50 ns (ff_hot) to 1.14 ns (ss_cold) | met |
+| Routed control logic, extracted, under mismatch, 50 samples (own row) | 0 wrong bits | 0 | tt | | met |
 | Drawn core: open-loop output over 3VDD at 1.6 V, kit clock buffers (signoff/pumpcore.toml) | 0.90 | 0.963 | ff_hot | 0.963 to 0.998 | met |
 | Drawn core: DRC (KLayout deck and Magic's full rules) and LVS (signoff/pumpcore.toml) | 0 errors, match | 0, match | | | met |
 
-Two planted faults are caught. The level-shifter clocks swapped in the core's schematic and layout alike (LVS still matches) fail the open-loop gain row, and a switch well drawn over the restore well of its branch fails LVS of the drawn core.
+Four planted faults are caught. The level-shifter clocks swapped in the core's schematic and layout alike (LVS still matches) fail the open-loop gain row. The pump capacitor unit entered as 30 um by 3 um in schematic and layout alike takes the model's output resistance at 1.6 V to 11.6 kOhm (tt, in a run of the patched design on the working tree) and fails the output-resistance row. EN1 taken from CMP in place of EN2 in the RTL fails the logic bench, and a switch well drawn over the restore well of its branch fails LVS of the drawn core.
+
+The model bench at 1.8 V and 60 uA, in the same CI run:
+
+| Corner | Model | Transistors | Error | Off-switch leakage a stage | Pump efficiency, model and transistors | Regulated level and ripple (model) |
+|---|---|---|---|---|---|---|
+| tt | 5.199 V | 5.174 V | 0.47 % | 0.09 uA | 63.4 %, 63.9 % | 3.918 V, 88.8 mV |
+| ss_cold | 5.218 V | 5.196 V | 0.43 % | 0.00 uA | 62.5 %, 63.8 % | 3.917 V, 83.6 mV |
+| ss_hot | 5.168 V | 5.130 V | 0.75 % | 1.39 uA | 61.0 %, 61.5 % | 3.918 V, 90.1 mV |
+| ff_hot | 5.020 V | 4.997 V | 0.46 % | 41.2 uA | 47.5 %, 45.0 % | 3.917 V, 91.1 mV |
+
+The comparator's input noise, referred to the rail, is an estimate of 0.79 mV to 1.09 mV rms from a .noise run of the comparator 10 mV below VREF, because ngspice has no periodic noise analysis. The pump efficiency here is that of the unregulated pump at 60 uA, not the regulated efficiency of the rows above.
 
 ![VOUT from enable at the four corners](doc/startup.png)
 
 The plot shows the startup bench of the same CI run at each corner, drawn by `scripts/plot_startup.py` from the run folders, which needs matplotlib.
 
-The model agreement, logic bench, reset test and flow rows are not measured yet, because the model, the synthesised logic and its flow are not built. Every open item and its reason is in `signoff/pending`, which `make check` prints. The two well rows are listed as out of reach, with the records of their attempts in `doc/attempts` and `doc/failures.md`. The substrate run on the extracted core (`make substrate`) puts a peak of 121.2 uA, held for 1 ns, into the substrate from the worst junction (the stage-1 pump node at the first kicks after enable), falling below 10 uA within 1 us of enable.
+Every open item and its reason is in `signoff/pending`, which `make check` prints. The two well rows are listed as out of reach, with the records of their attempts in `doc/attempts` and `doc/failures.md`. The substrate run on the extracted core (`make substrate`, on the design before the synthesised logic) put a peak of 121.2 uA, held for 1 ns, into the substrate from the worst junction (the stage-1 pump node at the first kicks after enable), falling below 10 uA within 1 us of enable. It was not run again with the routed logic.
 
-The stress figure counts every terminal pair of the pump switches and restore devices except gate to bulk. The oxide pairs alone (gate to source, gate to drain, drain to source) stay 131.6 mV or more below VDD at the 16 supply and load points of the stress row (``oxide_stress_mv``). The forward bias that remains while regulating is mostly a kicked pump node at the end of a burst, when both clocks park high and the node has no conducting output switch. From enable it is the start-up regime, in which OUT is still near IN and each kicked node rises nearly VDD above it. Both are analysed in `doc/architecture.md` and `doc/failures.md`.
+The stress figure counts every terminal pair of the pump switches and restore devices except gate to bulk. The oxide pairs alone (gate to source, gate to drain, drain to source) stay 138.6 mV or more below VDD at the 16 supply and load points of the stress row (``oxide_stress_mv``). The forward bias that remains while regulating is mostly a kicked pump node at the end of a burst, when both clocks park high and the node has no conducting output switch. From enable it is the start-up regime, in which OUT is still near IN and each kicked node rises nearly VDD above it. Both are analysed in `doc/architecture.md` and `doc/failures.md`.
 
 ## Using it
 

@@ -162,3 +162,7 @@ The first cut of the model took its switches as ideal when off. At ff_hot it put
 ## Event-driven logic slow under XSPICE's trtol, and not restartable
 
 The first regulation run with the routed logic in d_cosim took 277 s at tt, 1.8 V, 60 uA, against 112 s with the hand netlist, because ngspice lowers trtol to 1 wherever an XSPICE device is present. `set xtrtol=7` in the configuration keeps the default (139 s, figures within 1 mV and 0.2 % of efficiency). The phase sweep bench then failed at every point after the first, because a d_cosim run in Icarus cannot be started again after `reset` ("This VVP simulation has already run and can not be reused"), and the bench swept the CMP fall with alterparam and reset in one ngspice run. It now runs one fall a run, and `make phases` sweeps the fall as ten runs.
+
+## Bypass off at the operating point with the event-driven logic
+
+The first CI run with the routed logic in d_cosim settled from enable in 13.6 us at ss_cold (10.4 us before) with 1014 mV of forward bias from enable (895 mV before). d_cosim's outputs are 0 while ngspice finds the operating point, before Icarus has applied the reset, so BYP, whose output copy is an inverter fed with the complement, started low. The stage bypasses were then off at the start of the startup bench, and BG2 had to fall through its 50 nA sink after the reset, so VOUT sat at 0.04 V instead of near VDD when EN rose. The generated module that d_cosim runs now complements BYP inside Icarus, so every output sits at its reset level at the operating point. A startup run at ss_cold then gave 10.38 us and 869 mV. A run with the logic's delay raised from 0.4 ns to 1.2 ns, before the fix, gave the same 13.6 us and 1014 mV, which ruled out the logic's delay.
