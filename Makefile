@@ -62,8 +62,9 @@ build/layout/pumpcore.gds: layout/pumpcore.tcl
 # picture of the drawn core for the documents, with the kit's layer colours
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 .PHONY: picture
-picture: build/layout/pumpcore.gds
-	$(PYTHON_KLAYOUT) scripts/plot_layout.py $< doc/pumpcore_layout.png
+picture: build/layout/pumpcore.gds build/flow/globoost_ctrl.gds
+	$(PYTHON_KLAYOUT) scripts/plot_layout.py build/layout/pumpcore.gds doc/pumpcore_layout.png
+	$(PYTHON_KLAYOUT) scripts/plot_layout.py build/flow/globoost_ctrl.gds doc/ctrl_layout.png 450
 
 # control logic through the kit's stock OpenROAD flow into build/flow, about
 # 70 s on one core

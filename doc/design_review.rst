@@ -490,7 +490,7 @@ The plan's sections on the control logic and the model were reviewed by a review
    * - L8
      - Zero-delay models let a flop behind more clock buffers take new data on the same edge, and an X shows as 0 V on the analog side.
      - low
-     - The routed netlist has no clock tree: the port drives all seven clock pins, so every flop sees the same edge. Every whole-circuit bench starts with EN low, which resets every flop. The logic bench runs the same checks on the routed netlist as on the RTL.
+     - The routed netlist has no clock tree: the port drives all seven clock pins, so every flop sees the same edge. Every whole-circuit bench starts with EN low, which resets every flop, and the module that Icarus runs hands over BYP as its complement, so every output sits at its reset level at the operating point, before Icarus has run (failure notes, bypass off at the operating point). The logic bench runs the same checks on the routed netlist as on the RTL.
      - logic bench (0 failures on the RTL and the routed netlist) and the reset test (0 unknown outputs).
    * - L9
      - At the fast corner the delay line is shorter than 1.5 ns (0.61 times the ss_cold delay at ff_hot in the probe), so the fast check against 1.5 ns is optimistic.

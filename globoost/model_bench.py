@@ -153,6 +153,18 @@ def deck_head(title, header, netlist):
     return f"{title}\n.include {header}\n.include {netlist}\n"
 
 
+def clock_and_bias(vdd, bias_source, supply):
+    """Bench clock through a kit buffer, both enables tied high, and the 2 uA bias."""
+    return f"""vbench bench 0 {vdd}
+vclock clock_source 0 pulse(0 {vdd} 20n 2n 2n 48n 100n)
+xclock clock_source 0 0 bench bench clk sky130_fd_sc_hd__clkbuf_4
+xtie 0 0 bench bench enable tie_low sky130_fd_sc_hd__conb_1
+ibias {bias_source} ibias 2u
+rbias {bias_source} ibias 100meg
+xbias ibias nbias {supply} 0 bias
+"""
+
+
 def device_line(device, nets, prefix):
     sizes = " ".join(f"{key}={value}" for key, value in device.parameters.items())
     return f"x{prefix}{device.name} {' '.join(nets)} {device.model} {sizes}"
@@ -372,14 +384,7 @@ def clock_slice(folder, header, netlist, core, vdd):
     deck = deck_head("clock slice", header, netlist) + f"""
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.5
-vbench bench 0 {vdd}
-vclock clock_source 0 pulse(0 {vdd} 20n 2n 2n 48n 100n)
-xclock clock_source 0 0 bench bench clk sky130_fd_sc_hd__clkbuf_4
-xtie 0 0 bench bench enable tie_low sky130_fd_sc_hd__conb_1
-ibias bench ibias 2u
-rbias bench ibias 100meg
-xbias ibias nbias vdd 0 bias
-xphase clk enable enable ph1 ph2 vdd 0 nonoverlap
+{clock_and_bias(vdd, "bench", "vdd")}xphase clk enable enable ph1 ph2 vdd 0 nonoverlap
 xdrivea ph1 nbias ckb cka bsa pda vdd 0 clkdriver
 xdriveb ph2 nbias cka ckb bsb pdb vdd 0 clkdriver
 cbottoma cka 0 {bottom}
@@ -610,14 +615,7 @@ def transistor_output(folder, header, netlist, vdd, iload, name="model_pump", ru
 vsupply supply 0 {vdd}
 rsupply supply vdd_meter 0.5
 vmeter vdd_meter vdd_ip 0
-vbench bench 0 {vdd}
-vclock clock_source 0 pulse(0 {vdd} 20n 2n 2n 48n 100n)
-xclock clock_source 0 0 bench bench clk sky130_fd_sc_hd__clkbuf_4
-xtie 0 0 bench bench enable tie_low sky130_fd_sc_hd__conb_1
-ibias vdd_ip ibias 2u
-rbias vdd_ip ibias 100meg
-xbias ibias nbias vdd_ip 0 bias
-xdut vdd_ip 0 clk enable enable tie_low nbias vout pump
+{clock_and_bias(vdd, "vdd_ip", "vdd_ip")}xdut vdd_ip 0 clk enable enable tie_low nbias vout pump
 cload vout 0 {BENCH_LOAD_CAPACITANCE}
 vload vout load 0
 bload load 0 i = {iload} * min(max(v(load) / 0.5, 0), 1)

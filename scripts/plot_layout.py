@@ -28,6 +28,6 @@ def main(gds, png, size=900):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot_layout.py LAYOUT.gds OUT.png")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: plot_layout.py LAYOUT.gds OUT.png [PIXELS]")
+    main(sys.argv[1], sys.argv[2], *(int(size) for size in sys.argv[3:]))

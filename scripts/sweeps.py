@@ -115,9 +115,14 @@ def plot_load(rows, folders, path):
     bottom.set_xlabel("load current (uA)")
     for axes in (top, bottom):
         axes.grid(linewidth=0.3)
-    top.legend(fontsize=6, ncol=2)
+    save(figure, top, folders, path, 0.04)
+
+
+def save(figure, legend_axes, folders, path, note_height):
+    """Legend, the note that names the run folders, and the file."""
+    legend_axes.legend(fontsize=6, ncol=2)
     figure.text(0.01, 0.005, source_note(folders), fontsize=5.5)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.tight_layout(rect=(0, note_height, 1, 1))
     figure.savefig(path)
     plt.close(figure)
     print(f"sweeps: wrote {path}")
@@ -135,12 +140,7 @@ def plot_supply(rows, folders, path):
     axes.set_ylabel("VOUT (V)")
     axes.set_title("Output against supply at 60 uA (model)")
     axes.grid(linewidth=0.3)
-    axes.legend(fontsize=6, ncol=2)
-    figure.text(0.01, 0.005, source_note(folders), fontsize=5.5)
-    figure.tight_layout(rect=(0, 0.07, 1, 1))
-    figure.savefig(path)
-    plt.close(figure)
-    print(f"sweeps: wrote {path}")
+    save(figure, axes, folders, path, 0.07)
 
 
 def main():

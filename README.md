@@ -63,7 +63,7 @@ The comparator's input noise, referred to the rail, is an estimate of 0.79 mV to
 
 ![VOUT from enable at the four corners](doc/startup.png)
 
-The plot shows the startup bench of the same CI run at each corner, drawn by `scripts/plot_startup.py` from the run folders, which needs matplotlib.
+The plot shows the startup bench of the same CI run at each corner, drawn by `scripts/plot_runs.py startup` from the run folders, which needs matplotlib.
 
 Every open item and its reason is in `signoff/pending`, which `make check` prints. The two well rows are listed as out of reach, with the records of their attempts in `doc/attempts` and `doc/failures.md`. The substrate run on the extracted core (`make substrate`, on the design before the synthesised logic) put a peak of 121.2 uA, held for 1 ns, into the substrate from the worst junction (the stage-1 pump node at the first kicks after enable), falling below 10 uA within 1 us of enable. It was not run again with the routed logic.
 
@@ -92,7 +92,7 @@ Runs outside CI, recorded in `doc/design_review.rst`:
 | `make interruptions` | the clock-stop bench at tt and ss_cold, with the clock held low and with EN held low for 20 us at 60 uA; about 5 CPU minutes a run |
 | `make schematics` | types out the leaf schematics again from their scripts |
 | `make layout` | draws the pump core with Magic into `build/layout/pumpcore.gds` (also run by `make` and `make check`), about a second |
-| `make picture` | draws `doc/pumpcore_layout.png` from the built GDS with KLayout's Python module |
+| `make picture` | draws `doc/pumpcore_layout.png` and `doc/ctrl_layout.png` from the built GDS files with KLayout's Python module |
 
 ## Ports
 
@@ -147,7 +147,11 @@ The pump core (both stages, both level shifters, the OUT1 reservoir and the bypa
 
 `signoff/pumpcore.toml` holds the drawn core to zero DRC errors in the kit's KLayout deck and in Magic's full rules, to an LVS match against `build/netlist/pumpcore.spice` (the core's schematic, with no wire loads), and to one row on the core alone: its open-loop no-load output at 1.6 V, over 3VDD, with kit clock buffers standing in for the clock drivers (bench `core`). `signoff/globoost.toml` simulates the core's extracted netlist (devices and capacitance, without wire resistance) in every bench. The picture above is drawn from the built GDS by `make picture` (`scripts/plot_layout.py`, which needs KLayout's Python module, as in `$PYTHON_EXE`).
 
-The design choices that differ from the plan, and the failures met while designing, are in `doc/failures.md`. The review of the plan is in `doc/design_review.rst`.
+The control logic is a routed block of 60 um by 60 um from the stock OpenROAD flow (`make flow`), 17 logic cells with their tap and fill cells. The flow's KLayout deck finds no violation in it, and `signoff extract` matches its extracted netlist against the flow's CDL before the ctrl bench simulates it.
+
+![The routed control logic](doc/ctrl_layout.png)
+
+The datasheet (`doc/datasheet.md`) gives every figure with its run, the curves and the changes made for SKY130. The design choices that differ from the plan, and the failures met while designing, are in `doc/failures.md`. The review of the plan is in `doc/design_review.rst`.
 
 ## Benches
 

@@ -119,7 +119,7 @@ The routed logic is simulated in two ways.
 
 | Bench | Logic | Ports | Step control | Why |
 |---|---|---|---|---|
-| regulation, startup, clockstop, phases, substrate | the flow's routed gate netlist, event-driven in Icarus through d_cosim, with the kit's functional Verilog models (zero gate delay) | each input port loaded by transistor copies of the routed cells on that port and sensed at VDD/2; each output driven by a transistor copy of the routed output buffer, whose input a bridge drives with 0.2 ns edges | as before, steps of up to 2 ns between clock edges, with trtol kept at 7 (`set xtrtol=7`), because ngspice otherwise lowers it to 1 for any XSPICE device | kit flops at transistor level need trtol=1 at these steps, which doubles the regulation bench (tool notes: 231 s against 119 s for three points), and the CI budget on 2 cores cannot carry that |
+| regulation, startup, clockstop, phases, substrate | the flow's routed gate netlist, event-driven in Icarus through d_cosim, with the kit's functional Verilog models (zero gate delay) | each input port loaded by transistor copies of the routed cells on that port and sensed at VDD/2; each output driven by a transistor copy of the output stage that drives it in the routed netlist (a buffer of the flop's drive strength, or the inverter on BYP), whose input a bridge drives with 0.2 ns edges; the routed wiring of each port net from the flow's SPEF; BYP handed over as its complement, so that every output sits at its reset level at the operating point | as before, steps of up to 2 ns between clock edges, with trtol kept at 7 (`set xtrtol=7`), because ngspice otherwise lowers it to 1 for any XSPICE device | kit flops at transistor level need trtol=1 at these steps, which doubles the regulation bench (tool notes: 231 s against 119 s for three points), and the CI budget on 2 cores cannot carry that |
 | ctrl | the routed layout extracted by Magic, kit cells and wiring included, at transistor level | driven and loaded as before | trtol=1 | the flops' storage and timing under mismatch at every corner |
 
 The event-driven logic has no gate delay. The input bridges and the logic together add a fixed 0.5 ns, so the whole-circuit benches see a clock-to-output time of the order of the routed logic's at the typical corner, but not its spread over the corners. That time is judged by the flow's timing at both corners and by the ctrl bench, which prints the slowest output. A CMP that crosses VDD/2 at a clock edge is resolved by the event order in d_cosim and never goes metastable, so those benches do not simulate a metastable CMP sample. A CMP edge inside the flop's setup window at ss_cold can stretch its clock-to-output beyond the 1.5 ns window and cut that PH2 short. The logic keeps its single CMP flop, and the design review gives the estimate and the change that would remove it. The whole-circuit benches still see the real input load and the real output edges of the routed cells. The external routes (CMP, EN1, EN2, BYP and READY) keep the wire loads of the stated rule until the chip is assembled.

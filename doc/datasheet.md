@@ -57,3 +57,59 @@ The technique's paper built the pump in twin-well 0.35 um and 0.18 um CMOS with 
 | Capacitors | 30 pF pumping, 0.5 pF auxiliary, parasitic ratios alpha 0.087 to 0.128 and beta 0.03 to 0.04 | cap_mim_m3_1 units: 60 pF a branch (33 units of 30 um), 0.32 pF of auxiliary capacitance a stage (2 units of 6 um a branch), a 20 pF reservoir on OUT1; bottom plates on the clock side | the MIM's parasitics are small (alpha about 0.008 and beta about 0.003 from the extracted core), so the gain stays near 3VDD; the pump capacitor only sets the droop, because the drivers limit the charge |
 | Clock drivers | ideal two-phase clocks | current-limited CK stages mirrored from IBIAS, each CK falling only after the other has risen, with BS and PD latched once per phase | the mirrored current sets the slew of every pump node and the charge that a half cycle can move, and the edge order keeps the two phases from overlapping low |
 | Regulation | none, open loop | res_high_po divider, PMOS-input two-stage comparator with hysteresis, pulse skipping by a synthesised control logic that always resumes with PH2 | holds 3.9 V within 4 % from 1.6 V to 1.95 V and 0 to 60 uA |
+
+## Performance
+
+Figures are from the CI run on a clean clone of the commit "Start the event-driven logic at its reset levels (BYP complemented inside Icarus), add the model's sweep plots and the ripple plot script, and record the first CI run with the routed logic" (`signoff run signoff/globoost.toml`), unless the row names another run. Minimum and maximum are over the four corners (tt at 27 C and 1.8 V, ss_cold at -40 C, ss_hot at 125 C, ff_hot at 125 C, the slow corners with high and ff_hot with low resistors and capacitors) and over the supply and load points of the row. Typical is tt. The source column says what was simulated: "extracted" is the pump core as extracted from its layout, with the routed control logic and the other blocks as schematics with estimated wire loads; "model" is the Python model with the extracted core's parameters.
+
+| Figure | Condition | Minimum | Typical | Maximum | Limit | Source |
+|---|---|---|---|---|---|---|
+| Regulated output, ripple-averaged | 0 to 60 uA, 1.6 V to 1.95 V | TBD_VREG_MIN | TBD_VREG_TYP | TBD_VREG_MAX | 3.744 V to 4.056 V | extracted |
+| Regulated output under mismatch | 60 uA, tt, 10 samples | TBD_VMM_MIN | | TBD_VMM_MAX | 3.744 V to 4.056 V | extracted |
+| Regulated-level sigma over mean | 60 uA, tt, 10 samples | | TBD_SIGMA | | 0.01 (stretch) | extracted |
+| Ripple, peak to peak, 470 pF | 0 to 60 uA, 1.6 V to 1.95 V | TBD_RIP_MIN | TBD_RIP_TYP | TBD_RIP_MAX | 150 mV | extracted |
+| No-load supply current | tt, 1.6 V to 1.95 V | TBD_IDD_MIN | | TBD_IDD_MAX | 40 uA | extracted |
+| Power efficiency | 60 uA, 1.8 V | TBD_EFF_MIN | TBD_EFF_TYP | TBD_EFF_MAX | 40 % (55 % at tt, stretch) | extracted |
+| Open-loop output over 3VDD | no load, 1.6 V | TBD_GAIN_MIN | TBD_GAIN_TYP | TBD_GAIN_MAX | 0.90 | extracted |
+| Settling from enable to 2 % | 470 pF, 60 uA | TBD_SET_MIN | TBD_SET_TYP | TBD_SET_MAX | 20 us | extracted |
+| Open-loop output | 60 uA, 1.8 V | TBD_OL_MIN | TBD_OL_TYP | TBD_OL_MAX | | extracted (model bench) |
+| Model against transistors | open-loop output, 60 uA, 1.8 V | TBD_ERR_MIN | TBD_ERR_TYP | TBD_ERR_MAX | 3 % | model and extracted |
+| Output resistance | 60 uA, 1.6 V | TBD_ROUT_MIN | TBD_ROUT_TYP | TBD_ROUT_MAX | 9.6 kOhm | model |
+| Comparator hysteresis at the rail | 1.8 V | TBD_HYS_MIN | TBD_HYS_TYP | TBD_HYS_MAX | | model (block runs) |
+| Comparator input noise at the rail, rms | 1.8 V | TBD_NOISE_MIN | TBD_NOISE_TYP | TBD_NOISE_MAX | | model, an estimate from .noise |
+| Pump device stress over VDD | regulating, all points | | | TBD_STRESS_REG | 0 mV | extracted |
+| Pump device stress over VDD | from enable | | | TBD_STRESS_START | 0 mV | extracted |
+| Well forward bias | regulating, all points | TBD_WF_REG_MIN | | TBD_WF_REG_MAX | 200 mV, missed | extracted |
+| Well forward bias | from enable | TBD_WF_ST_MIN | | TBD_WF_ST_MAX | 200 mV, missed | extracted |
+| Control logic clock to output | extracted routed logic, 15 fF | TBD_CLK_MIN | TBD_CLK_TYP | TBD_CLK_MAX | 1.5 ns for EN1 and EN2 | extracted |
+| Control logic setup and hold slack | ss_n40C_1v60 and ff_n40C_1v95, 5 % derate | 0.158 ns (hold) | | | 0 ns | flow timing |
+| Pump core area | | | 0.188 mm2 (230 um by 818 um) | | | layout |
+| Control logic area | | | 0.0036 mm2 (60 um by 60 um, 17 cells) | | | routed layout |
+
+The two well rows are missed at every corner and are out of reach after the attempts recorded in the failure notes: the forward bias comes from a kicked pump node at the end of a burst while regulating, and from the first kicks after enable, while OUT is still near IN. The substrate current that the worst junction injects at start-up was 121.2 uA for 1 ns in the substrate run on the design before the synthesised logic, falling below 10 uA within 1 us.
+
+## Curves
+
+The load and supply curves come from the model, at each corner, with the parameters that the model bench took from the extracted core in `make sweeps` on the same commit. Two of their points were checked against transistor runs of the same deck at tt: 4.970 V against 4.954 V at 120 uA and 1.8 V (+0.32 %), and 4.590 V against 4.559 V at 60 uA and 1.6 V (+0.69 %). The regulated efficiency of the model counts the off-switch leakage only while the pump runs, so at ff_hot it reads about 56 % at 60 uA against the transistors' TBD_EFF_MIN.
+
+![Output and efficiency against load, model](model_load.png)
+
+![Output against supply, model](model_supply.png)
+
+The start-up and ripple plots are transistor runs of the same CI run (extracted core).
+
+![VOUT from enable at the four corners](startup.png)
+
+![Regulated output at 60 uA](ripple.png)
+
+## Layout
+
+The pump core is 230 um by 818 um (0.188 mm2), both stages, both level shifters, the OUT1 reservoir and the bypass sink, drawn by a Magic script. It is clean in the kit's KLayout deck and Magic's full rules, and its LVS matches. The control logic is a routed block of 60 um by 60 um from the stock OpenROAD flow, with no routing or DRC violation left in the flow's own deck.
+
+![The drawn pump core](pumpcore_layout.png) ![The routed control logic](ctrl_layout.png)
+
+## Limitations
+
+Do not stop CLK or drop EN while the rail is charged and loaded. Nothing pumps then. With EN low the stage bypasses engage only once the rail has fallen to VDD plus 0.5 V to 1.0 V, and with a stopped clock they never do, so a stage output sits up to 0.75 V below its input and the load current flows from VDD through the p+ junctions of the pump stages (clock-stop runs, `make interruptions`, on the drawn core before the synthesised logic). EN low also cuts a running phase short, and a clock that stops inside a burst leaves the phase of its level enabled.
+
+The comparator is sampled by a single flop. A CMP edge inside that flop's setup window can stretch its clock-to-output beyond the non-overlap generator's window and shorten one PH2, which no bench simulates.
