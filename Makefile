@@ -17,8 +17,8 @@ STARTUP_CPU_S_PER_US := 10.5
 STARTUP_US := 25
 STARTUP_MINUTES := $(shell awk 'BEGIN { printf "%.0f", $(STARTUP_US) * $(STARTUP_CPU_S_PER_US) / 60 }')
 # CPU minutes of the whole check on 2 cores, from the CI run in the README
-# (71.5 minutes of wall time)
-CHECK_CPU_MINUTES := 142
+# (77.7 minutes of wall time)
+CHECK_CPU_MINUTES := 150
 
 all: netlist layout
 	@echo "make: the whole circuit from enable at tt (startup bench, $(STARTUP_US) us simulated)"

@@ -711,3 +711,49 @@ The same four runs on the drawn core (extracted pump core with the OUT1 reservoi
      - 3.904 V
 
 The reservoir removes the stress at ss_cold with EN low (25.4 mV over VDD before, -221.0 mV now) and lowers the stage order there, but at tt the stage order is 36 mV to 58 mV worse, as R7 predicts, and the forward bias is unchanged. Both falling-rail cases stay open items.
+
+Runs with the routed control logic
+----------------------------------
+
+The same runs again with the control logic as the flow's routed netlist, event-driven in Icarus (extracted pump core, other blocks schematic), on the working tree of the commit "Start the event-driven logic at its reset levels (BYP complemented inside Icarus), add the model's sweep plots and the ripple plot script, and record the first CI run with the routed logic", each held to cores of its own while CI ran on two others. The phase sweep (``make phases``, ten runs a corner, one for each fall of CMP) gives a shortest PH of 41.4 ns and a shortest PD of 37.0 ns at ss_cold, and 45.4 ns and 42.1 ns at ff_hot, so no phase is cut short. The clock-stop bench (``make interruptions``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, case
+     - Stage output below its input
+     - Pump p+ over its well
+     - Stress over VDD
+     - VOUT when the stop ends
+     - Recovery to 2 %
+     - Final level
+   * - tt, clock low
+     - 664.4 mV
+     - 743.6 mV
+     - -183.9 mV
+     - 1.808 V
+     - 6.38 us
+     - 3.911 V
+   * - tt, EN low
+     - 618.7 mV
+     - 831.4 mV
+     - -185.3 mV
+     - 1.766 V
+     - 7.02 us
+     - 3.908 V
+   * - ss_cold, clock low
+     - 745.9 mV
+     - 898.4 mV
+     - -217.7 mV
+     - 1.743 V
+     - 8.28 us
+     - 3.904 V
+   * - ss_cold, EN low
+     - 287.6 mV
+     - 950.3 mV
+     - -217.7 mV
+     - 1.554 V
+     - 9.48 us
+     - 3.901 V
+
+Against the hand netlist of the logic, the stage order and the forward bias move by at most 34 mV. The stress at tt with the clock held low rises from -372.7 mV to -183.9 mV, still below VDD, and the others move by at most 4 mV. Both falling-rail cases stay open items.

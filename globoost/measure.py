@@ -57,7 +57,14 @@ def regulation(signals):
     time = signal(signals, "time")
     vout = signal(signals, "vout")
     vdd = supply_level(signals)
-    start, stop = burst_window(time, signal(signals, "en2"), vdd / 2, time[0] + SETTLE_SKIP)
+    # The first burst after enable refills a pump that the bench started from
+    # .ic levels, which is start-up and not regulation, so the window begins
+    # after it as well as after the first 2 us.
+    enable = signal(signals, "en2")
+    bursts = rising_edges(time, enable, vdd / 2)
+    if not len(bursts):
+        raise MeasurementError("the pump never runs, so the loop does not regulate")
+    start, stop = burst_window(time, enable, vdd / 2, max(time[0] + SETTLE_SKIP, bursts[0] + 1e-9))
     print(f"window {start * 1e6:.3f} us to {stop * 1e6:.3f} us", file=sys.stderr)
 
     figures = {

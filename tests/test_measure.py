@@ -94,6 +94,18 @@ def test_regulation_figures_of_known_waveform(capsys):
     assert figures_found["efficiency_pct"] == pytest.approx(expected, rel=1e-3)
 
 
+def test_regulation_leaves_out_the_first_burst_after_2_us_when_it_is_the_first(capsys):
+    print("regulation window when the pump first runs after 2 us")
+    signals = burst_signals(period=4e-6, bursts=8)
+    # no burst before 2.5 us: the first one is the pump's refill from the .ic levels
+    quiet = signals["time"] < 2.5e-6
+    signals["en2"] = np.where(quiet, 0.0, np.roll(signals["en2"], int(2.5e-6 / 2e-9)))
+    measure.regulation({**signals, **_stage_columns(signals)})
+    start = float(capsys.readouterr().err.split()[1])
+    # the second burst starts at 6.5 us
+    assert start == pytest.approx(6.5, abs=0.01)
+
+
 def _stage_columns(signals):
     nets = pump_nets(signals["time"])
     columns = {name: nets[name] for name in ("in1", "out1", "pa1", "pb1", "ga1", "gb1",

@@ -16,21 +16,21 @@ globoost is a regulated on-chip charge pump for SKY130. From a 1.6 V to 1.95 V s
 
 ## Results
 
-All figures below come from the `signoff run` of the CI run on a clean clone of the commit "Add the pump model with its command benches, tests and sweeps, the output-resistance row with its planted circuit fault, the review of the logic and model plan, and run the phase sweep one CMP fall a run" (`.ci/run` with an empty HOME, 8 cores), which ended in SIGNOFF OPEN for signoff/globoost.toml (only the two out-of-reach rows open) and SIGNOFF PASS for signoff/pumpcore.toml. The pump core (both stages, both level shifters, the OUT1 reservoir and the bypass sink) is simulated as its extracted layout, with device sizes and capacitance and without wire resistance. The control logic is the flow's routed netlist, event-driven in the whole-circuit benches and extracted from its routed layout in the ctrl bench. The other blocks (nonoverlap, clkdriver, divider, comparator, bias) are schematic netlists from xschem, with junction areas and estimated wire loads. signoff prints such mixed runs as "on the schematic", because not every block is drawn. Worst is over the four corners (tt, ss_cold, ss_hot, ff_hot) and the supply and load points that the row names. The supply current and the efficiency count the 2 uA that the IP sinks at IBIAS.
+All figures below come from the `signoff run` of the CI run on a clean clone of the commit "Leave the first burst after enable out of the regulation window, and write the datasheet" (`.ci/run` with an empty HOME, 8 cores), which ended in SIGNOFF OPEN for signoff/globoost.toml (only the two out-of-reach rows open) and SIGNOFF PASS for signoff/pumpcore.toml. The pump core (both stages, both level shifters, the OUT1 reservoir and the bypass sink) is simulated as its extracted layout, with device sizes and capacitance and without wire resistance. The control logic is the flow's routed netlist, event-driven in the whole-circuit benches and extracted from its routed layout in the ctrl bench. The other blocks (nonoverlap, clkdriver, divider, comparator, bias) are schematic netlists from xschem, with junction areas and estimated wire loads. signoff prints such mixed runs as "on the schematic", because not every block is drawn. Worst is over the four corners (tt, ss_cold, ss_hot, ff_hot) and the supply and load points that the row names. The supply current and the efficiency count the 2 uA that the IP sinks at IBIAS.
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
-| Regulated output, 0 to 60 uA, 1.6 V to 1.95 V | 3.744 V to 4.056 V | 3.930 V | ff_hot, no load, 1.95 V | 3.899 V to 3.930 V | met |
-| Regulated output under mismatch, 60 uA, 10 samples | 3.744 V to 4.056 V | 3.930 V | tt, sample 2 | 3.894 V to 3.930 V | met |
-| Ripple, 0 to 60 uA | 150 mV | 93.8 mV | ss_cold, 60 uA, 1.95 V | 40.2 mV to 93.8 mV | met |
-| No-load supply current, tt | 40 uA | 20.7 uA | 1.95 V | 19.7 uA to 20.7 uA | met |
+| Regulated output, 0 to 60 uA, 1.6 V to 1.95 V | 3.744 V to 4.056 V | 3.929 V | ff_hot, no load, 1.95 V | 3.899 V to 3.929 V | met |
+| Regulated output under mismatch, 60 uA, 10 samples | 3.744 V to 4.056 V | 3.930 V | tt, sample 2 | 3.893 V to 3.930 V | met |
+| Ripple, 0 to 60 uA | 150 mV | 93.7 mV | ss_cold, 60 uA, 1.95 V | 40.3 mV to 93.7 mV | met |
+| No-load supply current, tt | 40 uA | 20.8 uA | 1.95 V | 19.6 uA to 20.8 uA | met |
 | Efficiency at 60 uA and 1.8 V | 40 % | 43.6 % | ff_hot | 43.6 % to 59.9 % | met |
 | Efficiency at tt (stretch) | 55 % | 58.9 % | tt | | met |
 | Regulated-level sigma over mean (stretch) | 0.01 | 0.0033 | tt, 10 samples | | met |
 | Open-loop output over 3VDD at 1.6 V, no load | 0.90 | 0.967 | ff_hot | 0.967 to 0.996 | met |
-| Settling from enable, 470 pF and 60 uA | 20 us | 13.6 us | ss_cold | 8.2 us to 13.6 us | met |
-| Whole circuit regulates from enable, tt | 3.744 V to 4.056 V | 3.914 V | tt | | met |
-| Whole circuit regulates from enable, every corner | 3.744 V to 4.056 V | 3.914 V | tt | 3.903 V to 3.914 V | met |
+| Settling from enable, 470 pF and 60 uA | 20 us | 10.4 us | ss_cold | 6.6 us to 10.4 us | met |
+| Whole circuit regulates from enable, tt | 3.744 V to 4.056 V | 3.913 V | tt | | met |
+| Whole circuit regulates from enable, every corner | 3.744 V to 4.056 V | 3.913 V | tt | 3.903 V to 3.913 V | met |
 | Model against the extracted transistors, unregulated output at 60 uA and 1.8 V | 3 % | 0.75 % | ss_hot | 0.43 % to 0.75 % | met |
 | Output resistance at 1.6 V and 60 uA, from the model with the extracted core's parameters (own row) | 9.6 kOhm | 3.79 kOhm | ff_hot | 3.03 kOhm to 3.79 kOhm | met |
 | Logic bench failures, RTL and routed netlist | 0 | 0 | | | met |
@@ -39,10 +39,10 @@ All figures below come from the `signoff run` of the CI run on a clean clone of 
 | Hold slack of the routed logic, slow and fast corners, 5 % derate | 0 ns | 0.158 ns | fast, sync1 to enabled | | met |
 | Routing and DRC violations left by the flow | 0 | 0 | | | met |
 | Pump device stress over VDD, regulating (own row) | 0 mV | -138.6 mV | ss_hot, no load, 1.95 V | -430.1 mV to -138.6 mV | met |
-| Pump device stress over VDD, from enable (own row) | 0 mV | -43.2 mV | ss_hot | -225.3 mV to -43.2 mV | met |
-| Well forward bias, regulating (own row) | 200 mV | 424.0 mV | ss_cold, 60 uA, 1.95 V | 184.6 mV to 424.0 mV | missed, out of reach |
-| Well forward bias, from enable (own row) | 200 mV | 1014.4 mV | ss_cold | 664.8 mV to 1014.4 mV | missed, out of reach |
-| AUX at the kick, regulating (own rows) | 90 % of VDD | 98.9 % | ff_hot, 60 uA, 1.95 V | 98.9 % to 104.3 % | met |
+| Pump device stress over VDD, from enable (own row) | 0 mV | -31.7 mV | ss_hot | -224.3 mV to -31.7 mV | met |
+| Well forward bias, regulating (own row) | 200 mV | 423.7 mV | ss_cold, 60 uA, 1.95 V | 184.7 mV to 423.7 mV | missed, out of reach |
+| Well forward bias, from enable (own row) | 200 mV | 869.0 mV | ss_cold | 609.4 mV to 869.0 mV | missed, out of reach |
+| AUX at the kick, regulating (own rows) | 90 % of VDD | 98.7 % | ff_hot, no load, 1.95 V | 98.7 % to 104.2 % | met |
 | Routed control logic, extracted, every corner (own row) | 0 wrong bits | 0 | | slowest output 0.50 ns (ff_hot) to 1.14 ns (ss_cold) | met |
 | Routed control logic, extracted, under mismatch, 50 samples (own row) | 0 wrong bits | 0 | tt | | met |
 | Drawn core: open-loop output over 3VDD at 1.6 V, kit clock buffers (signoff/pumpcore.toml) | 0.90 | 0.963 | ff_hot | 0.963 to 0.998 | met |
@@ -63,7 +63,7 @@ The comparator's input noise, referred to the rail, is an estimate of 0.79 mV to
 
 ![VOUT from enable at the four corners](doc/startup.png)
 
-The plot shows the startup bench of the same CI run at each corner, drawn by `scripts/plot_runs.py startup` from the run folders, which needs matplotlib.
+The plot shows the startup bench at each corner, drawn by `scripts/plot_runs.py startup` (which needs matplotlib) from the run folders of the 2-core CI run in the CI time section, whose startup runs are those of the run above.
 
 Every open item and its reason is in `signoff/pending`, which `make check` prints. The two well rows are listed as out of reach, with the records of their attempts in `doc/attempts` and `doc/failures.md`. The substrate run on the extracted core (`make substrate`, on the design before the synthesised logic) put a peak of 121.2 uA, held for 1 ns, into the substrate from the worst junction (the stage-1 pump node at the first kicks after enable), falling below 10 uA within 1 us of enable. It was not run again with the routed logic.
 
@@ -75,8 +75,8 @@ You need the SKY130 PDK under `PDK_ROOT`, ngspice (with XSPICE and d_cosim), xsc
 
 | Command | What it runs | One core | Eight cores | Non-zero exit |
 |---|---|---|---|---|
-| `make` | netlists the leaf cells, draws the core, then `signoff sim` of the startup bench at tt: the whole circuit from EN low to a regulated rail, 25 us simulated, with the core extracted | about 4.5 minutes (264 s, measured with seven other simulations running) | the same, one simulation | the exit status of `signoff sim`: a row of the startup bench missed, or the simulation or its post script failed. `signoff sim` does not read the open items, so the out-of-reach forward-bias row from enable makes it exit 1 |
-| `make check` | netlists, draws the core, runs the pytest tests of the measurement code, then `signoff run` on signoff/globoost.toml (every bench at every corner, supply, load and mismatch sample that a row names, with the core extracted, and the circuit fault) and on signoff/pumpcore.toml (DRC, LVS and the core bench of the drawn core, and the layout fault) | 71.5 minutes and 141.8 CPU minutes on 2 cores (`.ci/run` held to 2 cores) | 21.3 minutes and 137.4 CPU minutes in the CI run of the results above | the largest exit status of `signoff run`: 1 for SIGNOFF FAIL (a row missed that is not on the open-items list, a stale open item, a fault not caught, a run that could not complete), 2 for a configuration that can't be read. A pytest failure stops it before any simulation |
+| `make` | netlists the leaf cells, routes the control logic (about 70 s), draws the core, then `signoff sim` of the startup bench at tt: the whole circuit from EN low to a regulated rail, 25 us simulated, with the core extracted | about 4.5 minutes (264 s, measured with seven other simulations running) | the same, one simulation | the exit status of `signoff sim`: a row of the startup bench missed, or the simulation or its post script failed. `signoff sim` does not read the open items, so the out-of-reach forward-bias row from enable makes it exit 1 |
+| `make check` | netlists the leaf cells, routes the control logic with the OpenROAD flow, draws the core, runs the pytest tests of the measurement code and the model, then `signoff run` on signoff/globoost.toml (every bench at every corner, supply, load and mismatch sample that a row names, with the core and the routed logic extracted, the model, logic and flow commands, and the three faults) and on signoff/pumpcore.toml (DRC, LVS and the core bench of the drawn core, and the layout fault) | 77.7 minutes and 149.9 CPU minutes on 2 cores (`.ci/run` held to 2 cores) | 23.8 minutes and 157.4 CPU minutes (see CI time) | the largest exit status of `signoff run`: 1 for SIGNOFF FAIL (a row missed that is not on the open-items list, a stale open item, a fault not caught, a run that could not complete), 2 for a configuration that can't be read. A pytest failure or a failed flow stops it before any simulation |
 
 Both commands say what they run and how long it takes before they start, print no progress while the simulations run, and print the open items (`signoff/pending`) after the verdict, so that a missed row can be read against its reason. `.ci/run` installs what the checks use and then runs `make check`.
 
@@ -169,12 +169,12 @@ The datasheet (`doc/datasheet.md`) gives every figure with its run, the curves a
 | substrate (outside CI) | the startup bench with the kit's vertical PNPs at the restore drain of stage 2 and the stage-1 pump node | EN rises at 1 us, 35 us | substrate_gate_peak_ua, substrate_gate_mean_na, substrate_pump_peak_ua, substrate_pump_mean_na |
 | clockstop (outside CI) | globoost at 60 uA, the clock held low (stop_clock = 1) or EN held low (stop_clock = 0) from 4 us to 24 us | VOUT at 3.9 V by .ic, 36 us | stage_reverse_mv, stress_mv, well_forward_mv over the stop, vout_at_resume, recovery_us, vout_end |
 
-CLK and EN reach the IP through kit clock buffers from 2 ns edges, VREF through 10 kOhm, IBIAS as 2 uA with 100 MOhm across it and VDD through 0.5 Ohm. The load is 470 pF and a sink that draws iload above 0.5 V and proportionally less below. The Python package `globoost` measures the waveforms that each bench writes. Averages and ripple are taken between the first and the last burst start after the first 2 us, so they span whole regulation cycles. The supply current and the efficiency come from the supply charge, supply energy and load energy that the regulation bench integrates on capacitors inside the simulation, over the same window, so they do not depend on the time step. The regulation, startup, unregulated, ctrl and clockstop benches keep results on a 0.5 ns grid (0.1 ns for ctrl) and let the simulator's step grow to at most 2 ns. The phases and substrate benches, outside CI, keep their earlier steps (0.1 ns and 0.5 ns). Every run uses the KLU solver (`[spice] options` in the configuration). Settling uses the output averaged over a sliding 1 us window. `stress_mv` is the largest excess over VDD of any terminal pair of a pump switch or restore device, from levels held for 1 ns or more. The gate clamps and the bypass devices are 5 V devices and are left out. Gate to bulk is left out, because a gate far below its well is reached only with the channel inverted, and the oxide then sees the source potential. `well_forward_mv` is the largest level, held for 1 ns, of any p+ net above its well: IN, PA and PB over the stage well, GA over the restore well on PA and GB over the one on PB. The ctrl bench checks every stored bit of EN1, EN2, BYP and READY against the logic function at each clock edge and EN fall. The benches probe nets inside the drawn core by their flat names in its extracted netlist (for example `xdut.xpump.xcore.xstage1_pa` for PA of stage 1).
+CLK and EN reach the IP through kit clock buffers from 2 ns edges, VREF through 10 kOhm, IBIAS as 2 uA with 100 MOhm across it and VDD through 0.5 Ohm. The load is 470 pF and a sink that draws iload above 0.5 V and proportionally less below. The Python package `globoost` measures the waveforms that each bench writes. Averages and ripple are taken between the first and the last burst start after the first 2 us, leaving out the first burst after enable, which refills a pump started from .ic levels, so they span whole regulation cycles. The supply current and the efficiency come from the supply charge, supply energy and load energy that the regulation bench integrates on capacitors inside the simulation, over the same window, so they do not depend on the time step. The regulation, startup, unregulated, ctrl and clockstop benches keep results on a 0.5 ns grid (0.1 ns for ctrl) and let the simulator's step grow to at most 2 ns. The phases and substrate benches, outside CI, keep their earlier steps (0.1 ns and 0.5 ns). Every run uses the KLU solver (`[spice] options` in the configuration). Settling uses the output averaged over a sliding 1 us window. `stress_mv` is the largest excess over VDD of any terminal pair of a pump switch or restore device, from levels held for 1 ns or more. The gate clamps and the bypass devices are 5 V devices and are left out. Gate to bulk is left out, because a gate far below its well is reached only with the channel inverted, and the oxide then sees the source potential. `well_forward_mv` is the largest level, held for 1 ns, of any p+ net above its well: IN, PA and PB over the stage well, GA over the restore well on PA and GB over the one on PB. The ctrl bench checks every stored bit of EN1, EN2, BYP and READY against the logic function at each clock edge and EN fall. The benches probe nets inside the drawn core by their flat names in its extracted netlist (for example `xdut.xpump.xcore.xstage1_pa` for PA of stage 1).
 
 ## CI time
 
-Every locked row runs at every corner it names, and the project's own rows add the ctrl bench: 38 transistor-level runs of the whole circuit with the extracted core (16 regulation points, 4 efficiency points, 10 mismatch samples, 4 startup, 4 unregulated), 54 runs of the ctrl bench (4 corners and 50 mismatch samples), and the circuit fault adds 4 unregulated runs. signoff/pumpcore.toml adds DRC in both decks (about 1 minute), LVS and extraction (about 10 s each), 4 runs of the core bench and the layout fault (one more layout and LVS). Each ngspice run uses one core. The clock-stop bench is not in CI.
+Every locked row runs at every corner it names, and the project's own rows add the ctrl bench and the output-resistance row. signoff/globoost.toml runs 38 transistor-level runs of the whole circuit with the extracted core (16 regulation points, 4 efficiency points, 10 mismatch samples, 4 startup, 4 unregulated), 54 runs of the ctrl bench on the extracted routed logic (4 corners and 50 mismatch samples, trtol=1, about 20 s each), 4 runs of the model bench (75 s to 95 s each) and 4 of the parameters bench (about 20 s each), and the logic and flow commands (about 20 s and 1 s). Its faults add 4 unregulated runs, 4 parameters runs and one logic run, each after its own build. The build runs the OpenROAD flow once (about 70 s on one core). signoff/pumpcore.toml adds DRC in both decks (about 1 minute), LVS and extraction (about 10 s each), 4 runs of the core bench and the layout fault (one more layout and LVS). Each ngspice run uses one core. The clock-stop and phase benches are not in CI.
 
-The CI run on a clean clone of the commit "Draw the pump core in Magic and simulate its extracted netlist in every bench" (`.ci/run` with an empty HOME, 8 cores) took 21.3 minutes and 137.4 CPU minutes (user and system time of every process that it started). The same configuration on a clean clone of the next commit, "Give the two well rows the records of their attempts as files" (the same circuits and benches, with the open items and documents of that commit), run with `.ci/run` held to 2 cores by its CPU affinity and other simulations on the remaining cores, took 71.5 minutes and 141.8 CPU minutes and gave the same figures. That is inside the 100 minutes that CI may take on 2 cores, with 28.5 minutes to spare. A last run on a clean clone of the commit "README and Makefile: give the 2-core CI run" (8 cores, documents changed only) gave the same figures in 20.0 minutes and 137.9 CPU minutes. Eight simulations at once run slower each than two, which is why the 8-core runs need more CPU time. Runs of the same configuration spread by about 24 CPU minutes (127.4 to 151.1 CPU minutes over six 8-core runs of the schematic design). The no-load regulation runs (60 us each, about 5 CPU minutes) take the largest share.
+The CI run of this configuration on a clean clone of the commit "Start the event-driven logic at its reset levels (BYP complemented inside Icarus), add the model's sweep plots and the ripple plot script, and record the first CI run with the routed logic", with `.ci/run` held to 2 cores by its CPU affinity (and other simulations of the design review on the remaining cores), took 77.7 minutes and 149.9 CPU minutes (user and system time of every process that it started), inside the 100 minutes that CI may take on 2 cores with 22.3 minutes to spare. It ended in SIGNOFF FAIL for signoff/globoost.toml, because its regulation window took in a start-up burst at tt, 1.95 V, no load (failure notes, start-up burst inside the regulation window); the fix changes only the measurement, not what is simulated. On 8 cores, the CI run on a clean clone of the commit "Add the pump model with its command benches, tests and sweeps, the output-resistance row with its planted circuit fault, the review of the logic and model plan, and run the phase sweep one CMP fall a run" (the same benches, before the logic started at its reset levels) took 23.8 minutes and 157.4 CPU minutes. Eight simulations at once run slower each than two, which is why the 8-core run needs more CPU time. The no-load regulation runs (60 us each, about 5 CPU minutes) take the largest share.
 
 The run was cut from 473 CPU minutes by three changes: the KLU solver (about 1.7 times faster with the same results), a step limit of 2 ns in place of 0.5 ns (figures within 1 % of a 0.1 ns reference in a 5 us run at tt, 1.8 V, 60 uA), and shorter runs where the figure allows it (12 us in place of 25 us for the regulation points at 60 uA, 25 us in place of 35 us for start-up). Over the shorter window at 60 uA, read from the waveforms of the earlier 25 us runs, the averages moved by at most 2 mV and 1 % of efficiency, and the peak figures (ripple, stress, forward bias) read up to 30 mV lower, because fewer bursts are seen. The longer step moves peaks the other way: on the schematic design before the OUT1 reservoir, the worst regulation stress (ss_cold, 60 uA, 1.6 V) read -6.0 mV with the 2 ns step against -28.1 mV in a CI run with the 0.5 ns step and 25 us, and -33.5 mV when that run is read over its first 10 us only.

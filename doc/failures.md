@@ -166,3 +166,7 @@ The first regulation run with the routed logic in d_cosim took 277 s at tt, 1.8 
 ## Bypass off at the operating point with the event-driven logic
 
 The first CI run with the routed logic in d_cosim settled from enable in 13.6 us at ss_cold (10.4 us before) with 1014 mV of forward bias from enable (895 mV before). d_cosim's outputs are 0 while ngspice finds the operating point, before Icarus has applied the reset, so BYP, whose output copy is an inverter fed with the complement, started low. The stage bypasses were then off at the start of the startup bench, and BG2 had to fall through its 50 nA sink after the reset, so VOUT sat at 0.04 V instead of near VDD when EN rose. The generated module that d_cosim runs now complements BYP inside Icarus, so every output sits at its reset level at the operating point. A startup run at ss_cold then gave 10.38 us and 869 mV. A run with the logic's delay raised from 0.4 ns to 1.2 ns, before the fix, gave the same 13.6 us and 1014 mV, which ruled out the logic's delay.
+
+## Start-up burst inside the regulation window
+
+With the event-driven logic started at its reset levels, the comparator came out of the operating point in the other state at tt, 1.95 V, no load, so the first burst after enable came at 2.12 us instead of 0.42 us. The regulation bench measured from the first burst start after 2 us, so its window took in that first burst, in which stage 1 refills OUT1 from its .ic level. It read 105.7 mV of stress over VDD and 888 mV of forward bias, a start-up event, in the 2-core CI run of the commit "Start the event-driven logic at its reset levels". The bench now also leaves out the first burst after enable. Measured again from the same waveform, the point gives -322.5 mV and 339.4 mV, and every other point of that run keeps its window.
