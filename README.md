@@ -76,7 +76,7 @@ You need the SKY130 PDK under `PDK_ROOT`, ngspice (with XSPICE and d_cosim), xsc
 | Command | What it runs | One core | Eight cores | Non-zero exit |
 |---|---|---|---|---|
 | `make` | netlists the leaf cells, routes the control logic (about 70 s), draws the core, then `signoff sim` of the startup bench at tt: the whole circuit from EN low to a regulated rail, 25 us simulated, with the core extracted | about 4.5 minutes (264 s, measured with seven other simulations running) | the same, one simulation | the exit status of `signoff sim`: a row of the startup bench missed, or the simulation or its post script failed. `signoff sim` does not read the open items, so the out-of-reach forward-bias row from enable makes it exit 1 |
-| `make check` | netlists the leaf cells, routes the control logic with the OpenROAD flow, draws the core, runs the pytest tests of the measurement code and the model, then `signoff run` on signoff/globoost.toml (every bench at every corner, supply, load and mismatch sample that a row names, with the core and the routed logic extracted, the model, logic and flow commands, and the three faults) and on signoff/pumpcore.toml (DRC, LVS and the core bench of the drawn core, and the layout fault) | 77.7 minutes and 149.9 CPU minutes on 2 cores (`.ci/run` held to 2 cores) | 23.8 minutes and 157.4 CPU minutes (see CI time) | the largest exit status of `signoff run`: 1 for SIGNOFF FAIL (a row missed that is not on the open-items list, a stale open item, a fault not caught, a run that could not complete), 2 for a configuration that can't be read. A pytest failure or a failed flow stops it before any simulation |
+| `make check` | netlists the leaf cells, routes the control logic with the OpenROAD flow, draws the core, runs the pytest tests of the measurement code and the model, then `signoff run` on signoff/globoost.toml (every bench at every corner, supply, load and mismatch sample that a row names, with the core and the routed logic extracted, the model, logic and flow commands, and the three faults) and on signoff/pumpcore.toml (DRC, LVS and the core bench of the drawn core, and the layout fault) | 77.7 minutes and 149.9 CPU minutes on 2 cores (`.ci/run` held to 2 cores) | 26.8 minutes and 177.2 CPU minutes in the CI run of the results above (see CI time) | the largest exit status of `signoff run`: 1 for SIGNOFF FAIL (a row missed that is not on the open-items list, a stale open item, a fault not caught, a run that could not complete), 2 for a configuration that can't be read. A pytest failure or a failed flow stops it before any simulation |
 
 Both commands say what they run and how long it takes before they start, print no progress while the simulations run, and print the open items (`signoff/pending`) after the verdict, so that a missed row can be read against its reason. `.ci/run` installs what the checks use and then runs `make check`.
 
@@ -109,7 +109,7 @@ Runs outside CI, recorded in `doc/design_review.rst`:
 
 Hold EN low until VDD and CLK are valid, and until VREF and IBIAS have settled. READY is set by the first comparator sample that finds the rail at target after enable, so a reference that is still at 0 V when EN rises would set READY on a dead rail.
 
-Do not stop CLK or drop EN while the rail is charged and loaded. Nothing pumps then. With EN low the stage bypasses engage only once the rail has fallen to VDD plus 0.5 V to 1.0 V, and with a stopped clock they never do, so a stage output sits up to 0.75 V below its input and the load current flows from VDD through the p+ junctions of the pump stages (745.9 mV at ss_cold with the clock held low for 20 us at 60 uA, in the clock-stop runs of `make interruptions` on the drawn core, recorded in `doc/design_review.rst`). EN low with no load was not run on this design. This is an open item after three recorded attempts (`signoff/pending`, doc/failures.md).
+Do not stop CLK or drop EN while the rail is charged and loaded. Nothing pumps then. With EN low the stage bypasses engage only once the rail has fallen to VDD plus 0.5 V to 1.0 V, and with a stopped clock they never do, so a stage output sits up to 0.75 V below its input and the load current flows from VDD through the p+ junctions of the pump stages (745.9 mV at ss_cold with the clock held low for 20 us at 60 uA, in the clock-stop runs of `make interruptions` on the drawn core with the routed logic, recorded in `doc/design_review.rst`). EN low also cuts a running phase short, and a clock that stops inside a burst leaves the phase of its level enabled. EN low with no load was not run on this design. This is an open item after three recorded attempts (`signoff/pending`, doc/failures.md).
 
 ## Design
 
@@ -130,7 +130,7 @@ The control logic is synthesisable SystemVerilog (`rtl/globoost_ctrl.sv`). `scri
 
 | Where | What runs | Cost |
 |---|---|---|
-| regulation, startup, clockstop, phases, substrate | the routed gate netlist (`build/flow/globoost_ctrl.v`), event-driven in Icarus through ngspice's d_cosim, in a subcircuit typed out by `scripts/ctrl_events.py`: transistor copies of the routed cells on each input port, so the comparator and the clock buffers see the real load, and of the output stage that drives each output port, so the pump sees real edges, plus the routed wiring of each port net from the flow's SPEF. The functional cell models have no delay, and the bridges and the logic add 0.5 ns. | 139 s against 112 s for one regulation point at tt, 1.8 V, 60 uA with the hand netlist before it (single runs on the working tree). ngspice lowers trtol to 1 wherever an XSPICE device is present, which doubled the run (277 s), so the configuration keeps trtol at 7 (`set xtrtol=7`) |
+| regulation, startup, clockstop, phases, substrate | the routed gate netlist (`build/flow/globoost_ctrl.v`), event-driven in Icarus through ngspice's d_cosim, in a subcircuit typed out by `scripts/ctrl_events.py`: transistor copies of the routed cells on each input port, so the comparator and the clock buffers see the real load, and of the output stage that drives each output port, so the pump sees real edges, plus the routed wiring of each port net from the flow's SPEF. The functional cell models have no delay, and the bridges and the logic add 0.5 ns. | 139 s against 112 s for one regulation point at tt, 1.8 V, 60 uA with the hand netlist before it (single runs on the working tree, with a Yosys netlist of the same RTL in place of the routed one). ngspice lowers trtol to 1 wherever an XSPICE device is present, which doubled the run (277 s), so the configuration keeps trtol at 7 (`set xtrtol=7`) |
 | ctrl | the routed layout extracted by Magic with its kit cells (cell globoost_ctrl), at transistor level over 50 mismatch samples and every corner | trtol=1, which kit flops need at the benches' 2 ns steps (tool notes): 20 s a run at tt against 12 s for the hand netlist before it |
 
 The other route, the extracted logic at trtol=1 in every whole-circuit bench, doubles the regulation bench (231 s against 119 s for three points in the tool notes) and would take the CI run beyond 100 minutes on 2 cores. The event-driven route leaves out the logic's own clock-to-output time and its spread over the corners, which the flow's timing (EN1 and EN2 within 1.5 ns of their edges at both corners with a 5 % derate) and the ctrl bench (slowest output at every corner) hold instead, and a d_cosim run cannot be restarted after a `reset` in ngspice, so every bench runs one transient.
@@ -175,6 +175,6 @@ CLK and EN reach the IP through kit clock buffers from 2 ns edges, VREF through 
 
 Every locked row runs at every corner it names, and the project's own rows add the ctrl bench and the output-resistance row. signoff/globoost.toml runs 38 transistor-level runs of the whole circuit with the extracted core (16 regulation points, 4 efficiency points, 10 mismatch samples, 4 startup, 4 unregulated), 54 runs of the ctrl bench on the extracted routed logic (4 corners and 50 mismatch samples, trtol=1, about 20 s each), 4 runs of the model bench (75 s to 95 s each) and 4 of the parameters bench (about 20 s each), and the logic and flow commands (about 20 s and 1 s). Its faults add 4 unregulated runs, 4 parameters runs and one logic run, each after its own build. The build runs the OpenROAD flow once (about 70 s on one core). signoff/pumpcore.toml adds DRC in both decks (about 1 minute), LVS and extraction (about 10 s each), 4 runs of the core bench and the layout fault (one more layout and LVS). Each ngspice run uses one core. The clock-stop and phase benches are not in CI.
 
-The CI run of this configuration on a clean clone of the commit "Start the event-driven logic at its reset levels (BYP complemented inside Icarus), add the model's sweep plots and the ripple plot script, and record the first CI run with the routed logic", with `.ci/run` held to 2 cores by its CPU affinity (and other simulations of the design review on the remaining cores), took 77.7 minutes and 149.9 CPU minutes (user and system time of every process that it started), inside the 100 minutes that CI may take on 2 cores with 22.3 minutes to spare. It ended in SIGNOFF FAIL for signoff/globoost.toml, because its regulation window took in a start-up burst at tt, 1.95 V, no load (failure notes, start-up burst inside the regulation window); the fix changes only the measurement, not what is simulated. On 8 cores, the CI run on a clean clone of the commit "Add the pump model with its command benches, tests and sweeps, the output-resistance row with its planted circuit fault, the review of the logic and model plan, and run the phase sweep one CMP fall a run" (the same benches, before the logic started at its reset levels) took 23.8 minutes and 157.4 CPU minutes. Eight simulations at once run slower each than two, which is why the 8-core run needs more CPU time. The no-load regulation runs (60 us each, about 5 CPU minutes) take the largest share.
+The CI run of this configuration on a clean clone of the commit "Start the event-driven logic at its reset levels (BYP complemented inside Icarus), add the model's sweep plots and the ripple plot script, and record the first CI run with the routed logic", with `.ci/run` held to 2 cores by its CPU affinity (and other simulations of the design review on the remaining cores), took 77.7 minutes and 149.9 CPU minutes (user and system time of every process that it started), inside the 100 minutes that CI may take on 2 cores with 22.3 minutes to spare. It ended in SIGNOFF FAIL for signoff/globoost.toml, because its regulation window took in a start-up burst at tt, 1.95 V, no load (failure notes, start-up burst inside the regulation window); the fix changes only the measurement, not what is simulated. On 8 cores, the CI run on a clean clone of the commit "Add the pump model with its command benches, tests and sweeps, the output-resistance row with its planted circuit fault, the review of the logic and model plan, and run the phase sweep one CMP fall a run" (the same benches, before the logic started at its reset levels) took 23.8 minutes and 157.4 CPU minutes. The CI run of the results above (the commit "Leave the first burst after enable out of the regulation window, and write the datasheet", 8 cores) took 26.8 minutes and 177.2 CPU minutes and ended with exit 0. Eight simulations at once run slower each than two, which is why the 8-core runs need more CPU time, and 8-core runs of one configuration spread by about 24 CPU minutes. The no-load regulation runs (60 us each, about 5 CPU minutes) take the largest share.
 
 The run was cut from 473 CPU minutes by three changes: the KLU solver (about 1.7 times faster with the same results), a step limit of 2 ns in place of 0.5 ns (figures within 1 % of a 0.1 ns reference in a 5 us run at tt, 1.8 V, 60 uA), and shorter runs where the figure allows it (12 us in place of 25 us for the regulation points at 60 uA, 25 us in place of 35 us for start-up). Over the shorter window at 60 uA, read from the waveforms of the earlier 25 us runs, the averages moved by at most 2 mV and 1 % of efficiency, and the peak figures (ripple, stress, forward bias) read up to 30 mV lower, because fewer bursts are seen. The longer step moves peaks the other way: on the schematic design before the OUT1 reservoir, the worst regulation stress (ss_cold, 60 uA, 1.6 V) read -6.0 mV with the 2 ns step against -28.1 mV in a CI run with the 0.5 ns step and 25 us, and -33.5 mV when that run is read over its first 10 us only.

@@ -143,9 +143,11 @@ Its parameters come from the model bench at each corner, never from typed number
 | Bypass leakage when off | stated at ff_hot, 1.95 V | the regulation bench |
 | Stage order with the rail falling | no stage output more than 0.2 V below its input, peaks of 1 ns or more, a 20 us clock stop or EN low at 60 uA | not met, clock-stop bench outside CI (make interruptions) |
 | Overlap-low loss | efficiency rows met at every point | efficiency, efficiency_typical |
+| Output resistance at 1.6 V and 60 uA | 9.6 kOhm or less, as the specification states it, from the model with the extracted core's parameters | output_resistance, a row of the project's own |
+| EN1 and EN2 after their clock edge | within 1.5 ns at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate | flow_setup_slack |
 
 The gate swing budget of the plan (0.72 to 0.78 of 2VDD) is restated. Its upper end came from MIA's gate oxide at 1.95 V, and the oxide limit depends on the supply: S may reach VDD + (OUT - IN), which is 0.75 of 2VDD at 1.95 V but 0.86 at 1.6 V, and the clamp now holds the oxide where S is larger. The ratio is printed for information only.
 
 ## Verification
 
-The regulation and startup benches judge the new wells with the same figures as before, with the restore junctions taken against PA and PB. The stress tables of the measurement code leave out the 5 V devices (clamps and bypass). The startup bench already holds EN low for its first microsecond, so the bypass at rest is covered. The clock-stop bench regulates at 60 uA, holds the clock low or EN low for 20 us, and lets the pump run again until the rail has recovered. It prints the stage order, the stress and the well forward bias over the stop, and the level after recovery. It runs outside CI, because no row holds it until the falling-rail case is fixed. Runs outside CI cover the crossings of the specification's ranges and a start-up with the kit's vertical PNP at the junction with the largest remaining forward bias.
+The regulation and startup benches judge the new wells with the same figures as before, with the restore junctions taken against PA and PB. The stress tables of the measurement code leave out the 5 V devices (clamps and bypass). The startup bench already holds EN low for its first microsecond, so the bypass at rest is covered. The clock-stop bench regulates at 60 uA, holds the clock low or EN low for 20 us, and lets the pump run again until the rail has recovered. It prints the stage order, the stress and the well forward bias over the stop, and the level after recovery. It runs outside CI, because no row holds it until the falling-rail case is fixed. Runs outside CI cover the crossings of the specification's ranges and a start-up with the kit's vertical PNP at the junction with the largest remaining forward bias. The model bench runs at every corner in CI and prints the model's error against the transistors. The logic bench and the reset test run on the RTL and on the routed netlist, and the flow's timing on the routed layout.

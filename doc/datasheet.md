@@ -110,6 +110,6 @@ The pump core is 230 um by 818 um (0.188 mm2), both stages, both level shifters,
 
 ## Limitations
 
-Do not stop CLK or drop EN while the rail is charged and loaded. Nothing pumps then. With EN low the stage bypasses engage only once the rail has fallen to VDD plus 0.5 V to 1.0 V, and with a stopped clock they never do, so a stage output sits up to 0.75 V below its input and the load current flows from VDD through the p+ junctions of the pump stages (clock-stop runs, `make interruptions`, on the drawn core before the synthesised logic). EN low also cuts a running phase short, and a clock that stops inside a burst leaves the phase of its level enabled.
+Do not stop CLK or drop EN while the rail is charged and loaded. Nothing pumps then. With EN low the stage bypasses engage only once the rail has fallen to VDD plus 0.5 V to 1.0 V, and with a stopped clock they never do, so a stage output sits up to 0.75 V below its input and the load current flows from VDD through the p+ junctions of the pump stages (745.9 mV at ss_cold with the clock held low for 20 us at 60 uA, in the clock-stop runs of `make interruptions` on the drawn core with the routed logic, recorded in the design review). EN low also cuts a running phase short, and a clock that stops inside a burst leaves the phase of its level enabled.
 
 The comparator is sampled by a single flop. A CMP edge inside that flop's setup window can stretch its clock-to-output beyond the non-overlap generator's window and shorten one PH2, which no bench simulates.
