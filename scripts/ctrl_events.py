@@ -36,7 +36,8 @@ ROUTE_FF = {"CLK": 5, "EN": 5, "CMP": 10, "EN1": 10, "EN2": 10, "BYP": 10, "READ
 EDGE = "0.2n"
 SENSE_DELAY = "0.1n"
 LOGIC_DELAY = "0.4n"
-DELAY = "1p"
+RUN_DEPTH = 6
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
 class NetlistError(Exception):
@@ -150,6 +151,20 @@ def output_stage(cell):
     raise NetlistError(f"an output driven by {cell} has no transistor copy here")
 
 
+def run_relative(path):
+    """Path of a project file as seen from a signoff run folder.
+
+    ngspice folds d_cosim's sim_args to lower case, so an absolute path breaks
+    in a project whose folders have capitals (mktemp names do). signoff runs
+    every simulation in build/signoff/NAME/spec/BENCH/POINT, six levels below
+    the project's root, so the path is given from there.
+    """
+    relative = os.path.relpath(path, ROOT)
+    if relative.startswith("..") or relative != relative.lower():
+        raise NetlistError(f"{path} is not a lower-case path inside the project")
+    return "../" * RUN_DEPTH + relative
+
+
 def write_top(path, inputs, outputs, inverting):
     """Verilog module that d_cosim runs: the routed netlist, inverting outputs complemented."""
     ports = inputs + outputs
@@ -215,7 +230,6 @@ def write(routed, spef, top, vvp, out):
     # sense, logic and drive
     sensed = " ".join(f"{port}_event" for port in inputs)
     driven = " ".join(f"{port}_event" for port in outputs)
-    inverting = [port for port in outputs if output_stage(driver_of(port, instances, aliases, pins))[1]]
     bridged = " ".join(f"{port}_event" for port in outputs)
     lines += ["* inputs sensed at VDD/2",
               f"asense [{' '.join(port.upper() for port in inputs)}] [{sensed}] ctrl_sense",
@@ -225,7 +239,7 @@ def write(routed, spef, top, vvp, out):
               "* routed gate netlist in Icarus, kit cells as functional models; the",
               f"* outputs {', '.join(inverting) or 'none'} arrive as their complement, for inverting copies",
               f"alogic [{sensed}] [{driven}] null ctrl_logic",
-              f'.model ctrl_logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay={LOGIC_DELAY}',
+              f'.model ctrl_logic d_cosim simulation="ivlng" sim_args=["{run_relative(vvp)}"] delay={LOGIC_DELAY}',
               "",
               "* bridges into the output copies",
               f"adrive [{bridged}] [{' '.join(f'{port}_drive' for port in outputs)}] ctrl_drive",

@@ -170,3 +170,7 @@ The first CI run with the routed logic in d_cosim settled from enable in 13.6 us
 ## Start-up burst inside the regulation window
 
 With the event-driven logic started at its reset levels, the comparator came out of the operating point in the other state at tt, 1.95 V, no load, so the first burst after enable came at 2.12 us instead of 0.42 us. The regulation bench measured from the first burst start after 2 us, so its window took in that first burst, in which stage 1 refills OUT1 from its .ic level. It read 105.7 mV of stress over VDD and 888 mV of forward bias, a start-up event, in the 2-core CI run of the commit "Start the event-driven logic at its reset levels". The bench now also leaves out the first burst after enable. Measured again from the same waveform, the point gives -322.5 mV and 339.4 mV, and every other point of that run keeps its window.
+
+## Event-driven logic not found under a folder with capitals
+
+A CI run in a folder made by mktemp (/tmp/tmp.bxXCeroD3g) lost every whole-circuit run: Icarus could not open build/netlist/ctrl.vvp, because ngspice folds d_cosim's sim_args to lower case and the absolute path held capitals. The earlier CI folders were all lower case, so it had not shown. The generated subcircuit now names the file from the run folder, six levels below the project's root where signoff runs every simulation, and the generator refuses a path that is not lower case inside the project. A simulation run in another folder (signoff sim --out elsewhere) cannot find the logic and fails.
