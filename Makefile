@@ -14,14 +14,14 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml signoff/crossings.tom
 # extracted core, from a timed signoff sim with seven other simulations
 # running (264 s for 25 us)
 STARTUP_CPU_S_PER_US := 10.5
-STARTUP_US := 25
+STARTUP_US := 39
 STARTUP_MINUTES := $(shell awk 'BEGIN { printf "%.0f", $(STARTUP_US) * $(STARTUP_CPU_S_PER_US) / 60 }')
 # CPU minutes of the whole check on 2 cores, from the CI run in the README
 # (77.7 minutes of wall time)
 CHECK_CPU_MINUTES := 150
 
 all: netlist layout
-	@echo "make: the whole circuit from enable at tt (startup bench, $(STARTUP_US) us simulated)"
+	@echo "make: the whole circuit from power-up at tt (startup bench, $(STARTUP_US) us simulated)"
 	@echo "make: about $(STARTUP_MINUTES) minutes on one core, with no output until it ends"
 	@status=0; $(SIGNOFF) sim signoff/globoost.toml startup --corner tt || status=$$?; \
 	echo "open items (signoff/pending), which explain a missed row above:"; cat signoff/pending; \

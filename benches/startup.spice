@@ -2,20 +2,33 @@ globoost startup bench
 .include spice/pump.spice
 .include spice/globoost.spice
 
+* power-up: every supply rises from 0 V in 100 ns with EN low and no initial
+* condition, and EN rises powerup_wait after the ramp; the run goes on for
+* after_enable, and the final level is read over its last 10 us
 .param iload=60u
+* 15 us, the least wait that the IP states: the clock drivers' bias nodes take
+* about 12 us at ss_cold, and the start-up stress at ss_hot holds from about 9 us
+.param powerup_wait=15u
+* settling of about 11 us at most, then the 10 us of the final level
+.param after_enable=24u
+* read in braces, so that signoff sim --at can sweep both
+.param wait_after_ramp = {powerup_wait}
+.param run_after_enable = {after_enable}
+.param enable_time = {100n + wait_after_ramp}
+.param tstop = {enable_time + run_after_enable}
+.csparam tstop = {tstop}
 
 * supply through 0.5 Ohm, current read at the IP's pin
-vsupply supply 0 {vdd}
+vsupply supply 0 pwl(0 0 100n {vdd})
 rsupply supply vdd_meter 0.5
 vmeter vdd_meter vdd_ip 0
-vbench bench 0 {vdd}
+vbench bench 0 pwl(0 0 100n {vdd})
 
 * clock through a kit clock buffer, 2 ns edges
 vclock clock_source 0 pulse(0 {vdd} 20n 2n 2n 48n 100n)
 xclock clock_source 0 0 bench bench clk sky130_fd_sc_hd__clkbuf_4
 
-* enable at 1 us with the rail at rest
-venable enable_source 0 pwl(0 0 1u 0 1.002u {vdd})
+venable enable_source 0 pwl(0 0 {enable_time} 0 {enable_time + 2n} {vdd})
 xenable enable_source 0 0 bench bench en sky130_fd_sc_hd__clkbuf_4
 
 * reference through 10 kOhm, bias current with 100 MOhm across it
@@ -41,9 +54,8 @@ save v(vdd_ip) i(vmeter) v(vout) i(vload) v(en) v(xdut.en2)
 + v(xdut.xpump.xcore.xstage1_ga) v(xdut.xpump.xcore.xstage1_gb)
 + v(xdut.xpump.xcore.xstage2_pa) v(xdut.xpump.xcore.xstage2_pb)
 + v(xdut.xpump.xcore.xstage2_ga) v(xdut.xpump.xcore.xstage2_gb)
-* 25 us: settling within 12 us at every corner, and the final level read over
-* the last 10 us; results every 0.5 ns, steps of at most 2 ns
-tran 0.5n 25u 0 2n
+* results every 0.5 ns, steps of at most 2 ns
+tran 0.5n $&tstop 0 2n
 linearize
 let vdd = v(vdd_ip)
 let idd = i(vmeter)

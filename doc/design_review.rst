@@ -757,3 +757,16 @@ The same runs again with the control logic as the flow's routed netlist, event-d
      - 3.901 V
 
 Against the hand netlist of the logic, the stage order and the forward bias move by at most 34 mV. The stress at tt with the clock held low rises from -372.7 mV to -183.9 mV, still below VDD, and the others move by at most 4 mV. Both falling-rail cases stay open items.
+
+Power-up before enable
+----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Finding
+     - Response
+   * - EN 2 us after a 100 ns supply ramp (outside CI)
+     - settling 23.2 us at ss_cold; clock-driver bias and bypass gates still settling
+     - EN held low 15 us after the ramp; the startup bench starts there

@@ -105,20 +105,28 @@ def final_level(time, vout, enable, vdd, span=FINAL_SPAN):
 
 
 def startup(signals):
-    """Settling from enable, and the level that the output settles to."""
+    """Settling from enable after power-up, and the level that the output settles to.
+
+    The device figures are taken from enable on. The supply ramp and the wait
+    before enable are judged apart, under names of their own.
+    """
     time = signal(signals, "time")
     vout = signal(signals, "vout")
     vdd = supply_level(signals)
     edges = rising_edges(time, signal(signals, "en"), vdd / 2)
     if len(edges) != 1:
         raise MeasurementError(f"expected one rising edge of EN, found {len(edges)}")
+    enable = edges[0]
 
     final = final_level(time, vout, signal(signals, "en2"), vdd)
     figures = {
-        "settling_us": settling_time(time, vout, edges[0], final) * 1e6,
+        "settling_us": settling_time(time, vout, enable, final) * 1e6,
         "vout_avg": final,
+        "vout_at_enable": float(np.interp(enable, time, vout)),
     }
-    figures.update(device_figures(signals, vdd))
+    figures.update(device_figures(signals, vdd, enable, time[-1]))
+    before = device_figures(signals, vdd, time[0], enable)
+    figures.update({f"powerup_{name}": value for name, value in before.items()})
     return figures
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot VOUT from whole-circuit run folders: start-up from enable, or regulation at 60 uA."""
+"""Plot VOUT from whole-circuit run folders: start-up from enable after power-up, or regulation at 60 uA."""
 import os
 import sys
 
@@ -8,11 +8,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from globoost.figures import rising_edges  # noqa: E402
 from globoost.waveforms import read_table, signal  # noqa: E402
 
 # per kind: waveform file, window in us (None for the whole run), axis label, title
 KINDS = {
-    "startup": ("startup.txt", None, "time (us), EN rises at 1 us",
+    "startup": ("startup.txt", None, "time from EN rising (us)",
                 "Start-up with 470 pF and 60 uA (extracted pump core)"),
     # a window late in the run, clear of the start from .ic
     "ripple": ("regulation.txt", (6, 10), "time (us)",
@@ -31,6 +32,10 @@ def main():
         signals = read_table(os.path.join(folder, waveform))
         time = signal(signals, "time") * 1e6
         vout = signal(signals, "vout")
+        if sys.argv[1] == "startup":
+            # time from the EN edge at half the supply, as the settling figure is timed
+            vdd = signal(signals, "vdd")[-1]
+            time = time - rising_edges(time, signal(signals, "en"), vdd / 2)[0]
         if window:
             inside = (time >= window[0]) & (time <= window[1])
             time, vout = time[inside], vout[inside]

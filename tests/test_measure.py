@@ -208,6 +208,31 @@ def test_startup_measures_from_rising_enable():
     assert found["vout_avg"] == pytest.approx(3.9, abs=1e-4)
 
 
+@pytest.mark.parametrize("before, after", [(0.5, 0.3), (0.3, 0.5)])
+def test_startup_splits_device_figures_at_enable(before, after):
+    print(f"forward bias of {before} V before EN and {after} V after it")
+    time, vout, enable = ramp_signals(enable_time=5e-6)
+    signals = {"time": time, "vout": vout, "en": enable, "vdd": np.full_like(time, 1.8),
+               "en2": np.where(np.mod(time, 2e-6) < 0.5e-6, 1.8, 0.0)}
+    signals.update(_stage_columns({"time": time}))
+    # every junction reverse biased by 0.5 V or more, nets following VOUT
+    signals["out1"] = vout - 0.2
+    signals["in1"] = vout - 1.2
+    for name in ("pa2", "pb2", "ga2", "gb2"):
+        signals[name] = vout - 0.5
+    # PA1 over the stage-1 well for 2 us on each side of EN
+    lifted = np.where((time > 2e-6) & (time < 4e-6), before,
+                      np.where((time > 6e-6) & (time < 8e-6), after, -0.8))
+    signals["pa1"] = signals["out1"] + lifted
+    signals["pb1"] = signals["out1"] - 0.8
+    signals["ga1"] = signals["pa1"] - 0.5
+    signals["gb1"] = signals["pb1"] - 0.5
+    found = measure.startup(signals)
+    assert found["powerup_well_forward_mv"] == pytest.approx(before * 1e3, abs=1)
+    assert found["well_forward_mv"] == pytest.approx(after * 1e3, abs=1)
+    assert found["vout_at_enable"] == pytest.approx(0.5, abs=0.01)
+
+
 def test_startup_rejects_falling_enable_only():
     time, vout, enable = ramp_signals()
     signals = {"time": time, "vout": vout, "en": 1.8 - enable, "vdd": np.full_like(time, 1.8),

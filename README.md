@@ -107,7 +107,7 @@ Runs outside CI, recorded in `doc/design_review.rst`:
 | VOUT | output | 3.9 V rail, 0 to 60 uA, 470 pF external |
 | READY | output | high once the rail has reached its target after enable |
 
-Hold EN low until VDD and CLK are valid, and until VREF and IBIAS have settled. READY is set by the first comparator sample that finds the rail at target after enable, so a reference that is still at 0 V when EN rises would set READY on a dead rail.
+Hold EN low until VDD and CLK are valid and VREF and IBIAS have settled, and for at least 15 us after VDD has reached 1.6 V, so that the stage bypasses have charged the rail to VDD and the bias of the clock drivers has settled. The settling figures hold from that state: the startup bench ramps every supply from 0 V in 100 ns with EN low and raises EN 15 us after the ramp. EN raised 2 us after a 100 ns supply ramp fails the settling row at ss_cold (23.2 us, a `signoff sim` run of the startup bench outside CI, recorded in doc/failures.md). READY is set by the first comparator sample that finds the rail at target after enable, so a reference that is still at 0 V when EN rises would set READY on a dead rail.
 
 Do not stop CLK or drop EN while the rail is charged and loaded. Nothing pumps then. With EN low the stage bypasses engage only once the rail has fallen to VDD plus 0.5 V to 1.0 V, and with a stopped clock they never do, so a stage output sits up to 0.75 V below its input and the load current flows from VDD through the p+ junctions of the pump stages (745.9 mV at ss_cold with the clock held low for 20 us at 60 uA, in the clock-stop runs of `make interruptions` on the drawn core with the routed logic, recorded in `doc/design_review.rst`). EN low also cuts a running phase short, and a clock that stops inside a burst leaves the phase of its level enabled. EN low with no load was not run on this design. This is an open item after three recorded attempts (`signoff/pending`, doc/failures.md).
 
@@ -158,7 +158,7 @@ The datasheet (`doc/datasheet.md`) gives every figure with its run, the curves a
 | Bench | Circuit | Start and length | Prints |
 |---|---|---|---|
 | regulation | globoost, iload and vdd as parameters | VOUT at 3.9 V by .ic, 60 us at no load and 12 us at 60 uA | vout_avg, ripple_mv, idd_ua, efficiency_pct, stress_mv, well_forward_mv, ga_swing_ratio, aux_at_kick_pct |
-| startup | globoost, 60 uA | EN rises at 1 us with VOUT at rest, 25 us | settling_us, vout_avg, stress_mv, well_forward_mv |
+| startup | globoost, 60 uA | every supply from 0 V in 100 ns with EN low and no initial condition, EN 15 us after the ramp (powerup_wait), 24 us from EN (after_enable) | settling_us, vout_avg, vout_at_enable, and stress_mv, oxide_stress_mv, well_forward_mv from EN; powerup_stress_mv, powerup_oxide_stress_mv, powerup_well_forward_mv before it |
 | unregulated | pump with both enables high, no load, 47 pF | from rest, 10 us | voltage_gain |
 | core (signoff/pumpcore.toml) | the drawn core alone, its clocks from kit clock buffers (clkbuf_16 on CK, clkbuf_4 on BS, clkbuf_1 on PD) in the order of the clock drivers, BYP low, no load, 47 pF | from rest, 10 us | voltage_gain |
 | phases | ctrl and pump, one fall of CMP (cmpfall) a run, swept over one cycle by `make phases` | 1.4 us | shortest_ph_ns, shortest_pd_ns |
@@ -166,7 +166,7 @@ The datasheet (`doc/datasheet.md`) gives every figure with its run, the curves a
 | logic (command, no corners) | the self-checking testbench and the Icarus reset test, on the RTL and on the routed netlist (`globoost/logic_bench.py`) | 20,000 random periods and the directed sequences | failures, unknown_outputs |
 | flow (command, no corners) | OpenSTA on the routed netlist and its SPEF at ss_n40C_1v60 and ff_n40C_1v95, each alone, with a 5 % derate, and the flow's route and DRC reports (`globoost/flow.py`) | | setup_slack_ns, hold_slack_ns, route_violations |
 | model (command) | the model's parameters from the extracted core and block runs, then the pump with both enables high at 60 uA on the transistors (`globoost/model_bench.py`) | 8 us into 47 pF from fixed levels | vout_error_pct, r_out_1v6_ohm, the parameters and the model's regulation figures |
-| substrate (outside CI) | the startup bench with the kit's vertical PNPs at the restore drain of stage 2 and the stage-1 pump node | EN rises at 1 us, 35 us | substrate_gate_peak_ua, substrate_gate_mean_na, substrate_pump_peak_ua, substrate_pump_mean_na |
+| substrate (outside CI) | a start-up from the DC operating point with EN low, as the startup bench started before it ramped the supply, with the kit's vertical PNPs at the restore drain of stage 2 and the stage-1 pump node | EN rises at 1 us, 35 us | substrate_gate_peak_ua, substrate_gate_mean_na, substrate_pump_peak_ua, substrate_pump_mean_na |
 | clockstop (outside CI) | globoost at 60 uA, the clock held low (stop_clock = 1) or EN held low (stop_clock = 0) from 4 us to 24 us | VOUT at 3.9 V by .ic, 36 us | stage_reverse_mv, stress_mv, well_forward_mv over the stop, vout_at_resume, recovery_us, vout_end |
 
 CLK and EN reach the IP through kit clock buffers from 2 ns edges, VREF through 10 kOhm, IBIAS as 2 uA with 100 MOhm across it and VDD through 0.5 Ohm. The load is 470 pF and a sink that draws iload above 0.5 V and proportionally less below. The Python package `globoost` measures the waveforms that each bench writes. Averages and ripple are taken between the first and the last burst start after the first 2 us, leaving out the first burst after enable, which refills a pump started from .ic levels, so they span whole regulation cycles. The supply current and the efficiency come from the supply charge, supply energy and load energy that the regulation bench integrates on capacitors inside the simulation, over the same window, so they do not depend on the time step. The regulation, startup, unregulated, ctrl and clockstop benches keep results on a 0.5 ns grid (0.1 ns for ctrl) and let the simulator's step grow to at most 2 ns. The phases and substrate benches, outside CI, keep their earlier steps (0.1 ns and 0.5 ns). Every run uses the KLU solver (`[spice] options` in the configuration). Settling uses the output averaged over a sliding 1 us window. `stress_mv` is the largest excess over VDD of any terminal pair of a pump switch or restore device, from levels held for 1 ns or more. The gate clamps and the bypass devices are 5 V devices and are left out. Gate to bulk is left out, because a gate far below its well is reached only with the channel inverted, and the oxide then sees the source potential. `well_forward_mv` is the largest level, held for 1 ns, of any p+ net above its well: IN, PA and PB over the stage well, GA over the restore well on PA and GB over the one on PB. The ctrl bench checks every stored bit of EN1, EN2, BYP and READY against the logic function at each clock edge and EN fall. The benches probe nets inside the drawn core by their flat names in its extracted netlist (for example `xdut.xpump.xcore.xstage1_pa` for PA of stage 1).

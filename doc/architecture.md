@@ -150,4 +150,4 @@ The gate swing budget of the plan (0.72 to 0.78 of 2VDD) is restated. Its upper 
 
 ## Verification
 
-The regulation and startup benches judge the new wells with the same figures as before, with the restore junctions taken against PA and PB. The stress tables of the measurement code leave out the 5 V devices (clamps and bypass). The startup bench already holds EN low for its first microsecond, so the bypass at rest is covered. The clock-stop bench regulates at 60 uA, holds the clock low or EN low for 20 us, and lets the pump run again until the rail has recovered. It prints the stage order, the stress and the well forward bias over the stop, and the level after recovery. It runs outside CI, because no row holds it until the falling-rail case is fixed. Runs outside CI cover the crossings of the specification's ranges and a start-up with the kit's vertical PNP at the junction with the largest remaining forward bias. The model bench runs at every corner in CI and prints the model's error against the transistors. The logic bench and the reset test run on the RTL and on the routed netlist, and the flow's timing on the routed layout.
+The regulation and startup benches judge the new wells with the same figures as before, with the restore junctions taken against PA and PB. The stress tables of the measurement code leave out the 5 V devices (clamps and bypass). The startup bench ramps every supply from 0 V in 100 ns and holds EN low for 15 us after the ramp, so the bypass is covered while it charges the rail and then at rest. The clock-stop bench regulates at 60 uA, holds the clock low or EN low for 20 us, and lets the pump run again until the rail has recovered. It prints the stage order, the stress and the well forward bias over the stop, and the level after recovery. It runs outside CI, because no row holds it until the falling-rail case is fixed. Runs outside CI cover the crossings of the specification's ranges and a start-up with the kit's vertical PNP at the junction with the largest remaining forward bias. The model bench runs at every corner in CI and prints the model's error against the transistors. The logic bench and the reset test run on the RTL and on the routed netlist, and the flow's timing on the routed layout.

@@ -174,3 +174,21 @@ With the event-driven logic started at its reset levels, the comparator came out
 ## Event-driven logic not found under a folder with capitals
 
 A CI run in a folder made by mktemp (/tmp/tmp.bxXCeroD3g) lost every whole-circuit run: Icarus could not open build/netlist/ctrl.vvp, because ngspice folds d_cosim's sim_args to lower case and the absolute path held capitals. The earlier CI folders were all lower case, so it had not shown. The generated subcircuit now names the file from the run folder, six levels below the project's root where signoff runs every simulation, and the generator refuses a path that is not lower case inside the project. A simulation run in another folder (signoff sim --out elsewhere) cannot find the logic and fails.
+
+## Settling missed when EN follows a fast supply ramp
+
+The startup bench started from the DC operating point with EN low, in which the bypass gates, the bias nodes and the rail are already at rest. Started instead from 0 V, with VDD, the clock and enable buffers and IBIAS rising in 100 ns and EN raised 2 us after the ramp, the whole circuit settled in 23.2 us at ss_cold and 21.9 us at ss_hot, beyond the 20 us of the settling row. Two parts of the IP are still slow after a fast ramp. The bypass gates BG1 and BG2 are lifted to about 0.59 V by coupling and fall only through their 50 nA sink, so the rail reaches VDD less 48 mV (60 uA through the bypasses) about 6 us after the ramp at ss_cold. The bias of the two clock drivers settles later: PB, on 32 MOS capacitors of 5 um by 5 um, is pulled down by the NBIAS mirror, and NBH, on 24 such capacitors, is then charged through a stack of three PMOS of W = 1 um and L = 0.5 um. At ss_cold NBH is at 0.05 V 6 us after the ramp, 0.76 V after 12 us and 0.79 V after 16 us (one power-up run with EN held low and every node voltage written each 100 ns, outside CI). Until then the CK pull-downs carry little current, the pump delivers less than the load, and VOUT sags after enable before it climbs. Raised 4 us to 8 us after the ramp, EN also put the start-up stress at ss_hot 14 mV to 19 mV over VDD.
+
+The runs, each a `signoff sim` of the power-up startup bench on the working tree (outside CI), with EN raised the given time after the 100 ns ramp and the run long enough after enable for 10 us of final level after settling:
+
+| EN after the ramp | ss_cold: VOUT at EN, settling, stress | ss_hot: VOUT at EN, settling, stress |
+|---|---|---|
+| 2 us | 0.434 V, 23.18 us, -106.6 mV | 0.754 V, 21.94 us, -4.6 mV |
+| 4 us | 1.447 V, 20.68 us, -59.6 mV | 1.466 V, 18.42 us, +18.7 mV |
+| 6 us | 1.551 V, 17.80 us, -54.9 mV | 1.544 V, 15.68 us, +17.5 mV |
+| 8 us | 1.552 V, 15.12 us, -50.9 mV | 1.546 V, 13.04 us, +14.1 mV |
+| 10 us | 1.552 V, 12.42 us, -60.8 mV | 1.546 V, 10.90 us, -14.2 mV |
+| 12 us | 1.552 V, 10.68 us, -96.7 mV | 1.546 V, 10.18 us, -27.8 mV |
+| 16 us | 1.552 V, 10.34 us, -100.7 mV | |
+
+With EN 2 us after the ramp, tt settled in 19.40 us and ff_hot in 15.80 us. The settling row holds at ss_cold from a wait of about 5 us and the stress row at ss_hot from about 9 us. The IP now states that EN stays low for at least 15 us after VDD has reached 1.6 V, and the startup bench starts from 0 V with no initial condition and raises EN 15 us after the ramp, so every CI run holds the start-up from that state. The circuit is unchanged.
