@@ -11,9 +11,9 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml signoff/crossings.tom
 .PHONY: all netlist schematics layout test check clean
 
 # CPU seconds per simulated microsecond of the startup bench at tt with the
-# extracted core, from a timed signoff sim with seven other simulations
-# running (264 s for 25 us)
-STARTUP_CPU_S_PER_US := 10.5
+# extracted core, from a timed signoff sim with two to four other simulations
+# running (1058 s for 39.1 us)
+STARTUP_CPU_S_PER_US := 27
 STARTUP_US := 39
 STARTUP_MINUTES := $(shell awk 'BEGIN { printf "%.0f", $(STARTUP_US) * $(STARTUP_CPU_S_PER_US) / 60 }')
 # CPU minutes of the whole check on 2 cores, from the CI run in the README

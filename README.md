@@ -75,7 +75,7 @@ You need the SKY130 PDK under `PDK_ROOT`, ngspice (with XSPICE and d_cosim), xsc
 
 | Command | What it runs | One core | Eight cores | Non-zero exit |
 |---|---|---|---|---|
-| `make` | netlists the leaf cells, routes the control logic (about 70 s), draws the core, then `signoff sim` of the startup bench at tt: the whole circuit from EN low to a regulated rail, 25 us simulated, with the core extracted | about 4.5 minutes (264 s, measured with seven other simulations running) | the same, one simulation | the exit status of `signoff sim`: a row of the startup bench missed, or the simulation or its post script failed. `signoff sim` does not read the open items, so the out-of-reach forward-bias row from enable makes it exit 1 |
+| `make` | netlists the leaf cells, routes the control logic (about 70 s), draws the core, then `signoff sim` of the startup bench at tt: the whole circuit from a supply ramp with EN low to a regulated rail, 39 us simulated, with the core extracted | about 18 minutes (1058 s, measured with two to four other simulations running) | the same, one simulation | the exit status of `signoff sim`: a row of the startup bench missed, or the simulation or its post script failed. `signoff sim` does not read the open items, so the out-of-reach forward-bias row from enable makes it exit 1 |
 | `make check` | netlists the leaf cells, routes the control logic with the OpenROAD flow, draws the core, runs the pytest tests of the measurement code and the model, then `signoff run` on signoff/globoost.toml (every bench at every corner, supply, load and mismatch sample that a row names, with the core and the routed logic extracted, the model, logic and flow commands, and the three faults) and on signoff/pumpcore.toml (DRC, LVS and the core bench of the drawn core, and the layout fault) | 77.7 minutes and 149.9 CPU minutes on 2 cores (`.ci/run` held to 2 cores) | 26.8 minutes and 177.2 CPU minutes in the CI run of the results above (see CI time) | the largest exit status of `signoff run`: 1 for SIGNOFF FAIL (a row missed that is not on the open-items list, a stale open item, a fault not caught, a run that could not complete), 2 for a configuration that can't be read. A pytest failure or a failed flow stops it before any simulation |
 
 Both commands say what they run and how long it takes before they start, print no progress while the simulations run, and print the open items (`signoff/pending`) after the verdict, so that a missed row can be read against its reason. `.ci/run` installs what the checks use and then runs `make check`.
