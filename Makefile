@@ -16,9 +16,9 @@ CONFIGS := $(filter-out %.limits.toml signoff/corners.toml signoff/crossings.tom
 STARTUP_CPU_S_PER_US := 27
 STARTUP_US := 39
 STARTUP_MINUTES := $(shell awk 'BEGIN { printf "%.0f", $(STARTUP_US) * $(STARTUP_CPU_S_PER_US) / 60 }')
-# CPU minutes of the whole check on 2 cores, from the CI run in the README
-# (77.7 minutes of wall time)
-CHECK_CPU_MINUTES := 150
+# CPU minutes of the whole check on 2 cores, estimated in the README from the
+# 8-core CI run (483.5 CPU minutes) and the first runs of a 2-core one
+CHECK_CPU_MINUTES := 270
 
 all: netlist layout
 	@echo "make: the whole circuit from power-up at tt (startup bench, $(STARTUP_US) us simulated)"

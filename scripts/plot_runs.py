@@ -14,7 +14,7 @@ from globoost.waveforms import read_table, signal  # noqa: E402
 # per kind: waveform file, window in us (None for the whole run), axis label, title
 KINDS = {
     "startup": ("startup.txt", None, "time from EN rising (us)",
-                "Start-up with 470 pF and 60 uA (extracted pump core)"),
+                "Power-up and start-up, 470 pF, 60 uA (extracted pump core)"),
     # a window late in the run, clear of the start from .ic
     "ripple": ("regulation.txt", (6, 10), "time (us)",
                "Regulated output at 60 uA, 470 pF (extracted pump core)"),

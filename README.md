@@ -16,22 +16,22 @@ globoost is a regulated on-chip charge pump for SKY130. From a 1.6 V to 1.95 V s
 
 ## Results
 
-All figures below come from the `signoff run` of the CI run on a clean clone of the commit "Leave the first burst after enable out of the regulation window, and write the datasheet" (`.ci/run` with an empty HOME, 8 cores), which ended in SIGNOFF OPEN for signoff/globoost.toml (only the two out-of-reach rows open) and SIGNOFF PASS for signoff/pumpcore.toml. The pump core (both stages, both level shifters, the OUT1 reservoir and the bypass sink) is simulated as its extracted layout, with device sizes and capacitance and without wire resistance. The control logic is the flow's routed netlist, event-driven in the whole-circuit benches and extracted from its routed layout in the ctrl bench. The other blocks (nonoverlap, clkdriver, divider, comparator, bias) are schematic netlists from xschem, with junction areas and estimated wire loads. signoff prints such mixed runs as "on the schematic", because not every block is drawn. Worst is over the four corners (tt, ss_cold, ss_hot, ff_hot) and the supply and load points that the row names. The supply current and the efficiency count the 2 uA that the IP sinks at IBIAS.
+All figures below come from the `signoff run` of the CI run on a clean clone of the commit "Time the power-up startup bench for the make target and its README row" (`.ci/run` with an empty HOME, 8 cores), which ended in SIGNOFF OPEN for signoff/globoost.toml (three rows open: the two out-of-reach well rows, and efficiency at fs_hot) and SIGNOFF PASS for signoff/pumpcore.toml, with exit 0. The pump core (both stages, both level shifters, the OUT1 reservoir and the bypass sink) is simulated as its extracted layout, with device sizes and capacitance and without wire resistance. The control logic is the flow's routed netlist, event-driven in the whole-circuit benches and extracted from its routed layout in the ctrl bench. The other blocks (nonoverlap, clkdriver, divider, comparator, bias) are schematic netlists from xschem, with junction areas and estimated wire loads. signoff prints such mixed runs as "on the schematic", because not every block is drawn. Worst is over the five corners (tt, ss_cold, ss_hot, ff_hot, fs_hot) and the supply and load points that the row names. The supply current and the efficiency count the 2 uA that the IP sinks at IBIAS.
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
-| Regulated output, 0 to 60 uA, 1.6 V to 1.95 V | 3.744 V to 4.056 V | 3.929 V | ff_hot, no load, 1.95 V | 3.899 V to 3.929 V | met |
+| Regulated output, 0 to 60 uA, 1.6 V to 1.95 V | 3.744 V to 4.056 V | 3.930 V | fs_hot, no load, 1.95 V | 3.893 V to 3.930 V | met |
 | Regulated output under mismatch, 60 uA, 10 samples | 3.744 V to 4.056 V | 3.930 V | tt, sample 2 | 3.893 V to 3.930 V | met |
-| Ripple, 0 to 60 uA | 150 mV | 93.7 mV | ss_cold, 60 uA, 1.95 V | 40.3 mV to 93.7 mV | met |
+| Ripple, 0 to 60 uA | 150 mV | 109.1 mV | fs_hot, no load, 1.95 V | 40.3 mV to 109.1 mV | met |
 | No-load supply current, tt | 40 uA | 20.8 uA | 1.95 V | 19.6 uA to 20.8 uA | met |
-| Efficiency at 60 uA and 1.8 V | 40 % | 43.6 % | ff_hot | 43.6 % to 59.9 % | met |
+| Efficiency at 60 uA and 1.8 V | 40 % | 36.3 % | fs_hot | 36.3 % to 59.9 % (43.6 % or more at the other four corners) | missed at fs_hot, open |
 | Efficiency at tt (stretch) | 55 % | 58.9 % | tt | | met |
 | Regulated-level sigma over mean (stretch) | 0.01 | 0.0033 | tt, 10 samples | | met |
-| Open-loop output over 3VDD at 1.6 V, no load | 0.90 | 0.967 | ff_hot | 0.967 to 0.996 | met |
-| Settling from enable, 470 pF and 60 uA | 20 us | 10.4 us | ss_cold | 6.6 us to 10.4 us | met |
-| Whole circuit regulates from enable, tt | 3.744 V to 4.056 V | 3.913 V | tt | | met |
-| Whole circuit regulates from enable, every corner | 3.744 V to 4.056 V | 3.913 V | tt | 3.903 V to 3.913 V | met |
-| Model against the extracted transistors, unregulated output at 60 uA and 1.8 V | 3 % | 0.75 % | ss_hot | 0.43 % to 0.75 % | met |
+| Open-loop output over 3VDD at 1.6 V, no load | 0.90 | 0.946 | fs_hot | 0.946 to 0.996 | met |
+| Settling from enable, 470 pF and 60 uA, EN 15 us after a 100 ns supply ramp | 20 us | 10.36 us | ss_cold | 6.60 us to 10.36 us | met |
+| Whole circuit regulates from enable, tt | 3.744 V to 4.056 V | 3.914 V | tt | | met |
+| Whole circuit regulates from enable, every corner | 3.744 V to 4.056 V | 3.914 V | tt | 3.901 V to 3.914 V | met |
+| Model against the extracted transistors, unregulated output at 60 uA and 1.8 V | 3 % | 1.105 % | fs_hot | 0.431 % to 1.105 % | met |
 | Output resistance at 1.6 V and 60 uA, from the model with the extracted core's parameters (own row) | 9.6 kOhm | 3.79 kOhm | ff_hot | 3.03 kOhm to 3.79 kOhm | met |
 | Logic bench failures, RTL and routed netlist | 0 | 0 | | | met |
 | Unknown outputs after reset in Icarus, RTL and routed netlist | 0 | 0 | | | met |
@@ -39,13 +39,13 @@ All figures below come from the `signoff run` of the CI run on a clean clone of 
 | Hold slack of the routed logic, slow and fast corners, 5 % derate | 0 ns | 0.158 ns | fast, sync1 to enabled | | met |
 | Routing and DRC violations left by the flow | 0 | 0 | | | met |
 | Pump device stress over VDD, regulating (own row) | 0 mV | -138.6 mV | ss_hot, no load, 1.95 V | -430.1 mV to -138.6 mV | met |
-| Pump device stress over VDD, from enable (own row) | 0 mV | -31.7 mV | ss_hot | -224.3 mV to -31.7 mV | met |
-| Well forward bias, regulating (own row) | 200 mV | 423.7 mV | ss_cold, 60 uA, 1.95 V | 184.7 mV to 423.7 mV | missed, out of reach |
-| Well forward bias, from enable (own row) | 200 mV | 869.0 mV | ss_cold | 609.4 mV to 869.0 mV | missed, out of reach |
+| Pump device stress over VDD, from enable after power-up (own row) | 0 mV | -31.9 mV | ss_hot | -224.3 mV to -31.9 mV | met |
+| Well forward bias, regulating (own row) | 200 mV | 423.7 mV | ss_cold, 60 uA, 1.95 V | 156.3 mV to 423.7 mV | missed, out of reach |
+| Well forward bias, from enable after power-up (own row) | 200 mV | 875.1 mV | ss_cold | 528.5 mV to 875.1 mV | missed, out of reach |
 | AUX at the kick, regulating (own rows) | 90 % of VDD | 98.7 % | ff_hot, no load, 1.95 V | 98.7 % to 104.2 % | met |
 | Routed control logic, extracted, every corner (own row) | 0 wrong bits | 0 | | slowest output 0.50 ns (ff_hot) to 1.14 ns (ss_cold) | met |
 | Routed control logic, extracted, under mismatch, 50 samples (own row) | 0 wrong bits | 0 | tt | | met |
-| Drawn core: open-loop output over 3VDD at 1.6 V, kit clock buffers (signoff/pumpcore.toml) | 0.90 | 0.963 | ff_hot | 0.963 to 0.998 | met |
+| Drawn core: open-loop output over 3VDD at 1.6 V, kit clock buffers (signoff/pumpcore.toml) | 0.90 | 0.941 | fs_hot | 0.941 to 0.998 | met |
 | Drawn core: DRC (KLayout deck and Magic's full rules) and LVS (signoff/pumpcore.toml) | 0 errors, match | 0, match | | | met |
 
 Four planted faults are caught. The level-shifter clocks swapped in the core's schematic and layout alike (LVS still matches) fail the open-loop gain row. The pump capacitor unit entered as 30 um by 3 um in schematic and layout alike takes the model's output resistance at 1.6 V to 11.6 kOhm (tt, in a run of the patched design on the working tree) and fails the output-resistance row. EN1 taken from CMP in place of EN2 in the RTL fails the logic bench, and a switch well drawn over the restore well of its branch fails LVS of the drawn core.
@@ -58,16 +58,17 @@ The model bench at 1.8 V and 60 uA, in the same CI run:
 | ss_cold | 5.218 V | 5.196 V | 0.43 % | 0.00 uA | 62.5 %, 63.8 % | 3.917 V, 83.6 mV |
 | ss_hot | 5.168 V | 5.130 V | 0.75 % | 1.39 uA | 61.0 %, 61.5 % | 3.918 V, 90.1 mV |
 | ff_hot | 5.020 V | 4.997 V | 0.46 % | 41.2 uA | 47.5 %, 45.0 % | 3.917 V, 91.1 mV |
+| fs_hot | 4.935 V | 4.881 V | 1.105 % | 71.4 uA | 39.4 %, 38.8 % | 3.915 V, 85.7 mV |
 
-The comparator's input noise, referred to the rail, is an estimate of 0.79 mV to 1.09 mV rms from a .noise run of the comparator 10 mV below VREF, because ngspice has no periodic noise analysis. The pump efficiency here is that of the unregulated pump at 60 uA, not the regulated efficiency of the rows above.
+The comparator's input noise, referred to the rail, is an estimate of 0.79 mV to 1.67 mV rms (fs_hot) from a .noise run of the comparator 10 mV below VREF, because ngspice has no periodic noise analysis. The pump efficiency here is that of the unregulated pump at 60 uA, not the regulated efficiency of the rows above.
 
-![VOUT from enable at the four corners](doc/startup.png)
+![VOUT from power-up and enable at the five corners](doc/startup.png)
 
-The plot shows the startup bench at each corner, drawn by `scripts/plot_runs.py startup` (which needs matplotlib) from the run folders of the 2-core CI run in the CI time section, whose startup runs are those of the run above.
+The plot shows the startup bench at each corner, timed from EN, drawn by `scripts/plot_runs.py startup` (which needs matplotlib) from the run folders of the CI run above: every supply rises from 0 V in 100 ns, EN rises 15 us after the ramp, and VOUT climbs from the level that the bypasses hold, VDD less 32 mV to 54 mV with the 60 uA load.
 
-Every open item and its reason is in `signoff/pending`, which `make check` prints. The two well rows are listed as out of reach, with the records of their attempts in `doc/attempts` and `doc/failures.md`. The substrate run on the extracted core (`make substrate`, on the design before the synthesised logic) put a peak of 121.2 uA, held for 1 ns, into the substrate from the worst junction (the stage-1 pump node at the first kicks after enable), falling below 10 uA within 1 us of enable. It was not run again with the routed logic.
+Every open item and its reason is in `signoff/pending`, which `make check` prints. The two well rows are listed as out of reach, with the records of their attempts in `doc/attempts` and `doc/failures.md`. Efficiency is missed at fs_hot alone (36.3 % at 1.8 V and 60 uA, 358 uA from the supply), where the low-threshold PMOS switches leak most (71.4 uA a stage in the model bench, against 41.2 uA at ff_hot); no design change has been tried for it yet. The substrate run on the extracted core (`make substrate`, on the design before the synthesised logic) put a peak of 121.2 uA, held for 1 ns, into the substrate from the worst junction (the stage-1 pump node at the first kicks after enable), falling below 10 uA within 1 us of enable. It was not run again with the routed logic.
 
-The stress figure counts every terminal pair of the pump switches and restore devices except gate to bulk. The oxide pairs alone (gate to source, gate to drain, drain to source) stay 138.6 mV or more below VDD at the 16 supply and load points of the stress row (``oxide_stress_mv``). The forward bias that remains while regulating is mostly a kicked pump node at the end of a burst, when both clocks park high and the node has no conducting output switch. From enable it is the start-up regime, in which OUT is still near IN and each kicked node rises nearly VDD above it. Both are analysed in `doc/architecture.md` and `doc/failures.md`.
+The stress figure counts every terminal pair of the pump switches and restore devices except gate to bulk. The oxide pairs alone (gate to source, gate to drain, drain to source) stay 138.6 mV or more below VDD at the 20 supply and load points of the stress row (``oxide_stress_mv``). The forward bias that remains while regulating is mostly a kicked pump node at the end of a burst, when both clocks park high and the node has no conducting output switch. From enable it is the start-up regime, in which OUT is still near IN and each kicked node rises nearly VDD above it. Both are analysed in `doc/architecture.md` and `doc/failures.md`. The rows from enable judge the run from the EN edge on. Before it, during the 100 ns supply ramp and before the stage bypasses conduct, OUT1 is charged through the stage-1 input switches' p+ junctions, and IN sits up to 997.6 mV above the stage-1 well (ss_cold; 789.3 mV to 997.6 mV over the corners, `powerup_well_forward_mv`). No row judges the ramp and no run has measured its substrate current; it stands in `signoff/pending`. The device stress before EN stays 602.4 mV or more below VDD (`powerup_stress_mv`).
 
 ## Using it
 
@@ -85,7 +86,7 @@ Runs outside CI, recorded in `doc/design_review.rst`:
 | Command | What it runs |
 |---|---|
 | `make flow` | the control logic through the stock OpenROAD flow into `build/flow` (also run by `make` and `make check`), about 70 s on one core, then its timing at the slow and fast corners |
-| `make sweeps` | the model bench at the four corners, the model's load-line (0 to 120 uA at 1.8 V) and supply (1.6 V to 1.95 V at 60 uA) sweeps with their plots (`doc/model_load.png`, `doc/model_supply.png`), and two transistor runs that check the curves; about 8 minutes |
+| `make sweeps` | the model bench at tt, ss_cold, ss_hot and ff_hot (not fs_hot), the model's load-line (0 to 120 uA at 1.8 V) and supply (1.6 V to 1.95 V at 60 uA) sweeps with their plots (`doc/model_load.png`, `doc/model_supply.png`), and two transistor runs that check the curves; about 8 minutes |
 | `make phases` | the phase sweep at ss_cold and ff_hot, ten runs a corner, one for each fall of CMP |
 | `make crossings` | the ctrl, phases, unregulated and regulation (60 uA) benches at the crossings of the specification's ranges: ss_cold, ff at 125 C and 1.6 V, ss with low resistors and capacitors, ff with high ones; about 60 CPU minutes (estimated), run one after another |
 | `make substrate` | start-up at ss_cold with the kit's vertical PNPs at the two worst junctions; about 18 CPU minutes on the schematic design, not timed on the drawn core |
@@ -173,8 +174,8 @@ CLK and EN reach the IP through kit clock buffers from 2 ns edges, VREF through 
 
 ## CI time
 
-Every locked row runs at every corner it names, and the project's own rows add the ctrl bench and the output-resistance row. signoff/globoost.toml runs 38 transistor-level runs of the whole circuit with the extracted core (16 regulation points, 4 efficiency points, 10 mismatch samples, 4 startup, 4 unregulated), 54 runs of the ctrl bench on the extracted routed logic (4 corners and 50 mismatch samples, trtol=1, about 20 s each), 4 runs of the model bench (75 s to 95 s each) and 4 of the parameters bench (about 20 s each), and the logic and flow commands (about 20 s and 1 s). Its faults add 4 unregulated runs, 4 parameters runs and one logic run, each after its own build. The build runs the OpenROAD flow once (about 70 s on one core). signoff/pumpcore.toml adds DRC in both decks (about 1 minute), LVS and extraction (about 10 s each), 4 runs of the core bench and the layout fault (one more layout and LVS). Each ngspice run uses one core. The clock-stop and phase benches are not in CI.
+Every locked row runs at every corner it names, and the project's own rows add the ctrl bench and the output-resistance row. signoff/globoost.toml runs 45 transistor-level runs of the whole circuit with the extracted core (20 regulation points, 5 efficiency points, 10 mismatch samples, 5 startup, 5 unregulated), 55 runs of the ctrl bench on the extracted routed logic (5 corners and 50 mismatch samples, trtol=1), 5 runs of the model bench and 5 of the parameters bench, and the logic and flow commands. Its faults add 5 unregulated runs, 5 parameters runs and one logic run, each after its own build. The build runs the OpenROAD flow once (about 70 s on one core). signoff/pumpcore.toml adds DRC in both decks, LVS and extraction, 5 runs of the core bench and the layout fault (one more layout and LVS). Each ngspice run uses one core. The clock-stop and phase benches are not in CI.
 
-The CI run of this configuration on a clean clone of the commit "Start the event-driven logic at its reset levels (BYP complemented inside Icarus), add the model's sweep plots and the ripple plot script, and record the first CI run with the routed logic", with `.ci/run` held to 2 cores by its CPU affinity (and other simulations of the design review on the remaining cores), took 77.7 minutes and 149.9 CPU minutes (user and system time of every process that it started), inside the 100 minutes that CI may take on 2 cores with 22.3 minutes to spare. It ended in SIGNOFF FAIL for signoff/globoost.toml, because its regulation window took in a start-up burst at tt, 1.95 V, no load (failure notes, start-up burst inside the regulation window); the fix changes only the measurement, not what is simulated. On 8 cores, the CI run on a clean clone of the commit "Add the pump model with its command benches, tests and sweeps, the output-resistance row with its planted circuit fault, the review of the logic and model plan, and run the phase sweep one CMP fall a run" (the same benches, before the logic started at its reset levels) took 23.8 minutes and 157.4 CPU minutes. The CI run of the results above (the commit "Leave the first burst after enable out of the regulation window, and write the datasheet", 8 cores) took 26.8 minutes and 177.2 CPU minutes and ended with exit 0. Eight simulations at once run slower each than two, which is why the 8-core runs need more CPU time, and 8-core runs of one configuration spread by about 24 CPU minutes. The no-load regulation runs (60 us each, about 5 CPU minutes) take the largest share.
+The CI run of the results above, on a clean clone with all 8 cores of this machine, took 69.9 minutes and 483.5 CPU minutes (user and system time of every process that `.ci/run` started) and ended with exit 0. The check no longer fits the 100 minutes that CI may take on 2 cores. A run of the same commit held to 2 cores by its CPU affinity was stopped after its first two simulations, the no-load regulation points at tt, which took about 10.2 CPU minutes each, against 17 to 20 minutes for the same points in the 8-core run, where eight simulations share the memory. Scaled by that ratio, the whole check needs about 250 to 290 CPU minutes on 2 cores, or 125 to 145 minutes of wall time; the whole check was not run on 2 cores on this machine. The 2-core CI run of an earlier session (the commit "Start the event-driven logic at its reset levels (BYP complemented inside Icarus), add the model's sweep plots and the ripple plot script, and record the first CI run with the routed logic") took 77.7 minutes and 149.9 CPU minutes, with four corners and the startup bench from the operating point, and the 8-core CI run of the commit "Leave the first burst after enable out of the regulation window, and write the datasheet" took 177.2 CPU minutes, against 483.5 here. The fifth corner, the 15 us wait before EN in each startup run and slower simulations on this machine make the difference: the earlier startup bench at tt took 772 CPU seconds here with nine other simulations running, against the 264 s recorded in the earlier session with seven. The no-load regulation runs (60 us each) take the largest share. The CI time stands in `signoff/pending` until the check is cut.
 
 The run was cut from 473 CPU minutes by three changes: the KLU solver (about 1.7 times faster with the same results), a step limit of 2 ns in place of 0.5 ns (figures within 1 % of a 0.1 ns reference in a 5 us run at tt, 1.8 V, 60 uA), and shorter runs where the figure allows it (12 us in place of 25 us for the regulation points at 60 uA, 25 us in place of 35 us for start-up). Over the shorter window at 60 uA, read from the waveforms of the earlier 25 us runs, the averages moved by at most 2 mV and 1 % of efficiency, and the peak figures (ripple, stress, forward bias) read up to 30 mV lower, because fewer bursts are seen. The longer step moves peaks the other way: on the schematic design before the OUT1 reservoir, the worst regulation stress (ss_cold, 60 uA, 1.6 V) read -6.0 mV with the 2 ns step against -28.1 mV in a CI run with the 0.5 ns step and 25 us, and -33.5 mV when that run is read over its first 10 us only.

@@ -61,27 +61,29 @@ The technique's paper built the pump in twin-well 0.35 um and 0.18 um CMOS with 
 
 ## Performance
 
-Figures are from the CI run on a clean clone of the commit "Leave the first burst after enable out of the regulation window, and write the datasheet" (`signoff run signoff/globoost.toml`), unless the row names another run. Minimum and maximum are over the four corners (tt at 27 C and 1.8 V, ss_cold at -40 C, ss_hot at 125 C, ff_hot at 125 C, the slow corners with high and ff_hot with low resistors and capacitors) and over the supply and load points of the row. Typical is tt. The source column says what was simulated: "extracted" is the pump core as extracted from its layout, with the routed control logic and the other blocks as schematics with estimated wire loads; "model" is the Python model with the extracted core's parameters.
+Figures are from the CI run on a clean clone of the commit "Time the power-up startup bench for the make target and its README row" (`signoff run signoff/globoost.toml`), unless the row names another run. Minimum and maximum are over the five corners (tt at 27 C and 1.8 V, ss_cold at -40 C, ss_hot at 125 C, ff_hot at 125 C, fs_hot at 125 C and 1.95 V, the slow corners with high, ff_hot with low and fs_hot with typical resistors and capacitors) and over the supply and load points of the row. Typical is tt. The source column says what was simulated: "extracted" is the pump core as extracted from its layout, with the routed control logic and the other blocks as schematics with estimated wire loads; "model" is the Python model with the extracted core's parameters.
 
 | Figure | Condition | Minimum | Typical | Maximum | Limit | Source |
 |---|---|---|---|---|---|---|
-| Regulated output, ripple-averaged | 0 to 60 uA, 1.6 V to 1.95 V | 3.899 V | 3.913 V | 3.929 V | 3.744 V to 4.056 V | extracted |
+| Regulated output, ripple-averaged | 0 to 60 uA, 1.6 V to 1.95 V | 3.893 V | 3.913 V | 3.930 V | 3.744 V to 4.056 V | extracted |
 | Regulated output under mismatch | 60 uA, tt, 10 samples | 3.893 V | | 3.930 V | 3.744 V to 4.056 V | extracted |
 | Regulated-level sigma over mean | 60 uA, tt, 10 samples | | 0.0033 | | 0.01 (stretch) | extracted |
-| Ripple, peak to peak, 470 pF | 0 to 60 uA, 1.6 V to 1.95 V | 40.3 mV | 81.3 mV | 93.7 mV | 150 mV | extracted |
+| Ripple, peak to peak, 470 pF | 0 to 60 uA, 1.6 V to 1.95 V | 40.3 mV | 81.3 mV | 109.1 mV | 150 mV | extracted |
 | No-load supply current | tt, 1.6 V to 1.95 V | 19.6 uA | | 20.8 uA | 40 uA | extracted |
-| Power efficiency | 60 uA, 1.8 V | 43.6 % | 58.9 % | 59.9 % | 40 % (55 % at tt, stretch) | extracted |
-| Open-loop output over 3VDD | no load, 1.6 V | 0.967 | 0.996 | 0.996 | 0.90 | extracted |
-| Settling from enable to 2 % | 470 pF, 60 uA | 6.6 us | 7.5 us | 10.4 us | 20 us | extracted |
-| Open-loop output | 60 uA, 1.8 V | 4.997 V | 5.174 V | 5.196 V | | extracted (model bench) |
-| Model against transistors | open-loop output, 60 uA, 1.8 V | 0.43 % | 0.47 % | 0.75 % | 3 % | model and extracted |
+| Power efficiency | 60 uA, 1.8 V | 36.3 % (fs_hot; 43.6 % at the other corners) | 58.9 % | 59.9 % | 40 %, missed at fs_hot (55 % at tt, stretch) | extracted |
+| Open-loop output over 3VDD | no load, 1.6 V | 0.946 | 0.996 | 0.996 | 0.90 | extracted |
+| Settling from enable to 2 % | 470 pF, 60 uA, EN 15 us after a 100 ns supply ramp | 6.60 us | 7.40 us | 10.36 us | 20 us | extracted |
+| Open-loop output | 60 uA, 1.8 V | 4.881 V | 5.174 V | 5.196 V | | extracted (model bench) |
+| Model against transistors | open-loop output, 60 uA, 1.8 V | 0.431 % | 0.468 % | 1.105 % | 3 % | model and extracted |
 | Output resistance | 60 uA, 1.6 V | 3.03 kOhm | 3.34 kOhm | 3.79 kOhm | 9.6 kOhm | model |
 | Comparator hysteresis at the rail | 1.8 V | 18.5 mV | 21.1 mV | 22.5 mV | | model (block runs) |
-| Comparator input noise at the rail, rms | 1.8 V | 0.79 mV | 0.89 mV | 1.09 mV | | model, an estimate from .noise |
+| Comparator input noise at the rail, rms | 1.8 V | 0.79 mV | 0.89 mV | 1.67 mV | | model, an estimate from .noise |
 | Pump device stress over VDD | regulating, all points | | | -138.6 mV | 0 mV | extracted |
-| Pump device stress over VDD | from enable | | | -31.7 mV | 0 mV | extracted |
-| Well forward bias | regulating, all points | 184.7 mV | | 423.7 mV | 200 mV, missed | extracted |
-| Well forward bias | from enable | 609.4 mV | | 869.0 mV | 200 mV, missed | extracted |
+| Pump device stress over VDD | from enable after power-up | | | -31.9 mV | 0 mV | extracted |
+| Pump device stress over VDD | supply ramp and wait before EN | | | -602.4 mV | | extracted |
+| Well forward bias | regulating, all points | 156.3 mV | | 423.7 mV | 200 mV, missed | extracted |
+| Well forward bias | from enable after power-up | 528.5 mV | | 875.1 mV | 200 mV, missed | extracted |
+| Well forward bias | 100 ns supply ramp, before EN | 789.3 mV | 906.6 mV | 997.6 mV | not judged | extracted |
 | Control logic, slowest output after its edge | extracted routed logic, ctrl bench loads | 0.50 ns | 0.63 ns | 1.14 ns | 1.5 ns for EN1 and EN2 | extracted |
 | Control logic slack | ss_n40C_1v60 and ff_n40C_1v95, 5 % derate | 0.206 ns setup, 0.158 ns hold | | | 0 ns | flow timing (`make flow`) |
 | Pump core area | | | 0.188 mm2 (230 um by 818 um) | | | layout |
@@ -89,17 +91,19 @@ Figures are from the CI run on a clean clone of the commit "Leave the first burs
 
 The two well rows are missed at every corner and are out of reach after the attempts recorded in the failure notes: the forward bias comes from a kicked pump node at the end of a burst while regulating, and from the first kicks after enable, while OUT is still near IN. The substrate current that the worst junction injects at start-up was 121.2 uA for 1 ns in the substrate run on the design before the synthesised logic, falling below 10 uA within 1 us.
 
+Efficiency misses its row at fs_hot alone, 36.3 % at 1.8 V and 60 uA with 358 uA from the supply, because the low-threshold PMOS switches leak most at fs and 125 C (71.4 uA a stage in the model bench, against 41.2 uA at ff_hot); no design change has been tried for it yet. During the 100 ns supply ramp, before the stage bypasses conduct, OUT1 is charged through the stage-1 input switches' p+ junctions, with IN up to 997.6 mV above the stage-1 well at ss_cold. No row judges the ramp, and its substrate current has not been measured.
+
 ## Curves
 
-The load and supply curves come from the model, at each corner, with the parameters that the model bench took from the extracted core, in `make sweeps` on the working tree of the commit "Add the pump model with its command benches, tests and sweeps, the output-resistance row with its planted circuit fault, the review of the logic and model plan, and run the phase sweep one CMP fall a run". Its model bench gave the same figures as the CI run above. Two points of the curves were checked against transistor runs of the same deck at tt: 4.970 V against 4.954 V at 120 uA and 1.8 V (+0.32 %), and 4.590 V against 4.559 V at 60 uA and 1.6 V (+0.69 %). The regulated efficiency of the model counts the off-switch leakage only while the pump runs, so at ff_hot it reads about 56 % at 60 uA against the transistors' 43.6 %.
+The load and supply curves come from the model, at tt, ss_cold, ss_hot and ff_hot (fs_hot was not swept), with the parameters that the model bench took from the extracted core, in `make sweeps` on the working tree of the commit "Add the pump model with its command benches, tests and sweeps, the output-resistance row with its planted circuit fault, the review of the logic and model plan, and run the phase sweep one CMP fall a run". Its model bench gave the same figures as the CI run above at those four corners. Two points of the curves were checked against transistor runs of the same deck at tt: 4.970 V against 4.954 V at 120 uA and 1.8 V (+0.32 %), and 4.590 V against 4.559 V at 60 uA and 1.6 V (+0.69 %). The regulated efficiency of the model counts the off-switch leakage only while the pump runs, so at ff_hot it reads about 56 % at 60 uA against the transistors' 43.6 %.
 
 ![Output and efficiency against load, model](model_load.png)
 
 ![Output against supply, model](model_supply.png)
 
-The start-up and ripple plots are transistor runs (extracted core), drawn by `scripts/plot_runs.py` from the run folders of the 2-core CI run of the commit "Start the event-driven logic at its reset levels (BYP complemented inside Icarus), add the model's sweep plots and the ripple plot script, and record the first CI run with the routed logic", whose startup and regulation runs are those of the CI run above. The ripple plot shows tt at 1.8 V, ss_cold at 1.95 V (the largest ripple) and ff_hot at 1.8 V, all at 60 uA.
+The start-up and ripple plots are transistor runs (extracted core), drawn by `scripts/plot_runs.py`. The start-up plot is from the run folders of the CI run above, at the five corners, timed from EN: every supply rises from 0 V in 100 ns and EN rises 15 us after the ramp. The ripple plot is from the run folders of the 2-core CI run of the commit "Start the event-driven logic at its reset levels (BYP complemented inside Icarus), add the model's sweep plots and the ripple plot script, and record the first CI run with the routed logic", with the same regulation bench and circuit. The ripple plot shows tt at 1.8 V, ss_cold at 1.95 V (the largest ripple) and ff_hot at 1.8 V, all at 60 uA.
 
-![VOUT from enable at the four corners](startup.png)
+![VOUT from power-up and enable at the five corners](startup.png)
 
 ![Regulated output at 60 uA](ripple.png)
 
