@@ -108,7 +108,7 @@ Runs outside CI, recorded in `doc/design_review.rst`:
 | VOUT | output | 3.9 V rail, 0 to 60 uA, 470 pF external |
 | READY | output | high once the rail has reached its target after enable |
 
-Hold EN low until VDD and CLK are valid and VREF and IBIAS have settled, and for at least 15 us after VDD has reached 1.6 V, so that the stage bypasses have charged the rail to VDD and the bias of the clock drivers has settled. The settling figures hold from that state: the startup bench ramps every supply from 0 V in 100 ns with EN low and raises EN 15 us after the ramp. EN raised 2 us after a 100 ns supply ramp fails the settling row at ss_cold (23.2 us, a `signoff sim` run of the startup bench outside CI, recorded in doc/failures.md). READY is set by the first comparator sample that finds the rail at target after enable, so a reference that is still at 0 V when EN rises would set READY on a dead rail.
+Hold EN low until VDD and CLK are valid and VREF and IBIAS have settled, and for at least 15 us after VDD has reached 1.6 V, so that the stage bypasses have charged the rail to VDD and the bias of the clock drivers has settled. The settling figures hold from that state: the startup bench ramps every supply from 0 V in 100 ns with EN low and raises EN 15 us after the ramp. EN raised 2 us after a 100 ns supply ramp fails the settling row at ss_cold (23.2 us, a `signoff sim` run of the startup bench outside CI, recorded in the failure notes, "Settling missed when EN follows a fast supply ramp"). READY is set by the first comparator sample that finds the rail at target after enable, so a reference that is still at 0 V when EN rises would set READY on a dead rail.
 
 Do not stop CLK or drop EN while the rail is charged and loaded. Nothing pumps then. With EN low the stage bypasses engage only once the rail has fallen to VDD plus 0.5 V to 1.0 V, and with a stopped clock they never do, so a stage output sits up to 0.75 V below its input and the load current flows from VDD through the p+ junctions of the pump stages (745.9 mV at ss_cold with the clock held low for 20 us at 60 uA, in the clock-stop runs of `make interruptions` on the drawn core with the routed logic, recorded in `doc/design_review.rst`). EN low also cuts a running phase short, and a clock that stops inside a burst leaves the phase of its level enabled. EN low with no load was not run on this design. This is an open item after three recorded attempts (`signoff/pending`, doc/failures.md).
 

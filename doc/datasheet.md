@@ -42,7 +42,7 @@ The control logic samples the comparator at each rising edge of CLK. While the r
 | Rail decoupling | | 470 pF | |
 | EN held low after VDD has reached 1.6 V | 15 us | | |
 
-Hold EN low until VDD and CLK are valid and VREF and IBIAS have settled, and for at least 15 us after VDD has reached 1.6 V, so that the stage bypasses have charged the rail to VDD and the bias of the clock drivers has settled. The settling figures hold from that state (every supply ramped from 0 V in 100 ns, EN raised 15 us after the ramp). EN raised 2 us after a 100 ns supply ramp fails the settling row at ss_cold: 23.2 us against 20 us (a `signoff sim` run of the startup bench outside CI, in the failure notes). READY is set by the first comparator sample that finds the rail at target after enable, so a reference still at 0 V when EN rises would set READY on a dead rail. Do not stop CLK or drop EN while the rail is charged and loaded (see Limitations).
+Hold EN low until VDD and CLK are valid and VREF and IBIAS have settled, and for at least 15 us after VDD has reached 1.6 V, so that the stage bypasses have charged the rail to VDD and the bias of the clock drivers has settled. The settling figures hold from that state (every supply ramped from 0 V in 100 ns, EN raised 15 us after the ramp). EN raised 2 us after a 100 ns supply ramp fails the settling row at ss_cold: 23.2 us against 20 us (a `signoff sim` run of the startup bench outside CI, in the failure notes, "Settling missed when EN follows a fast supply ramp"). READY is set by the first comparator sample that finds the rail at target after enable, so a reference still at 0 V when EN rises would set READY on a dead rail. Do not stop CLK or drop EN while the rail is charged and loaded (see Limitations).
 
 ## Changes for SKY130
 
