@@ -26,7 +26,7 @@ def stage_nets(signals):
     return nets
 
 
-def device_figures(signals, vdd, start=None, stop=None):
+def device_figures(signals, vdd, start=None, stop=None, label="run"):
     """Terminal stress, oxide stress alone and well forward bias, over a window or the run."""
     time = signal(signals, "time")
     inside = np.ones_like(time, dtype=bool)
@@ -38,7 +38,7 @@ def device_figures(signals, vdd, start=None, stop=None):
     stress, where = peak_stress(time, nets, all_devices(), vdd)
     oxide, oxide_where = peak_stress(time, nets, all_devices(), vdd, pairs=OXIDE_PAIRS)
     forward, junction = peak_forward_bias(time, nets, all_junctions())
-    print(f"worst stress at {where}, worst oxide stress at {oxide_where}, "
+    print(f"{label}: worst stress at {where}, worst oxide stress at {oxide_where}, "
           f"worst forward bias at {junction}", file=sys.stderr)
     return {"stress_mv": stress * 1e3, "oxide_stress_mv": oxide * 1e3,
             "well_forward_mv": forward * 1e3}
@@ -124,8 +124,8 @@ def startup(signals):
         "vout_avg": final,
         "vout_at_enable": float(np.interp(enable, time, vout)),
     }
-    figures.update(device_figures(signals, vdd, enable, time[-1]))
-    before = device_figures(signals, vdd, time[0], enable)
+    figures.update(device_figures(signals, vdd, enable, time[-1], "from enable"))
+    before = device_figures(signals, vdd, time[0], enable, "before enable")
     figures.update({f"powerup_{name}": value for name, value in before.items()})
     return figures
 

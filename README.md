@@ -170,12 +170,12 @@ The datasheet (`doc/datasheet.md`) gives every figure with its run, the curves a
 | substrate (outside CI) | a start-up from the DC operating point with EN low, as the startup bench started before it ramped the supply, with the kit's vertical PNPs at the restore drain of stage 2 and the stage-1 pump node | EN rises at 1 us, 35 us | substrate_gate_peak_ua, substrate_gate_mean_na, substrate_pump_peak_ua, substrate_pump_mean_na |
 | clockstop (outside CI) | globoost at 60 uA, the clock held low (stop_clock = 1) or EN held low (stop_clock = 0) from 4 us to 24 us | VOUT at 3.9 V by .ic, 36 us | stage_reverse_mv, stress_mv, well_forward_mv over the stop, vout_at_resume, recovery_us, vout_end |
 
-CLK and EN reach the IP through kit clock buffers from 2 ns edges, VREF through 10 kOhm, IBIAS as 2 uA with 100 MOhm across it and VDD through 0.5 Ohm. The load is 470 pF and a sink that draws iload above 0.5 V and proportionally less below. The Python package `globoost` measures the waveforms that each bench writes. Averages and ripple are taken between the first and the last burst start after the first 2 us, leaving out the first burst after enable, which refills a pump started from .ic levels, so they span whole regulation cycles. The supply current and the efficiency come from the supply charge, supply energy and load energy that the regulation bench integrates on capacitors inside the simulation, over the same window, so they do not depend on the time step. The regulation, startup, unregulated, ctrl and clockstop benches keep results on a 0.5 ns grid (0.1 ns for ctrl) and let the simulator's step grow to at most 2 ns. The phases and substrate benches, outside CI, keep their earlier steps (0.1 ns and 0.5 ns). Every run uses the KLU solver (`[spice] options` in the configuration). Settling uses the output averaged over a sliding 1 us window. `stress_mv` is the largest excess over VDD of any terminal pair of a pump switch or restore device, from levels held for 1 ns or more. The gate clamps and the bypass devices are 5 V devices and are left out. Gate to bulk is left out, because a gate far below its well is reached only with the channel inverted, and the oxide then sees the source potential. `well_forward_mv` is the largest level, held for 1 ns, of any p+ net above its well: IN, PA and PB over the stage well, GA over the restore well on PA and GB over the one on PB. The ctrl bench checks every stored bit of EN1, EN2, BYP and READY against the logic function at each clock edge and EN fall. The benches probe nets inside the drawn core by their flat names in its extracted netlist (for example `xdut.xpump.xcore.xstage1_pa` for PA of stage 1).
+CLK and EN reach the IP through kit clock buffers from 2 ns edges, VREF through 10 kOhm, IBIAS as 2 uA with 100 MOhm across it and VDD through 0.5 Ohm. In the startup bench the event-driven logic sits at its reset levels from the start, as EN low resets every flop, and its input bridges switch at half the final VDD; its output stages are transistor copies on VDD, so its outputs follow the ramp, but the logic's own power-up is not simulated. The load is 470 pF and a sink that draws iload above 0.5 V and proportionally less below. The Python package `globoost` measures the waveforms that each bench writes. Averages and ripple are taken between the first and the last burst start after the first 2 us, leaving out the first burst after enable, which refills a pump started from .ic levels, so they span whole regulation cycles. The supply current and the efficiency come from the supply charge, supply energy and load energy that the regulation bench integrates on capacitors inside the simulation, over the same window, so they do not depend on the time step. The regulation, startup, unregulated, ctrl and clockstop benches keep results on a 0.5 ns grid (0.1 ns for ctrl) and let the simulator's step grow to at most 2 ns. The phases and substrate benches, outside CI, keep their earlier steps (0.1 ns and 0.5 ns). Every run uses the KLU solver (`[spice] options` in the configuration). Settling uses the output averaged over a sliding 1 us window. `stress_mv` is the largest excess over VDD of any terminal pair of a pump switch or restore device, from levels held for 1 ns or more. The gate clamps and the bypass devices are 5 V devices and are left out. Gate to bulk is left out, because a gate far below its well is reached only with the channel inverted, and the oxide then sees the source potential. `well_forward_mv` is the largest level, held for 1 ns, of any p+ net above its well: IN, PA and PB over the stage well, GA over the restore well on PA and GB over the one on PB. The ctrl bench checks every stored bit of EN1, EN2, BYP and READY against the logic function at each clock edge and EN fall. The benches probe nets inside the drawn core by their flat names in its extracted netlist (for example `xdut.xpump.xcore.xstage1_pa` for PA of stage 1).
 
 ## CI time
 
 Every locked row runs at every corner it names, and the project's own rows add the ctrl bench and the output-resistance row. signoff/globoost.toml runs 45 transistor-level runs of the whole circuit with the extracted core (20 regulation points, 5 efficiency points, 10 mismatch samples, 5 startup, 5 unregulated), 55 runs of the ctrl bench on the extracted routed logic (5 corners and 50 mismatch samples, trtol=1), 5 runs of the model bench and 5 of the parameters bench, and the logic and flow commands. Its faults add 5 unregulated runs, 5 parameters runs and one logic run, each after its own build. The build runs the OpenROAD flow once (about 70 s on one core). signoff/pumpcore.toml adds DRC in both decks, LVS and extraction, 5 runs of the core bench and the layout fault (one more layout and LVS). Each ngspice run uses one core. The clock-stop and phase benches are not in CI.
 
-The CI run of the results above, on a clean clone with all 8 cores of this machine, took 69.9 minutes and 483.5 CPU minutes (user and system time of every process that `.ci/run` started) and ended with exit 0. The check no longer fits the 100 minutes that CI may take on 2 cores. A run of the same commit held to 2 cores by its CPU affinity was stopped after its first two simulations, the no-load regulation points at tt, which took about 10.2 CPU minutes each, against 17 to 20 minutes for the same points in the 8-core run, where eight simulations share the memory. Scaled by that ratio, the whole check needs about 250 to 290 CPU minutes on 2 cores, or 125 to 145 minutes of wall time; the whole check was not run on 2 cores on this machine. The 2-core CI run of an earlier session (the commit "Start the event-driven logic at its reset levels (BYP complemented inside Icarus), add the model's sweep plots and the ripple plot script, and record the first CI run with the routed logic") took 77.7 minutes and 149.9 CPU minutes, with four corners and the startup bench from the operating point, and the 8-core CI run of the commit "Leave the first burst after enable out of the regulation window, and write the datasheet" took 177.2 CPU minutes, against 483.5 here. The fifth corner, the 15 us wait before EN in each startup run and slower simulations on this machine make the difference: the earlier startup bench at tt took 772 CPU seconds here with nine other simulations running, against the 264 s recorded in the earlier session with seven. The no-load regulation runs (60 us each) take the largest share. The CI time stands in `signoff/pending` until the check is cut.
+The CI run of the results above, on a clean clone with all 8 cores of this machine, took 69.9 minutes and 483.5 CPU minutes (user and system time of every process that `.ci/run` started) and ended with exit 0. The check no longer fits the 100 minutes that CI may take on 2 cores. A run of the same commit held to 2 cores by its CPU affinity was stopped after its first two simulations, the no-load regulation points at tt, which took about 10.2 CPU minutes each, against 17 to 20 minutes for the same points in the 8-core run, where eight simulations share the memory. Scaled by that ratio, the whole check needs about 250 to 290 CPU minutes on 2 cores, or 125 to 145 minutes of wall time; the whole check was not run on 2 cores on this machine. The 2-core CI run of an earlier session (the commit "Start the event-driven logic at its reset levels (BYP complemented inside Icarus), add the model's sweep plots and the ripple plot script, and record the first CI run with the routed logic") took 77.7 minutes and 149.9 CPU minutes, with four corners and the startup bench from the operating point, and the 8-core CI run of the commit "Leave the first burst after enable out of the regulation window, and write the datasheet" took 177.2 CPU minutes, against 483.5 here. The fifth corner, the 15 us wait before EN in each startup run and slower simulations on this machine make the difference: the earlier startup bench at tt took 772 CPU seconds here with seven or eight other simulations running, against the 264 s recorded in the earlier session with seven. The no-load regulation runs (60 us each) take the largest share. The CI time stands in `signoff/pending` until the check is cut.
 
 The run was cut from 473 CPU minutes by three changes: the KLU solver (about 1.7 times faster with the same results), a step limit of 2 ns in place of 0.5 ns (figures within 1 % of a 0.1 ns reference in a 5 us run at tt, 1.8 V, 60 uA), and shorter runs where the figure allows it (12 us in place of 25 us for the regulation points at 60 uA, 25 us in place of 35 us for start-up). Over the shorter window at 60 uA, read from the waveforms of the earlier 25 us runs, the averages moved by at most 2 mV and 1 % of efficiency, and the peak figures (ripple, stress, forward bias) read up to 30 mV lower, because fewer bursts are seen. The longer step moves peaks the other way: on the schematic design before the OUT1 reservoir, the worst regulation stress (ss_cold, 60 uA, 1.6 V) read -6.0 mV with the 2 ns step against -28.1 mV in a CI run with the 0.5 ns step and 25 us, and -33.5 mV when that run is read over its first 10 us only.

@@ -177,7 +177,7 @@ A CI run in a folder made by mktemp (/tmp/tmp.bxXCeroD3g) lost every whole-circu
 
 ## Settling missed when EN follows a fast supply ramp
 
-The startup bench started from the DC operating point with EN low, in which the bypass gates, the bias nodes and the rail are already at rest. Started instead from 0 V, with VDD, the clock and enable buffers and IBIAS rising in 100 ns and EN raised 2 us after the ramp, the whole circuit settled in 23.2 us at ss_cold and 21.9 us at ss_hot, beyond the 20 us of the settling row. Two parts of the IP are still slow after a fast ramp. The bypass gates BG1 and BG2 are lifted to about 0.59 V by coupling and fall only through their 50 nA sink, so the rail reaches VDD less 48 mV (60 uA through the bypasses) about 6 us after the ramp at ss_cold. The bias of the two clock drivers settles later: PB, on 32 MOS capacitors of 5 um by 5 um, is pulled down by the NBIAS mirror, and NBH, on 24 such capacitors, is then charged through a stack of three PMOS of W = 1 um and L = 0.5 um. At ss_cold NBH is at 0.05 V 6 us after the ramp, 0.76 V after 12 us and 0.79 V after 16 us (one power-up run with EN held low and every node voltage written each 100 ns, outside CI). Until then the CK pull-downs carry little current, the pump delivers less than the load, and VOUT sags after enable before it climbs. Raised 4 us to 8 us after the ramp, EN also put the start-up stress at ss_hot 14 mV to 19 mV over VDD.
+The startup bench started from the DC operating point with EN low, in which the bypass gates, the bias nodes and the rail are already at rest. Started instead from 0 V, with VDD and the supply of the clock and enable buffers and of the IBIAS source rising in 100 ns and EN raised 2 us after the ramp, the whole circuit settled in 23.2 us at ss_cold and 21.9 us at ss_hot, beyond the 20 us of the settling row. Two parts of the IP are still slow after a fast ramp. The bypass gates BG1 and BG2 are lifted to about 0.59 V by coupling and fall only through their 50 nA sink, so the rail reaches VDD less 48 mV (60 uA through the bypasses) about 6 us after the ramp at ss_cold. The bias of the two clock drivers settles later: PB, on 32 MOS capacitors of 5 um by 5 um, is pulled down by the NBIAS mirror, and NBH, on 24 such capacitors, is then charged through a stack of three PMOS of W = 1 um and L = 0.5 um. At ss_cold NBH is at 0.05 V 6 us after the ramp, 0.76 V after 12 us and 0.79 V after 16 us (one power-up run with EN held low and every node voltage written each 100 ns, outside CI). Until then the CK pull-downs carry little current, the pump delivers less than the load, and VOUT sags after enable before it climbs. Raised 4 us to 8 us after the ramp, EN also put the start-up stress at ss_hot 14 mV to 19 mV over VDD.
 
 The runs, each a `signoff sim` of the power-up startup bench on the working tree (outside CI), with EN raised the given time after the 100 ns ramp and the run long enough after enable for 10 us of final level after settling:
 
