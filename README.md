@@ -176,6 +176,6 @@ CLK and EN reach the IP through kit clock buffers from 2 ns edges, VREF through 
 
 Every locked row runs at every corner it names, and the project's own rows add the ctrl bench and the output-resistance row. signoff/globoost.toml runs 45 transistor-level runs of the whole circuit with the extracted core (20 regulation points, 5 efficiency points, 10 mismatch samples, 5 startup, 5 unregulated), 55 runs of the ctrl bench on the extracted routed logic (5 corners and 50 mismatch samples, trtol=1), 5 runs of the model bench and 5 of the parameters bench, and the logic and flow commands. Its faults add 5 unregulated runs, 5 parameters runs and one logic run, each after its own build. The build runs the OpenROAD flow once (about 70 s on one core). signoff/pumpcore.toml adds DRC in both decks, LVS and extraction, 5 runs of the core bench and the layout fault (one more layout and LVS). Each ngspice run uses one core. The clock-stop and phase benches are not in CI.
 
-The CI run of the results above, on a clean clone with all 8 cores of this machine, took 69.9 minutes and 483.5 CPU minutes (user and system time of every process that `.ci/run` started) and ended with exit 0. The check no longer fits the 100 minutes that CI may take on 2 cores. A run of the same commit held to 2 cores by its CPU affinity was stopped after its first two simulations, the no-load regulation points at tt, which took about 10.2 CPU minutes each, against 17 to 20 minutes for the same points in the 8-core run, where eight simulations share the memory. Scaled by that ratio, the whole check needs about 250 to 290 CPU minutes on 2 cores, or 125 to 145 minutes of wall time; the whole check was not run on 2 cores on this machine. The 2-core CI run of an earlier session (the commit "Start the event-driven logic at its reset levels (BYP complemented inside Icarus), add the model's sweep plots and the ripple plot script, and record the first CI run with the routed logic") took 77.7 minutes and 149.9 CPU minutes, with four corners and the startup bench from the operating point, and the 8-core CI run of the commit "Leave the first burst after enable out of the regulation window, and write the datasheet" took 177.2 CPU minutes, against 483.5 here. The fifth corner, the 15 us wait before EN in each startup run and slower simulations on this machine make the difference: the earlier startup bench at tt took 772 CPU seconds here with seven or eight other simulations running, against the 264 s recorded in the earlier session with seven. The no-load regulation runs (60 us each) take the largest share. The CI time stands in `signoff/pending` until the check is cut.
+The CI run of the results above, on a clean clone with all 8 cores of this machine, took 69.9 minutes and 483.5 CPU minutes (user and system time of every process that `.ci/run` started) and ended with exit 0. The check no longer fits the 100 minutes that CI may take on 2 cores. A run of the same commit held to 2 cores by its CPU affinity was stopped after its first two simulations, the no-load regulation points at tt, which took about 10.2 CPU minutes each, against 17 to 20 minutes for the same points in the 8-core run, where eight simulations share the memory. Scaled by that ratio, the whole check needs about 250 to 290 CPU minutes on 2 cores, or 125 to 145 minutes of wall time; the whole check was not run on 2 cores on this machine. The 2-core CI run of an earlier session (the commit "Start the event-driven logic at its reset levels (BYP complemented inside Icarus), add the model's sweep plots and the ripple plot script, and record the first CI run with the routed logic") took 77.7 minutes and 149.9 CPU minutes, with four corners and the startup bench from the operating point, and the 8-core CI run of the commit "Leave the first burst after enable out of the regulation window, and write the datasheet" took 177.2 CPU minutes, against 483.5 here. The fifth corner, the 15 us wait before EN in each startup run and slower simulations on this machine make the difference: the earlier startup bench at tt took 772 CPU seconds here with seven or eight other simulations running, against the 264 s recorded in the earlier session with seven. The no-load regulation runs (60 us each) take the largest share. The CI run of the commit "Label the two device-figure windows in the start-up log, say that the logic's own power-up is not simulated, and correct two descriptions of the runs" (8 cores, a folder made by mktemp) took 90.6 minutes and 629.7 CPU minutes and ended in SIGNOFF FAIL for signoff/globoost.toml: the no-load regulation point at fs_hot, 1.6 V ran past signoff's 30-minute limit for one simulation, so five regulation rows gave no result, and every value that the run did write equals that of the run above. The regulation bench now allows 60 minutes a simulation; no CI run of that change has been made. The CI time stands in `signoff/pending` until the check is cut.
 
 The run was cut from 473 CPU minutes by three changes: the KLU solver (about 1.7 times faster with the same results), a step limit of 2 ns in place of 0.5 ns (figures within 1 % of a 0.1 ns reference in a 5 us run at tt, 1.8 V, 60 uA), and shorter runs where the figure allows it (12 us in place of 25 us for the regulation points at 60 uA, 25 us in place of 35 us for start-up). Over the shorter window at 60 uA, read from the waveforms of the earlier 25 us runs, the averages moved by at most 2 mV and 1 % of efficiency, and the peak figures (ripple, stress, forward bias) read up to 30 mV lower, because fewer bursts are seen. The longer step moves peaks the other way: on the schematic design before the OUT1 reservoir, the worst regulation stress (ss_cold, 60 uA, 1.6 V) read -6.0 mV with the 2 ns step against -28.1 mV in a CI run with the 0.5 ns step and 25 us, and -33.5 mV when that run is read over its first 10 us only.
